@@ -1,0 +1,22 @@
+caudal_notch s-parameters, four single-ended ports
+.include cells/caudal_notch.spice
+.include benches/board.spice
+.param notch=1 indq=0 biased=0
+
+vsupply supply 0 {vdd}
+ven en 0 {notch*vdd}
+xboard p1 p2 p3 p4 en supply board
+
+* ports, outputs optionally held at a mixer's bias of vdd/2
+v1 p1 0 dc 0 ac 1 portnum 1 z0 50
+v2 p2 0 dc 0 ac 0 portnum 2 z0 50
+v3 p3 0 dc {biased*vdd/2} ac 0 portnum 3 z0 50
+v4 p4 0 dc {biased*vdd/2} ac 0 portnum 4 z0 50
+
+.control
+sp lin 4951 0.1e9 10e9 0
+set wr_singlescale
+set wr_vecnames
+wrdata sparams.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+.endc
+.end
