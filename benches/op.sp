@@ -68,6 +68,9 @@ let id_m3_ma = 1000 * current
 echo "id_m3_ma = $&id_m3_ma"
 let idd_ma = -1000 * i(vsupply)[last]
 echo "idd_ma = $&idd_ma"
+* lna_bias with iref and the enable buffers, from the supply less both core branches
+let id_bias_ma = idd_ma - 2 * (id_m1_ma + id_m3_ma)
+echo "id_bias_ma = $&id_bias_ma"
 
 let conductance = 0
 foreach d $switch

@@ -176,19 +176,24 @@ def imbalance(vp, vn):
 
 # transient
 
+def check_window(time, window, what):
+    start, stop = window
+    if not stop > start:
+        raise MeasureError(f"{what} window {start:.6g} to {stop:.6g} s is empty")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(
+            f"{what} window {start:.6g} to {stop:.6g} s is outside the transient "
+            f"{time[0]:.6g} to {time[-1]:.6g} s")
+    return start, stop
+
+
 def tone_phasors(time, values, frequencies, window):
     # cubic interpolation onto a uniform grid, then one least-squares fit of
     # every tone and a constant; phasors are peak amplitudes, cosine referenced
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
-    start, stop = window
-    if not stop > start:
-        raise MeasureError(f"tone window {start:.6g} to {stop:.6g} s is empty")
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError(
-            f"tone window {start:.6g} to {stop:.6g} s is outside the transient "
-            f"{time[0]:.6g} to {time[-1]:.6g} s")
+    start, stop = check_window(time, window, "tone")
     duration = stop - start
     if len(frequencies) > 1 and duration * np.min(np.diff(np.sort(frequencies))) < 1:
         raise MeasureError("tone window too short to separate the tones")
@@ -223,13 +228,7 @@ def tone_gain_db(vout, vsrc):
 def mean_power(time, voltage, current, window):
     time = np.asarray(time, dtype=float)
     power = np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float)
-    start, stop = window
-    if not stop > start:
-        raise MeasureError(f"idle window {start:.6g} to {stop:.6g} s is empty")
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError(
-            f"idle window {start:.6g} to {stop:.6g} s is outside the transient "
-            f"{time[0]:.6g} to {time[-1]:.6g} s")
+    start, stop = check_window(time, window, "idle")
     inside = (time > start) & (time < stop)
     points = np.concatenate([[start], time[inside], [stop]])
     samples = np.interp(points, time, power)

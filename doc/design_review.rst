@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - At slow_cold vcas comes to 1.03 to 1.08 V, so the lna_bias leg that makes it is in triode.
      - serious
      - x sits near 0.25 V and vcas near vdd - 150 mV, with M1 at gm/Id near 13.
-     - op ``headroom`` (at least 50 mV over the core's signal devices and lna_bias) at every corner. The vdd sweep from 1.0 to 1.32 V at slow_cold is not run yet and stands in the pending list.
+     - op ``headroom`` (at least 50 mV over the core's signal devices and lna_bias) at every corner, and the sweep from 1.0 to 1.32 V at slow_cold (``make vdd-sweep``) recorded in ``doc/runs.rst``.
    * - R6
      - With M1 at 60/0.13 µm the 3 sigma gain imbalance is 0.30 dB, the limit itself.
      - serious
      - M1 is 600/0.13 µm (78 µm² of gate) a side in four instances. R_D and Rf each have more than 20 µm² of rppd.
-     - mc ``gain_imbalance`` and ``phase_imbalance`` with 50 samples. The 200-sample run (``make mc SEED=3``) is not recorded yet.
+     - mc ``gain_imbalance`` and ``phase_imbalance`` with 50 samples, and the 200-sample run ``make mc SEED=3`` recorded in ``doc/runs.rst``.
    * - R7
      - Equation 11 as printed lacks a factor Rf in its M1 term.
      - minor
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The crossing of passives against transistors held the transistors at typical.
      - minor
      - The crossings add ss at 1.08 V and -20 C with bcs passives, and ff at 1.32 V and 85 C with wcs.
-     - Not run yet, listed as pending.
+     - Not run yet. The crossings stand in the pending list.
    * - R10
      - A plain diode replica of M1 runs M1 25 to 30 % low.
      - minor

@@ -376,20 +376,20 @@ def garble_missing_vector(path):
     path.write_text("\n".join(" ".join(row[index] for index in keep) for row in rows) + "\n")
 
 
-def garble_word(path):
+def replace_field(path, line, column, text):
     lines = path.read_text().splitlines()
-    fields = lines[5].split()
-    fields[7] = "oops"
-    lines[5] = " ".join(fields)
+    fields = lines[line].split()
+    fields[column] = text
+    lines[line] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
+
+
+def garble_word(path):
+    replace_field(path, 5, 7, "oops")
 
 
 def garble_nan(path):
-    lines = path.read_text().splitlines()
-    fields = lines[40].split()
-    fields[3] = "nan"
-    lines[40] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    replace_field(path, 40, 3, "nan")
 
 
 def garble_short_sweep(path):

@@ -24,17 +24,6 @@ Each side is a cascoded, inductively degenerated common-source stage (M1, M2) wi
 
 The n side mirrors the p side. lna_bias sets vg1 from a replica of M1 under an M2 replica, vcas from an M2-type diode, and vsink from a mirror of M4, all from a 100 µA reference current.
 
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| rfin_p, rfin_n | input | 100 ohm differential RF input, DC-blocked on chip |
-| rfout_p, rfout_n | output | drives 100 ohm differential, DC-blocked on chip on both sides of the trap |
-| en | input | 1 enables the notch, CMOS level 0 to vdd |
-| iref | input | 100 µA reference current into the IP |
-| vdd | supply | 1.08 to 1.32 V |
-| vss | ground | ground and substrate |
-
 ## Results at the typical corner
 
 From `signoff run signoff/caudal_notch.toml` (signoff 1.6c) on this revision. Every netlist in that run is a schematic, with junction areas and estimated wire loads; nothing is extracted from a layout yet. Typical is tt, 1.2 V, 27 C. The limits are the specification's.
@@ -76,6 +65,17 @@ The bench targets take `CORNER=typical|slow|fast`, `TEMP`, `NOTCH=on|off` and, f
 | op | operating point from a 2 µs power-up transient | headroom_mv, id_m1_ma, id_m3_ma, idd_ma, ron_s_ohm, ron_s3_ohm |
 
 Every bench feeds vdd and vss through 1 nH bond wires, with its sources and loads on board ground (`benches/board.spice`). The measurement code is `caudal_notch/measure.py`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rfin_p, rfin_n | input | 100 ohm differential RF input, DC-blocked on chip |
+| rfout_p, rfout_n | output | drives 100 ohm differential, DC-blocked on chip on both sides of the trap |
+| en | input | 1 enables the notch, CMOS level 0 to vdd |
+| iref | input | 100 µA reference current into the IP |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | ground and substrate |
 
 ## Layout of the repository
 
