@@ -27,3 +27,8 @@ Cascode bias PMOS short of saturation at slow_hot
 -------------------------------------------------
 
 After M2 was widened, the op bench read headroom_mv of 36.7 mV at slow_hot, on xmpc, the PMOS that feeds vcas. vcas sat within 150 mV of a 1.08 V supply, which left xmpc 37 mV above saturation. The wider M2 needs less gate voltage, so vcas was lowered by about 45 mV with a smaller resistor under its diode. headroom_mv is now at least 64 mV at every corner.
+
+M1 current low at slow_cold
+---------------------------
+
+Once lower vcas had cleared the headroom, the op bench read id_m1_ma of 5.30 mA at slow_cold, 11.7 % under the 6 mA design value. At typical it read 5.93 mA. The PMOS mirror that feeds the M1 replica delivers less than its ratio at slow_cold, because its output runs at a much lower source-drain voltage than its diode. The replica's feed device xmp1 was widened from 28 to 29 fingers, which centres M1 over the corners. id_m1_ma now lies from 5.52 to 6.37 mA.
