@@ -10,88 +10,116 @@ rsn rfin_n 0 50
 rlp rfout_p 0 50
 rln rfout_n 0 50
 
-.control
-* one instance of each group, both sides, and every bias device
-set core = ( xcore.xinp.xm1a xcore.xinn.xm1a xcore.xinp.xm2a xcore.xinn.xm2a xcore.xoutp.xm3a xcore.xoutn.xm3a xcore.xoutp.xm4a xcore.xoutn.xm4a )
-set bias = ( xbias.xmref xbias.xmnk xbias.xmn xbias.xmnc xbias.xmls xbias.xmc xbias.xm2r xbias.xm1r xbias.xm4r )
-set biasp = ( xbias.xmp0 xbias.xmp1 xbias.xmp4 xbias.xmpc0 xbias.xmpc )
-set switch = ( xcore.xtank.xs1 xcore.xtank.xs2 xcore.xtank.xs3 xcore.xtank.xs4 )
-set trap = ( xcore.xoutp.xs3a xcore.xoutp.xs3b xcore.xoutp.xs3c xcore.xoutp.xs3d )
-set m1 = ( xcore.xinp.xm1a xcore.xinp.xm1b xcore.xinp.xm1c xcore.xinp.xm1d )
-set m3 = ( xcore.xoutp.xm3a xcore.xoutp.xm3b )
+* one-finger replicas of m1 to m4 at the core's own terminal voltages
+* the extraction renumbers the core's devices, so their margins are read here
+.subckt finger d g s b l=0.13u
+xm d g s b sg13_lv_nmos w=5u l={l} ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+.ends finger
+.subckt copy d g s b dut_d dut_g dut_s dut_b
+ed d 0 dut_d 0 1
+eg g 0 dut_g 0 1
+es s 0 dut_s 0 1
+eb b 0 dut_b 0 1
+.ends copy
+xc1p d1p g1p s1p b1p xboard.xdut.x_p xboard.xdut.g_p xboard.xdut.s_p xboard.vss copy
+xc1n d1n g1n s1n b1n xboard.xdut.x_n xboard.xdut.g_n xboard.xdut.s_n xboard.vss copy
+xc2p d2p g2p s2p b2p xboard.xdut.d_p xboard.xdut.vcas xboard.xdut.x_p xboard.vss copy
+xc2n d2n g2n s2n b2n xboard.xdut.d_n xboard.xdut.vcas xboard.xdut.x_n xboard.vss copy
+xc3p d3p g3p s3p b3p xboard.vdd xboard.xdut.d_p xboard.xdut.xcore.o_p xboard.vss copy
+xc3n d3n g3n s3n b3n xboard.vdd xboard.xdut.d_n xboard.xdut.xcore.o_n xboard.vss copy
+xc4p d4p g4p s4p b4p xboard.xdut.xcore.o_p xboard.xdut.vsink xboard.vss xboard.vss copy
+xc4n d4n g4n s4n b4n xboard.xdut.xcore.o_n xboard.xdut.vsink xboard.vss xboard.vss copy
+xm1p d1p g1p s1p b1p finger
+xm1n d1n g1n s1n b1n finger
+xm2p d2p g2p s2p b2p finger
+xm2n d2n g2n s2n b2n finger
+xm3p d3p g3p s3p b3p finger
+xm3n d3n g3n s3n b3n finger
+xm4p d4p g4p s4p b4p finger l=0.26u
+xm4n d4n g4n s4n b4n finger l=0.26u
 
-foreach d $core $bias
-  save @n.xboard.xdut.{$d}.nsg13_lv_nmos[vds] @n.xboard.xdut.{$d}.nsg13_lv_nmos[vdss]
+.control
+set groups = ( m1 m2 m3 m4 )
+set bias = ( xmn xm1r xm2r xm1s xm2s xmc xm4r )
+set biasp = ( xmp0 xmp4 xmpc )
+foreach g $groups
+  save @n.x{$g}p.xm.nsg13_lv_nmos[vds] @n.x{$g}p.xm.nsg13_lv_nmos[vdss]
+  save @n.x{$g}n.xm.nsg13_lv_nmos[vds] @n.x{$g}n.xm.nsg13_lv_nmos[vdss]
+end
+foreach d $bias
+  save @n.xboard.xdut.xbias.{$d}.nsg13_lv_nmos[vds] @n.xboard.xdut.xbias.{$d}.nsg13_lv_nmos[vdss]
 end
 foreach d $biasp
-  save @n.xboard.xdut.{$d}.nsg13_lv_pmos[vds] @n.xboard.xdut.{$d}.nsg13_lv_pmos[vdss]
+  save @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[vds] @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[vdss] @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[ids]
 end
-foreach d $m1 $m3
-  save @n.xboard.xdut.{$d}.nsg13_lv_nmos[ids]
-end
-foreach d $switch $trap
-  save @n.xboard.xdut.{$d}.nsg13_lv_nmos[gds] @n.xboard.xdut.{$d}.nsg13_lv_nmos[vgs] @n.xboard.xdut.{$d}.nsg13_lv_nmos[vth]
-end
-save i(vsupply)
+save l.xboard.xdut.xlsp.lcoil#branch l.xboard.xdut.xlsn.lcoil#branch @r.xboard.xdut.xlsp.rshunt[i] @r.xboard.xdut.xlsn.rshunt[i]
+save i(vsupply) xboard.xdut.vg1 xboard.xdut.vcas xboard.xdut.x_p xboard.xdut.d_p xboard.xdut.xcore.o_p
 
-* notch enabled: saturation margins, currents, switch s
-tran 1n 2000n
+tran 1n 1u
 let last = length(time) - 1
+
+* saturation margin of each group, least of both sides
 let headroom = 10
-foreach d $core $bias
-  let margin = @n.xboard.xdut.{$d}.nsg13_lv_nmos[vds][last] - @n.xboard.xdut.{$d}.nsg13_lv_nmos[vdss][last]
+foreach g $groups
+  let margin = @n.x{$g}p.xm.nsg13_lv_nmos[vds][last] - @n.x{$g}p.xm.nsg13_lv_nmos[vdss][last]
+  let other = @n.x{$g}n.xm.nsg13_lv_nmos[vds][last] - @n.x{$g}n.xm.nsg13_lv_nmos[vdss][last]
+  if other < margin
+    let margin = other
+  end
+  let margin_mv = 1000 * margin
+  echo "margin_{$g}_mv = $&margin_mv"
   if margin < headroom
     let headroom = margin
+  end
+end
+let bias_margin = 10
+foreach d $bias
+  let margin = @n.xboard.xdut.xbias.{$d}.nsg13_lv_nmos[vds][last] - @n.xboard.xdut.xbias.{$d}.nsg13_lv_nmos[vdss][last]
+  if margin < bias_margin
+    let bias_margin = margin
   end
 end
 * the model reports pmos vds and vdsat as positive magnitudes
 foreach d $biasp
-  let margin = @n.xboard.xdut.{$d}.nsg13_lv_pmos[vds][last] - @n.xboard.xdut.{$d}.nsg13_lv_pmos[vdss][last]
-  if margin < headroom
-    let headroom = margin
+  let margin = @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[vds][last] - @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[vdss][last]
+  if margin < bias_margin
+    let bias_margin = margin
   end
+end
+let margin_bias_mv = 1000 * bias_margin
+echo "margin_bias_mv = $&margin_bias_mv"
+if bias_margin < headroom
+  let headroom = bias_margin
 end
 let headroom_mv = 1000 * headroom
 echo "headroom_mv = $&headroom_mv"
 
-let current = 0
-foreach d $m1
-  let current = current + @n.xboard.xdut.{$d}.nsg13_lv_nmos[ids][last]
-end
-let id_m1_ma = 1000 * current
+* branch currents from the source inductors and the supply
+let id_m1p = l.xboard.xdut.xlsp.lcoil#branch[last] + @r.xboard.xdut.xlsp.rshunt[i][last]
+let id_m1n = l.xboard.xdut.xlsn.lcoil#branch[last] + @r.xboard.xdut.xlsn.rshunt[i][last]
+let id_m1_ma = 1000 * id_m1p
+let id_m1n_ma = 1000 * id_m1n
 echo "id_m1_ma = $&id_m1_ma"
-let current = 0
-foreach d $m3
-  let current = current + @n.xboard.xdut.{$d}.nsg13_lv_nmos[ids][last]
-end
-let id_m3_ma = 1000 * current
-echo "id_m3_ma = $&id_m3_ma"
+echo "id_m1n_ma = $&id_m1n_ma"
 let idd_ma = -1000 * i(vsupply)[last]
 echo "idd_ma = $&idd_ma"
-* lna_bias with iref and the enable buffers, from the supply less both core branches
-let id_bias_ma = idd_ma - 2 * (id_m1_ma + id_m3_ma)
+let bias_vdd = 0
+foreach d $biasp
+  let bias_vdd = bias_vdd + @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[ids][last]
+end
+let id_bias_ma = 1000 * bias_vdd + 0.1
 echo "id_bias_ma = $&id_bias_ma"
+* follower current per side from the supply balance, less iref, the bias and both m1
+let id_m3_ma = (idd_ma - id_bias_ma - id_m1_ma - id_m1n_ma) / 2
+echo "id_m3_ma = $&id_m3_ma"
 
-let conductance = 0
-foreach d $switch
-  let conductance = conductance + @n.xboard.xdut.{$d}.nsg13_lv_nmos[gds][last]
-end
-let ron_s_ohm = 1 / conductance
-let vov_s_mv = 1000 * (@n.xboard.xdut.xcore.xtank.xs1.nsg13_lv_nmos[vgs][last] - @n.xboard.xdut.xcore.xtank.xs1.nsg13_lv_nmos[vth][last])
-echo "ron_s_ohm = $&ron_s_ohm"
-echo "vov_s_mv = $&vov_s_mv"
-
-* notch disabled: trap switch s3
-alter ven dc = 0
-tran 1n 2000n
-let last = length(time) - 1
-let conductance = 0
-foreach d $trap
-  let conductance = conductance + @n.xboard.xdut.{$d}.nsg13_lv_nmos[gds][last]
-end
-let ron_s3_ohm = 1 / conductance
-let vov_s3_mv = 1000 * (@n.xboard.xdut.xcore.xoutp.xs3a.nsg13_lv_nmos[vgs][last] - @n.xboard.xdut.xcore.xoutp.xs3a.nsg13_lv_nmos[vth][last])
-echo "ron_s3_ohm = $&ron_s3_ohm"
-echo "vov_s3_mv = $&vov_s3_mv"
+let vg1_mv = 1000 * v(xboard.xdut.vg1)[last]
+let vcas_mv = 1000 * v(xboard.xdut.vcas)[last]
+let x_mv = 1000 * v(xboard.xdut.x_p)[last]
+let o_mv = 1000 * v(xboard.xdut.xcore.o_p)[last]
+echo "vg1_mv = $&vg1_mv"
+echo "vcas_mv = $&vcas_mv"
+echo "x_mv = $&x_mv"
+echo "o_mv = $&o_mv"
 .endc
 .end

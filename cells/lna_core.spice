@@ -5,8 +5,8 @@
 .subckt lna_core rfin_p rfin_n in_p in_n g_p g_n s_p s_n d_p d_n x_p x_n a_p a_n b_p b_n
 + t1_p t2_p t1_n t2_n rfout_p rfout_n vg1 vcas vsink en vdd vss
 * input dc blocks
-xcinp rfin_p in_p cap_cmim w=80u l=80u
-xcinn rfin_n in_n cap_cmim w=80u l=80u
+xcinp rfin_p in_p cap_cmim w=78u l=78u
+xcinn rfin_n in_n cap_cmim w=78u l=78u
 
 xinp g_p s_p x_p d_p vg1 vcas vdd vss input_stage
 xinn g_n s_n x_n d_n vg1 vcas vdd vss input_stage
@@ -15,8 +15,8 @@ xoutp d_p o_p g_p t1_p t2_p rfout_p enb vsink vdd vss output_buffer
 xoutn d_n o_n g_n t1_n t2_n rfout_n enb vsink vdd vss output_buffer
 
 * supply decoupling
-xcdec1 vdd vss cap_cmim w=80u l=80u
-xcdec2 vdd vss cap_cmim w=80u l=80u
-xcdamp vdd damp cap_cmim w=150u l=150u ; with rdamp, damps the bond wires against the decoupling
+xcdec1 vdd vss cap_cmim w=75u l=75u
+xcdec2 vdd vss cap_cmim w=75u l=75u
+xcdamp vdd damp cap_cmim w=90u l=90u ; with rdamp, damps the bond wires against the decoupling
 xrdamp damp vss vss rsil w=10u l=3u
 .ends lna_core

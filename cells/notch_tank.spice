@@ -1,13 +1,13 @@
 .subckt notch_tank xp xn ap an bp bn en enb vdd vss
 * tank capacitors
-xc1p ap bp cap_cmim w=84.8u l=84.8u ; c1, with l1 and l2 sets f_stop at 1.25 ghz
-xc1n an bn cap_cmim w=84.8u l=84.8u
+xc1p ap bp cap_cmim w=84.75u l=84.75u ; c1, with l1 and l2 sets f_stop at 1.25 ghz
+xc1n an bn cap_cmim w=84.75u l=84.75u
 xcxp xp vss cap_cmim w=39.3u l=39.3u ; mim part of c_x, device caps make up the rest
 xcxn xn vss cap_cmim w=39.3u l=39.3u
 
 * switch behind dc blocks
-xcbp bp mp cap_cmim w=142.4u l=142.4u ; c_b, large so it barely detunes the tank
-xcbn bn mn cap_cmim w=142.4u l=142.4u
+xcbp bp mp cap_cmim w=81.6u l=81.6u ; c_b, large so it barely detunes the tank
+xcbn bn mn cap_cmim w=81.6u l=81.6u
 xs1 mp sg mn vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u ; 500 um for ron below 4 ohm at slow_cold
 xs2 mp sg mn vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
 xs3 mp sg mn vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u

@@ -7,18 +7,18 @@ xm4b o vsink vss vss sg13_lv_nmos w=60u l=0.26u ng=12 ad=11.4p as=12.9p pd=64.6u
 
 * selective feedback
 xrf o f vss rppd w=4u l=7.66u ; 510 ohm, sets the match with lg, ls and cex, 31 um2 for matching
-xcfb f g cap_cmim w=80u l=80u
+xcfb f g cap_cmim w=50u l=50u
 
 * output trap, dc blocked on both sides
-xcout o t1 cap_cmim w=80u l=80u
-xc3 t1 t2 cap_cmim w=93.9u l=93.9u ; c3 with l3 traps 1.25 ghz outside the loop
+xcout o t1 cap_cmim w=78u l=78u
+xc3 t1 t2 cap_cmim w=90u l=90u ; c3 with l3 traps 1.25 ghz outside the loop
 xs3a t1 sg t2 vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u ; shorts the trap when the notch is off
 xs3b t1 sg t2 vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
 xs3c t1 sg t2 vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
 xs3d t1 sg t2 vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
 xrt1 t1 vss vss rppd w=0.5u l=9u ; trap held at 0 v
 xrsg enb sg vss rppd w=0.5u l=9u
-xcdc t2 rfout cap_cmim w=80u l=80u ; keeps a biased mixer input off the s3 channel
+xcdc t2 rfout cap_cmim w=78u l=78u ; keeps a biased mixer input off the s3 channel
 
 * wire loads
 xwo o vss cparasitic c=40f

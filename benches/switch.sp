@@ -1,0 +1,34 @@
+caudal_notch on resistance of the switches s and s3
+.include cells/caudal_notch.spice
+.include benches/board.spice
+.param notch=1
+
+* the tank and trap inductors are opened at rf, so each switch is alone between its nets
+.param l_1=1 l_2=1 l_3=1
+
+vsupply supply 0 {vdd}
+ven en 0 {vdd}
+xboard rfin_p rfin_n rfout_p rfout_n en supply board
+rsp rfin_p 0 50
+rsn rfin_n 0 50
+
+* test currents into b_p (s) and into t1_p (s3)
+itank xboard.xdut.b_n xboard.xdut.b_p dc 0 ac 1
+itrap xboard.xdut.t2_p xboard.xdut.t1_p dc 0 ac 0
+
+.control
+* s in series with both c_b at 3 ghz, where they add 10.6 ohm of reactance and no resistance
+ac lin 1 3e9 3e9
+let ron_s_ohm = real(v(xboard.xdut.b_p) - v(xboard.xdut.b_n))
+echo "ron_s_ohm = $&ron_s_ohm"
+
+* s3 in parallel with c3, read from the admittance with the notch off
+alter ven dc = 0
+alter itank ac = 0
+alter itrap ac = 1
+ac lin 1 1e9 1e9
+let admittance = 1 / (v(xboard.xdut.t1_p) - v(xboard.xdut.t2_p))
+let ron_s3_ohm = 1 / real(admittance)
+echo "ron_s3_ohm = $&ron_s3_ohm"
+.endc
+.end
