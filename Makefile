@@ -4,6 +4,9 @@ NOTCH ?= on
 SEED ?=
 TEMP ?=
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CORNERS := typical slow fast
 NOTCHES := on off
@@ -29,22 +32,47 @@ ifneq ($(TEMP),)
 AT += --at temp=$(TEMP)
 endif
 
-.PHONY: sparams noise function op mc vdd-sweep test check
+.PHONY: sparams noise function op loop switch enable mc vdd-sweep crossings tune layout extract picture test check
 
-sparams noise function op:
+sparams noise function op loop switch enable:
 	signoff sim $(CONFIG) $@ --corner $(CORNER_NAME) $(AT)
 
 mc:
 	signoff sim $(CONFIG) mc --corner typical --samples 200 $(if $(SEED),--seed $(SEED))
 
+# the inductor search over the four corners, run outside ci; it prints the .param line for cells/caudal_notch.spice
+tune:
+	$(PYTHON) -m caudal_notch.tune
+
+# the shortest benches at the crossings of the specification's ranges, run outside ci
+CROSSINGS := ss_cold_bcs,ff_hot_wcs,ff_hot_low,tt_bcs,tt_wcs
+crossings:
+	signoff sim signoff/crossings/caudal_notch_crossings.toml op switch sparams --corner $(CROSSINGS) --at notch=1 --at indq=0 --at biased=0 --out build/signoff/crossings
+
 # the op bench over the supply range at slow_cold, run outside ci
 vdd-sweep:
 	signoff sim $(CONFIG) op --corner slow_cold --at vdd=1.0,1.08,1.2,1.32
 
+# the core in magic, its gds mended with the rppd blocking layer
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	test -s build/layout/lna_core.gds || { echo "layout: magic wrote no lna_core.gds" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/extblock.py build/layout/lna_core.gds build/layout/lna_core_mended.gds
+
+# drc, lvs and extraction of the core, then its extracted benches
+extract: layout
+	signoff run signoff/lna_core.toml
+
+# the core's picture for the documents, from the built gds
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/lna_core_mended.gds doc/lna_core_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \

@@ -12,6 +12,7 @@ from scipy.interpolate import CubicSpline
 LOW_BAND = (824e6, 960e6)
 HIGH_BAND = (1.57e9, 2.5e9)
 NOTCH_FREQUENCY = 1.25e9
+NOTCH_SEARCH = (1.0e9, 1.5e9)
 STABILITY_BAND = (0.1e9, 10e9)
 IMBALANCE_FREQUENCY = 2e9
 DEFAULT_TONES = (0.9e9, 1.25e9, 2e9)
@@ -139,6 +140,25 @@ def notch_depth(frequency, gain_db, bands=(LOW_BAND, HIGH_BAND), notch=NOTCH_FRE
     return passband - value_at(frequency, gain_db, notch)
 
 
+def minimum_frequency(frequency, gain_db, band=NOTCH_SEARCH):
+    # parabola through the least sweep point and its neighbours, so the figure
+    # is not held to the sweep grid
+    low, high = band
+    check_coverage(frequency, low, high, f"minimum in {low:.6g} to {high:.6g} Hz")
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    inside = np.flatnonzero((frequency >= low * (1 - EDGE_TOLERANCE)) & (frequency <= high * (1 + EDGE_TOLERANCE)))
+    if len(inside) < 3:
+        raise MeasureError(f"minimum in {low:.6g} to {high:.6g} Hz: fewer than three sweep points")
+    index = inside[np.argmin(gain_db[inside])]
+    if index in (inside[0], inside[-1]):
+        return float(frequency[index])
+    f = frequency[index - 1:index + 2]
+    g = gain_db[index - 1:index + 2]
+    a, b, _ = np.polyfit(f - f[1], g, 2)
+    return float(f[1] - b / (2 * a)) if a > 0 else float(f[1])
+
+
 # stability
 
 def rollett_k(s):
@@ -250,6 +270,7 @@ def sparams_figures(directory):
         "s21_low_db": band_min(frequency, s21, LOW_BAND),
         "s21_high_db": band_min(frequency, s21, HIGH_BAND),
         "notch_db": notch_depth(frequency, s21),
+        "notch_minimum_ghz": minimum_frequency(frequency, s21) / 1e9,
         "s11_low_db": band_max(frequency, s11, LOW_BAND),
         "s11_high_db": band_max(frequency, s11, HIGH_BAND),
         "s22_low_db": band_max(frequency, s22, LOW_BAND),
@@ -329,6 +350,53 @@ def function_figures(directory, window, idle, tones=DEFAULT_TONES):
     return figures
 
 
+def window_gains(time, vout, vsrc, tones, window):
+    out = tone_phasors(time, vout, tones, window)
+    source = tone_phasors(time, vsrc, tones, window)
+    return [tone_gain_db(o, v) for o, v in zip(out, source)]
+
+
+def settle_time(time, vout, vsrc, tones, edge, final, length, step, tolerance_db):
+    # windows of one length slide from the edge; the wanted tones are settled
+    # from the end of the first window after which every window lies within
+    # the tolerance of the final window's gains
+    targets = window_gains(time, vout, vsrc, tones, final)
+    starts = np.arange(edge, final[0] - length + step / 2, step)
+    if len(starts) == 0:
+        raise MeasureError("no settling window between the edge and the final window")
+    settled = []
+    for start in starts:
+        gains = window_gains(time, vout, vsrc, tones, (start, start + length))
+        settled.append(all(abs(gains[i] - targets[i]) <= tolerance_db for i in (0, 2)))
+    unsettled = [index for index, ok in enumerate(settled) if not ok]
+    first = 0 if not unsettled else unsettled[-1] + 1
+    if first >= len(starts):
+        raise MeasureError(f"the wanted tones do not settle within {tolerance_db} dB before the final window")
+    return float(starts[first] + length - edge)
+
+
+def enable_figures(directory, states, edges, tones=DEFAULT_TONES, length=5e-9, step=1e-9,
+                   tolerance_db=0.5):
+    if states is None or edges is None or len(states) != 6 or len(edges) != 2:
+        raise MeasureError("enable needs --states ON1 ON2 OFF1 OFF2 AGAIN1 AGAIN2 and --edges FALL RISE")
+    time, vectors = read_wrdata(Path(directory) / "enable.dat", "time", ["vout", "vsrc"])
+    on, off, again = (tuple(states[i:i + 2]) for i in (0, 2, 4))
+    fall, rise = edges
+    if not on[1] <= fall <= off[0] or not off[1] <= rise <= again[0]:
+        raise MeasureError("the edges must lie between the state windows")
+
+    figures = {}
+    for name, window in (("on", on), ("off", off), ("again", again)):
+        gains = window_gains(time, vectors["vout"], vectors["vsrc"], tones, window)
+        figures[f"rejection_{name}_db"] = min(gains[0], gains[2]) - gains[1]
+        figures[f"wanted_gain_{name}_db"] = min(gains[0], gains[2])
+    figures["settle_fall_ns"] = 1e9 * settle_time(
+        time, vectors["vout"], vectors["vsrc"], tones, fall, off, length, step, tolerance_db)
+    figures["settle_rise_ns"] = 1e9 * settle_time(
+        time, vectors["vout"], vectors["vsrc"], tones, rise, again, length, step, tolerance_db)
+    return figures
+
+
 # command line
 
 def parse_tones(text):
@@ -340,12 +408,14 @@ def parse_tones(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m caudal_notch.measure")
-    parser.add_argument("bench", choices=["sparams", "noise", "mc", "function"])
+    parser.add_argument("bench", choices=["sparams", "noise", "mc", "function", "enable"])
     parser.add_argument("directory", nargs="?", default=None)
     parser.add_argument("--rs", type=float, default=100.0, metavar="OHMS")
     parser.add_argument("--window", type=float, nargs=2, metavar=("T1", "T2"))
     parser.add_argument("--idle", type=float, nargs=2, metavar=("T1", "T2"))
     parser.add_argument("--tones", type=parse_tones, default=DEFAULT_TONES, metavar="F1,F2,F3")
+    parser.add_argument("--states", type=float, nargs=6, metavar="T")
+    parser.add_argument("--edges", type=float, nargs=2, metavar=("FALL", "RISE"))
     arguments = parser.parse_args(argv)
 
     directory = arguments.directory or os.environ.get("SIGNOFF_DIR") or "."
@@ -356,8 +426,10 @@ def main(argv=None):
             figures = noise_figures(directory, rs=arguments.rs)
         elif arguments.bench == "mc":
             figures = mc_figures(directory)
-        else:
+        elif arguments.bench == "function":
             figures = function_figures(directory, arguments.window, arguments.idle, arguments.tones)
+        else:
+            figures = enable_figures(directory, arguments.states, arguments.edges, arguments.tones)
         for name, value in figures.items():
             if math.isnan(value):
                 raise MeasureError(f"{name} is not a number")

@@ -2,8 +2,8 @@
 .include lna_bias.spice
 .include inductor.spice
 
-* inductor values, set once here and swept by the tuning target
-.param l_g=4.69n l_s=0.707n l_cm=2n l_d=25n l_1=3.54n l_2=3.5n l_3=1.31n
+* inductor values from make tune (caudal_notch/tune.py), whose last run is in doc/runs.rst
+.param l_g=4.74n l_s=0.573n l_cm=2n l_d=24.9n l_1=3.77n l_2=4.3n l_3=1.37n
 
 .subckt caudal_notch rfin_p rfin_n rfout_p rfout_n en iref vdd vss
 xcore rfin_p rfin_n in_p in_n g_p g_n s_p s_n d_p d_n x_p x_n a_p a_n b_p b_n

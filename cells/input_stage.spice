@@ -11,12 +11,13 @@ xm2b d vcas x vss sg13_lv_nmos w=250u l=0.13u ng=50 ad=47.5p as=49p pd=269u ps=2
 
 * match and load
 xcex g s cap_cmim w=21.7u l=21.7u ; adds to cgs so lg + ls resonate between the bands
+xcx x vss cap_cmim w=39.3u l=39.3u ; mim part of c_x, device caps make up the rest
 xrd vdd d vss rppd w=5u l=4.3u ; 240 ohm, 21 um2 of rppd for matching
 xrg vg1 g vss rppd w=0.5u l=9u ; 4.7 kohm gate feed, far above the source impedance
 xcvcas vcas vss cap_cmim w=30u l=30u
 
 * wire loads
 xwg g vss cparasitic c=30f
-xwx x vss cparasitic c=40f
+xwx x vss cparasitic c=90f
 xwd d vss cparasitic c=40f
 .ends input_stage

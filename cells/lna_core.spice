@@ -10,7 +10,7 @@ xcinn rfin_n in_n cap_cmim w=78u l=78u
 
 xinp g_p s_p x_p d_p vg1 vcas vdd vss input_stage
 xinn g_n s_n x_n d_n vg1 vcas vdd vss input_stage
-xtank x_p x_n a_p a_n b_p b_n en enb vdd vss notch_tank
+xtank a_p a_n b_p b_n en enb vdd vss notch_tank
 xoutp d_p o_p g_p t1_p t2_p rfout_p enb vsink vdd vss output_buffer
 xoutn d_n o_n g_n t1_n t2_n rfout_n enb vsink vdd vss output_buffer
 

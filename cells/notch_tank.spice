@@ -1,12 +1,10 @@
-.subckt notch_tank xp xn ap an bp bn en enb vdd vss
+.subckt notch_tank ap an bp bn en enb vdd vss
 * tank capacitors
 xc1p ap bp cap_cmim w=84.75u l=84.75u ; c1, with l1 and l2 sets f_stop at 1.25 ghz
 xc1n an bn cap_cmim w=84.75u l=84.75u
-xcxp xp vss cap_cmim w=39.3u l=39.3u ; mim part of c_x, device caps make up the rest
-xcxn xn vss cap_cmim w=39.3u l=39.3u
 
 * switch behind dc blocks
-xcbp bp mp cap_cmim w=81.6u l=81.6u ; c_b, large so it barely detunes the tank
+xcbp bp mp cap_cmim w=81.6u l=81.6u ; c_b, 10 pf, 13 ohm at 1.25 ghz, which l1 and l2 absorb
 xcbn bn mn cap_cmim w=81.6u l=81.6u
 xs1 mp sg mn vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u ; 500 um for ron below 4 ohm at slow_cold
 xs2 mp sg mn vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
@@ -23,8 +21,6 @@ xinv2p enbuf enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.6
 xrsg enbuf sg vss rppd w=0.5u l=9u ; gate resistor keeps the buffer off the rf path
 
 * wire loads
-xwxp xp vss cparasitic c=50f
-xwxn xn vss cparasitic c=50f
 xwap ap vss cparasitic c=30f
 xwan an vss cparasitic c=30f
 xwbp bp vss cparasitic c=30f

@@ -189,6 +189,32 @@ def test_notch_depth_on_a_sweep_point():
     assert measure.notch_depth(frequency, gain) == pytest.approx(12.0, abs=1e-9)
 
 
+def test_minimum_frequency_between_sweep_points():
+    frequency = np.linspace(0.9e9, 1.6e9, 71)
+    gain = 10 + ((frequency - 1.2345e9) / 1e8) ** 2
+    assert measure.minimum_frequency(frequency, gain) == pytest.approx(1.2345e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("centre", [1.1e9, 1.4e9])
+def test_minimum_frequency_picks_the_deeper_of_two_dips(centre):
+    frequency = np.linspace(0.9e9, 1.6e9, 701)
+    other = 2.5e9 - centre
+    gain = 15 - 8 * np.exp(-((frequency - centre) / 3e7) ** 2) - 4 * np.exp(-((frequency - other) / 3e7) ** 2)
+    assert measure.minimum_frequency(frequency, gain) == pytest.approx(centre, rel=1e-4)
+
+
+def test_minimum_frequency_ignores_points_outside_the_search():
+    frequency = np.linspace(0.5e9, 2e9, 151)
+    gain = np.where(frequency < 1e9, -20.0, ((frequency - 1.2e9) / 1e8) ** 2)
+    assert measure.minimum_frequency(frequency, gain) == pytest.approx(1.2e9, rel=1e-6)
+
+
+def test_minimum_frequency_fails_when_sweep_misses_the_search():
+    frequency = np.linspace(1.1e9, 2e9, 91)
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.minimum_frequency(frequency, np.zeros(91))
+
+
 # stability
 
 def test_rollett_k_and_mu_of_matched_pad():
@@ -446,3 +472,57 @@ def test_mc_without_a_2ghz_row_fails(tmp_path):
                  {"vp": np.array([1, 1j]), "vn": np.array([-1, -1j])})
     with pytest.raises(MeasureError, match="one row"):
         measure.mc_figures(tmp_path)
+
+
+# enable toggled during the tones
+
+def ramp_db(time, edge, duration, before, after):
+    share = np.clip((time - edge) / duration, 0.0, 1.0)
+    return before + (after - before) * share
+
+
+def enable_file(path):
+    time = nonuniform_time(200e-9, 5e-12)
+    on, off = [12.0, 3.0, 11.0], [13.0, 12.5, 12.0]
+    source_amplitude = 0.02
+    vout = np.zeros(len(time))
+    for index, (frequency, phase) in enumerate(zip(TONES, [40.0, 80.0, -60.0])):
+        gain = np.where(time < 140e-9,
+                        ramp_db(time, 40e-9, 30e-9, on[index], off[index]),
+                        ramp_db(time, 140e-9, 10e-9, off[index], on[index]))
+        amplitude = source_amplitude / 2 * 10 ** (gain / 20)
+        vout += amplitude * np.cos(2 * np.pi * frequency * time + np.radians(phase))
+    write_wrdata(path, "time", time, {
+        "vout": vout,
+        "vsrc": tone_sum(time, [source_amplitude] * 3, [0.0, 0.0, 0.0]),
+    })
+
+
+ENABLE_ARGUMENTS = ["--states", "20e-9", "40e-9", "120e-9", "140e-9", "180e-9", "200e-9",
+                    "--edges", "40e-9", "140e-9"]
+
+
+def test_enable_bench(tmp_path):
+    enable_file(tmp_path / "enable.dat")
+    result = run_cli("enable", str(tmp_path), *ENABLE_ARGUMENTS, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["rejection_on_db"] == pytest.approx(8.0, abs=0.02)
+    assert figures["rejection_off_db"] == pytest.approx(-0.5, abs=0.02)
+    assert figures["rejection_again_db"] == pytest.approx(8.0, abs=0.02)
+    assert figures["wanted_gain_off_db"] == pytest.approx(12.0, abs=0.02)
+    # halfway along a 1 dB ramp of 30 ns after the fall and of 10 ns after the
+    # rise, plus half of the 5 ns window, plus up to two 1 ns slide steps
+    assert 17.5 <= figures["settle_fall_ns"] <= 19.5
+    assert 7.5 <= figures["settle_rise_ns"] <= 9.5
+
+
+def test_enable_bench_fails_with_edges_inside_a_state(tmp_path):
+    enable_file(tmp_path / "enable.dat")
+    arguments = ENABLE_ARGUMENTS[:-2] + ["30e-9", "140e-9"]
+    assert measure.main(["enable", str(tmp_path), *arguments]) == 1
+
+
+def test_enable_bench_fails_without_states(tmp_path):
+    enable_file(tmp_path / "enable.dat")
+    assert measure.main(["enable", str(tmp_path), "--edges", "40e-9", "140e-9"]) == 1
