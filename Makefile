@@ -5,7 +5,7 @@ SEED ?=
 TEMP ?=
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CORNERS := typical slow fast
@@ -47,7 +47,8 @@ tune:
 # the shortest benches at the crossings of the specification's ranges, run outside ci
 CROSSINGS := ss_cold_bcs,ff_hot_wcs,ff_hot_low,tt_bcs,tt_wcs
 crossings:
-	signoff sim signoff/crossings/caudal_notch_crossings.toml op switch sparams --corner $(CROSSINGS) --at notch=1 --at indq=0 --at biased=0 --out build/signoff/crossings
+	-signoff sim signoff/crossings/caudal_notch_crossings.toml op switch --corner $(CROSSINGS) --out build/signoff/crossings/op
+	-signoff sim signoff/crossings/caudal_notch_crossings.toml sparams --corner $(CROSSINGS) --at notch=1 --at indq=0 --at biased=0 --out build/signoff/crossings/sparams
 
 # the op bench over the supply range at slow_cold, run outside ci
 vdd-sweep:
@@ -56,6 +57,7 @@ vdd-sweep:
 # the core in magic, its gds mended with the rppd blocking layer
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/lna_core.gds build/layout/lna_core_mended.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	test -s build/layout/lna_core.gds || { echo "layout: magic wrote no lna_core.gds" >&2; exit 1; }

@@ -2,6 +2,9 @@ caudal_notch enable toggled while three tones are present
 .include cells/caudal_notch.spice
 .include benches/board.spice
 
+* klu solves the extracted core several times faster than the default sparse solver
+.option klu
+
 * en rises after power-up, falls at 0.85 us and rises again at 0.95 us, with 50 ps edges
 vsupply supply 0 pwl(0 0 20n {vdd})
 ven enable 0 pwl(0 0 0.5u 0 0.50005u {vdd} 0.85u {vdd} 0.85005u 0 0.95u 0 0.95005u {vdd})

@@ -1,6 +1,9 @@
 caudal_notch power-up, enable and three tones
 .include cells/caudal_notch.spice
 .include benches/board.spice
+
+* klu solves the extracted core several times faster than the default sparse solver
+.option klu
 .param notch=1
 
 * supply ramp, enable once the bias has settled

@@ -1,6 +1,9 @@
 caudal_notch replica bias loop, step of iref
 .include cells/caudal_notch.spice
 .include benches/board.spice
+
+* klu solves the extracted core several times faster than the default sparse solver
+.option klu
 .param iref_step=1u
 
 vsupply supply 0 pwl(0 0 20n {vdd})

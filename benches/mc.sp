@@ -1,6 +1,9 @@
 caudal_notch output balance at 2 ghz
 .include cells/caudal_notch.spice
 .include benches/board.spice
+
+* klu solves the extracted core several times faster than the default sparse solver
+.option klu
 .param notch=1
 
 vsupply supply 0 {vdd}

@@ -17,10 +17,14 @@ rlp rfout_p 0 50 noisy=0
 rln rfout_n 0 50 noisy=0
 
 .control
-noise v(rfout_p, rfout_n) vemf lin 839 0.824e9 2.5e9
-setplot noise1
+* one sweep a band, each with its edges on the grid
 set wr_singlescale
 set wr_vecnames
-wrdata noise.dat inoise_spectrum onoise_spectrum
+noise v(rfout_p, rfout_n) vemf lin 18 0.824e9 0.96e9
+setplot noise1
+wrdata noise_low.dat inoise_spectrum onoise_spectrum
+noise v(rfout_p, rfout_n) vemf lin 94 1.57e9 2.5e9
+setplot noise3
+wrdata noise_high.dat inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -2,6 +2,9 @@ caudal_notch operating point after power-up
 .include cells/caudal_notch.spice
 .include benches/board.spice
 
+* klu solves the extracted core several times faster than the default sparse solver
+.option klu
+
 vsupply supply 0 pwl(0 0 20n {vdd})
 ven en 0 {vdd}
 xboard rfin_p rfin_n rfout_p rfout_n en supply board

@@ -1,6 +1,9 @@
 caudal_notch s-parameters, four single-ended ports
 .include cells/caudal_notch.spice
 .include benches/board.spice
+
+* klu solves the extracted core several times faster than the default sparse solver
+.option klu
 .param notch=1 indq=0 biased=0
 
 vsupply supply 0 {vdd}

@@ -1,6 +1,9 @@
 caudal_notch on resistance of the switches s and s3
 .include cells/caudal_notch.spice
 .include benches/board.spice
+
+* klu solves the extracted core several times faster than the default sparse solver
+.option klu
 .param notch=1
 
 * the tank and trap inductors are opened at rf, so each switch is alone between its nets
@@ -11,6 +14,9 @@ ven en 0 {vdd}
 xboard rfin_p rfin_n rfout_p rfout_n en supply board
 rsp rfin_p 0 50
 rsn rfin_n 0 50
+* dc returns only, so no load sits in parallel with s3
+rlp rfout_p 0 1meg
+rln rfout_n 0 1meg
 
 * test currents into b_p (s) and into t1_p (s3)
 itank xboard.xdut.b_n xboard.xdut.b_p dc 0 ac 1

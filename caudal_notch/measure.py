@@ -285,10 +285,21 @@ def sparams_figures(directory):
 
 
 def noise_figures(directory, rs=100.0):
-    frequency, vectors = read_wrdata(Path(directory) / "noise.dat", "frequency", ["inoise_spectrum"])
-    inoise = vectors["inoise_spectrum"]
-    if np.iscomplexobj(inoise):
-        raise MeasureError("inoise_spectrum is complex, expected a real vector")
+    # one file a sweep (noise.dat, or noise_low.dat and noise_high.dat), joined in frequency
+    paths = sorted(Path(directory).glob("noise*.dat"))
+    if not paths:
+        raise MeasureError(f"{directory}: no noise*.dat file")
+    frequencies, spectra = [], []
+    for path in paths:
+        frequency, vectors = read_wrdata(path, "frequency", ["inoise_spectrum"])
+        if np.iscomplexobj(vectors["inoise_spectrum"]):
+            raise MeasureError(f"{path.name}: inoise_spectrum is complex, expected a real vector")
+        frequencies.append(frequency)
+        spectra.append(vectors["inoise_spectrum"])
+    frequency = np.concatenate(frequencies)
+    order = np.argsort(frequency, kind="stable")
+    frequency = frequency[order]
+    inoise = np.concatenate(spectra)[order]
     nf = noise_figure_db(inoise, rs=rs)
     return {
         "nf_low_db": band_max(frequency, nf, LOW_BAND),

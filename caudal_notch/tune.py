@@ -17,14 +17,17 @@ from scipy.optimize import minimize
 CONFIG = "signoff/caudal_notch.toml"
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
 
-# name, start, lower and upper bound, in henry; the inductors outside the core
+TOP = Path("cells/caudal_notch.spice")
+
+# name, lower and upper bound, in henry; the inductors outside the core, which
+# start from their values in the top level
 PARAMETERS = (
-    ("l_g", 4.69e-9, 2e-9, 8e-9),
-    ("l_s", 0.707e-9, 0.3e-9, 1.5e-9),
-    ("l_d", 25e-9, 10e-9, 25e-9),
-    ("l_1", 3.54e-9, 2e-9, 6e-9),
-    ("l_2", 3.5e-9, 2e-9, 6e-9),
-    ("l_3", 1.31e-9, 0.8e-9, 3e-9),
+    ("l_g", 2e-9, 8e-9),
+    ("l_s", 0.3e-9, 1.5e-9),
+    ("l_d", 10e-9, 25e-9),
+    ("l_1", 2e-9, 6e-9),
+    ("l_2", 2e-9, 6e-9),
+    ("l_3", 0.8e-9, 3e-9),
 )
 
 AIMS = {
@@ -97,9 +100,22 @@ def soft_minimum(values):
     return least - SOFTNESS * math.log(np.sum(np.exp(-(values - least) / SOFTNESS)))
 
 
+def top_values(path=TOP):
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.startswith(".param"):
+            for item in line.split()[1:]:
+                name, _, text = item.partition("=")
+                values[name] = float(text.rstrip("n")) * 1e-9 if text.endswith("n") else float(text)
+    missing = [name for name, _, _ in PARAMETERS if name not in values]
+    if missing:
+        raise TuneError(f"{path}: no .param value for {', '.join(missing)}")
+    return {name: values[name] for name, _, _ in PARAMETERS}
+
+
 def to_values(point):
     values = {}
-    for (name, _, lower, upper), coordinate in zip(PARAMETERS, point):
+    for (name, lower, upper), coordinate in zip(PARAMETERS, point):
         # a sine map keeps every trial inside its bounds
         values[name] = lower + (upper - lower) * (1 + math.sin(coordinate)) / 2
     return values
@@ -107,7 +123,7 @@ def to_values(point):
 
 def to_point(values):
     point = []
-    for name, _, lower, upper in PARAMETERS:
+    for name, lower, upper in PARAMETERS:
         share = (values[name] - lower) / (upper - lower)
         point.append(math.asin(min(max(2 * share - 1, -1.0), 1.0)))
     return np.array(point)
@@ -119,10 +135,13 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=8)
     parser.add_argument("--out", type=Path, default=Path("build/tune"))
     parser.add_argument("--start", nargs="*", default=[], metavar="NAME=VALUE",
-                        help="start values in place of the ones above")
+                        help="start values in place of the top level's")
     arguments = parser.parse_args(argv)
 
-    start = {name: value for name, value, _, _ in PARAMETERS}
+    try:
+        start = top_values()
+    except TuneError as error:
+        sys.exit(f"tune: {error}")
     for item in arguments.start:
         name, _, text = item.partition("=")
         if name not in start:

@@ -5,7 +5,7 @@
 .subckt lna_core rfin_p rfin_n in_p in_n g_p g_n s_p s_n d_p d_n x_p x_n a_p a_n b_p b_n
 + t1_p t2_p t1_n t2_n rfout_p rfout_n vg1 vcas vsink en vdd vss
 * input dc blocks
-xcinp rfin_p in_p cap_cmim w=78u l=78u
+xcinp rfin_p in_p cap_cmim w=78u l=78u ; 9.1 pf, 21 ohm at 824 mhz, which lg absorbs in the match
 xcinn rfin_n in_n cap_cmim w=78u l=78u
 
 xinp g_p s_p x_p d_p vg1 vcas vdd vss input_stage
@@ -15,8 +15,8 @@ xoutp d_p o_p g_p t1_p t2_p rfout_p enb vsink vdd vss output_buffer
 xoutn d_n o_n g_n t1_n t2_n rfout_n enb vsink vdd vss output_buffer
 
 * supply decoupling
-xcdec1 vdd vss cap_cmim w=75u l=75u
+xcdec1 vdd vss cap_cmim w=75u l=75u ; 8.4 pf each, with the damped branch 29 pf across the supply
 xcdec2 vdd vss cap_cmim w=75u l=75u
-xcdamp vdd damp cap_cmim w=90u l=90u ; with rdamp, damps the bond wires against the decoupling
-xrdamp damp vss vss rsil w=10u l=3u
+xcdamp vdd damp cap_cmim w=90u l=90u ; 12 pf, with rdamp damps the bond wires against the decoupling
+xrdamp damp vss vss rsil w=10u l=3u ; about 3 ohm with its contacts, near the bond wires' 6 ohm at 1 ghz
 .ends lna_core

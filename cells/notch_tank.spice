@@ -10,7 +10,7 @@ xs1 mp sg mn vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=
 xs2 mp sg mn vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
 xs3 mp sg mn vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
 xs4 mp sg mn vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
-xrmp mp vss vss rppd w=0.5u l=9u ; channel held at 0 v, so the gate drive is the whole supply
+xrmp mp vss vss rppd w=0.5u l=9u ; 4.7 kohm holds the channel at 0 v, so the gate drive is the whole supply
 xrmn mn vss vss rppd w=0.5u l=9u
 
 * enable buffer
@@ -19,10 +19,4 @@ xinv1p enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u 
 xinv2n enbuf enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xinv2p enbuf enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xrsg enbuf sg vss rppd w=0.5u l=9u ; gate resistor keeps the buffer off the rf path
-
-* wire loads
-xwap ap vss cparasitic c=30f
-xwan an vss cparasitic c=30f
-xwbp bp vss cparasitic c=30f
-xwbn bn vss cparasitic c=30f
 .ends notch_tank

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. A second review of the plan followed, also by reading alone, and its cases (C1 to C4 below) were each run once against the first-cut schematic. Each row names the failing case, its severity, the fix, and the bench, row or test that covers it. Rows of the sign-off configuration are named as they stand in ``signoff/caudal_notch.toml`` and its locked limits.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. A second review of the plan followed, also by reading alone, and its cases (C1 to C4 below) were each run once against the first-cut schematic. A third review read the first-cut netlists and benches and ran single benches at single corners (D1 to D13 below) before the core was drawn. Each row names the failing case, its severity, the fix, and the bench, row or test that covers it. Rows of the sign-off configuration are named as they stand in ``signoff/caudal_notch.toml`` and its locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,68 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - minor
      - The stability rows are repeated with inductor losses that keep Q at 8 or more from 2.5 to 10 GHz (bench parameter ``indq = 1``).
      - sparams ``stability_high_q`` and ``stability_cm_high_q`` with the notch on and off, at every corner.
+   * - D1
+     - Every MOS ran on the kit's low-frequency model (rfmode=0), with no gate or substrate resistance. With rfmode=1 on the schematic, NF over 1.57 to 2.5 GHz read 5.39 dB at typical, largely from the per-instance gate offset that the extraction divides by the finger count.
+     - serious
+     - M1 and M2 carry rfmode=1, so the extracted core is simulated finger by finger with the kit's RF model on those fingers. M3, M4 and the switches stay on rfmode=0.
+     - noise ``nf_low`` and ``nf_high`` at every corner on the extracted core; the noise contributions in ``doc/runs.rst``.
+   * - D2
+     - The S21 minimum lay at 1.16 to 1.28 GHz over the corners, so the depth at 1.25 GHz was 6.65 dB at slow_cold before any wiring capacitance.
+     - serious
+     - The lumped inductors are set by a search that maximises the least margin over the four corners, depth at 1.25 GHz included, which staggers the tank and the trap. The frequency of the minimum is printed by the sparams bench (``notch_minimum_ghz``).
+     - sparams ``notch`` at every corner on the extracted core, and the row of ``signoff/lna_core.toml``.
+   * - D3
+     - At ss, 1.08 V, -20 C with bcs passives M1 took 5.16 mA, and at ff, 1.32 V, 85 C with wcs 7.34 mA. The NMOS and PMOS mirrors between iref and the replica lost current at low drain voltage, and the replica's rsil source resistor followed the corner and temperature.
+     - serious
+     - iref feeds the replica stack directly and splits evenly with a copy of it that sinks the level-shift current, so no mirror sits between iref and M1. The source resistors are rppd, which drifts little with temperature. The bias copy for vcas and vsink stays uncascoded so the mirror cannot rest at zero.
+     - op ``m1_current`` and ``headroom`` at every corner; the crossings in ``doc/runs.rst``, where three crossings miss 50 mV of headroom and are listed there.
+   * - D4
+     - The least differential K (1.41 at 0.5 GHz) lay where the inductor model's Q is 6, so its loss held K up.
+     - moderate
+     - A third loss case (bench parameter ``indq = 2``) keeps Q at 7.2 or more from 0.1 to 0.9 GHz.
+     - sparams ``stability_low_band_q`` and ``stability_cm_low_band_q``, notch on and off, at every corner.
+   * - D5
+     - The replica loop drives two 4.7 kohm gate feeds into the gate network and its stability was never shown.
+     - moderate
+     - A loop bench steps iref by 10 % after power-up.
+     - loop ``bias_loop_overshoot`` (at most 10 %) and ``bias_loop_settling`` (at most 500 ns) at every corner.
+   * - D6
+     - en was never toggled while signal was present.
+     - moderate
+     - An enable bench drops en during the tones and raises it again.
+     - enable ``enable_rejection_on``, ``enable_rejection_off``, ``enable_rejection_again``, ``enable_settling_fall`` and ``enable_settling_rise`` at every corner.
+   * - D7
+     - Magic's cap_cmim generator stops at 30 um a side, and the first cut held 167,100 um2 of MIM, 96 % of the recommended whole-chip MIM area (MIM.gR).
+     - serious for layout
+     - Every MIM above 30 um is an array of units with strapped plates. C_b fell from 30 to 10 pF and C_fb from 9.6 to 3.75 pF, and the decoupling from 53 to 29 pF, with the inductors retuned. The core's MIM area is printed by the layout step.
+     - ``signoff/lna_core.toml`` DRC and LVS; the MIM area in the README.
+   * - D8
+     - The passive values came from a search that was not in the repository.
+     - minor
+     - The inductor search is ``caudal_notch/tune.py`` (``make tune``), with its objective in its first lines.
+     - its last run in ``doc/runs.rst``.
+   * - D9
+     - Reasons were missing beside some sizes, and op printed only the least saturation margin.
+     - minor
+     - Reasons stand beside C_in, C_fb, C_out, S3, the decoupling and the returns. op prints the margin of M1, M2, M3, M4 and lna_bias as figures of their own.
+     - op ``margin_m1_mv`` to ``margin_bias_mv``, read at every corner.
+   * - D10
+     - An extracted core has one device per finger, and the function deck forced 20 ps steps through 1.5 us of power-up, about 35 minutes a run.
+     - serious
+     - The transient benches let the step grow until the tones, the tones start at 0.8 us and en rises at 0.5 us. vcas has a start-up pull-up and a 70 uA leg, so the bias settles within about 0.6 us at slow_cold.
+     - the extracted run times in ``doc/runs.rst``; CI time.
+   * - D11
+     - lna_bias, which stays a schematic, had no estimated wire loads.
+     - minor
+     - Its nets carry cparasitic loads.
+     - reading of ``cells/lna_bias.spice``.
+   * - D12
+     - With the layout key, faults that patch cells/*.spice no longer reach the simulation.
+     - serious
+     - Circuit faults in the core patch the layout scripts and the schematic together and rebuild with ``make layout``. The dropped M3 finger is a fault of ``signoff/lna_core.toml`` that fails LVS.
+     - the faults check of both configurations.
+   * - D13
+     - op read device internals, which the extraction renumbers.
+     - serious
+     - op reads branch currents of the lumped inductors and the core's net voltages, and takes saturation margins from one-finger kit devices driven to the core's terminal voltages. Ron of S and S3 comes from an AC bench with the tank and trap inductors opened.
+     - op rows and switch ``ron_s`` and ``ron_s3`` at every corner on the extracted core.

@@ -1,45 +1,109 @@
 Runs outside CI
 ===============
 
-These runs are longer or wider than the sign-off run and were made once on the schematics of this revision. Each names its command.
+These runs are longer or wider than the sign-off run. Each names its command and whether it ran on the schematics or on the extracted core.
+
+Inductor search
+---------------
+
+``make tune`` runs ``caudal_notch/tune.py``. It varies L_g, L_s, L_D, L1, L2 and L3 by Nelder-Mead and, for each trial, runs sparams and noise at the four corners with the notch on. Its objective is the least margin, over the four corners, of S21 above 11 dB, notch depth above 8 dB, S11 below -9 dB and NF below 4.2 dB at typical and 4.8 dB elsewhere, taken as a soft minimum with a 0.2 dB width. L_D is bounded at 25 nH and the others at 0.3 to 8 nH.
+
+The last run was on the schematics, with wire loads, after C_b, C_fb and the decoupling were cut. It started from the first cut's inductors and made 120 trials. The best trial set L_g 4.74 nH, L_s 0.573 nH, L_D 24.9 nH, L1 3.77 nH, L2 4.3 nH and L3 1.37 nH, which are now in ``cells/caudal_notch.spice``. Its least margin was -0.07 dB, on S21 over 1.57 to 2.5 GHz at fast_cold (10.93 dB). The next were S11 over 824 to 960 MHz at slow_hot (0.00 dB), NF over 1.57 to 2.5 GHz at slow_hot (0.06 dB) and notch depth at slow_cold (0.18 dB). The search trades notch depth at the slow corners against S21 at the top of the high band at fast_cold, so the S21 minimum between 1.0 and 1.5 GHz sits at 1.30 GHz at typical: the slow corners move it down further than fast_cold moves it up.
+
+Crossings
+---------
+
+``make crossings`` runs op, switch and sparams (notch on) on the schematics at the crossings of the specification's ranges. The corners are defined in ``signoff/crossings/caudal_notch_crossings.toml``, which adds them to the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - M1 current
+     - Headroom
+     - Ron of S
+     - S21 low / high
+     - Notch
+     - S11 low / high
+     - K
+   * - ss, 1.08 V, -20 C, bcs passives
+     - 5.72 mA
+     - 35.8 mV (xm1s)
+     - 1.59 ohm
+     - 11.91 / 10.62 dB
+     - 8.34 dB
+     - -9.82 / -10.60 dB
+     - 1.49
+   * - ff, 1.32 V, 85 C, wcs passives
+     - 6.10 mA
+     - -23.9 mV (xm2s)
+     - 1.39 ohm
+     - 12.28 / 13.34 dB
+     - 8.58 dB
+     - -9.48 / -13.68 dB
+     - 1.53
+   * - ff, 1.08 V, 85 C, typical passives
+     - 5.94 mA
+     - 31.7 mV (xm2s)
+     - 1.70 ohm
+     - 11.99 / 11.88 dB
+     - 13.04 dB
+     - -9.09 / -14.33 dB
+     - 1.58
+   * - tt, 1.2 V, 27 C, bcs passives
+     - 5.80 mA
+     - 55.8 mV
+     - 1.36 ohm
+     - 11.73 / 10.28 dB
+     - 8.81 dB
+     - -9.49 / -11.20 dB
+     - 1.53
+   * - tt, 1.2 V, 27 C, wcs passives
+     - 5.99 mA
+     - 86.8 mV
+     - 1.36 ohm
+     - 12.70 / 13.70 dB
+     - 8.47 dB
+     - -10.00 / -12.63 dB
+     - 1.49
+
+Every locked row holds at every crossing, and M1 stays within 5 % of 6 mA. The headroom row (50 mV) is missed at three crossings, and these stay listed here:
+
+- At ff, 85 C the level-shift copy xm2s of lna_bias leaves saturation (-23.9 mV at 1.32 V with wcs, 31.7 mV at 1.08 V). Its drain sits at vg1, which is lowest at ff and hot, while the cascode node of the copy is highest there. M1 still takes 6.10 and 5.94 mA, within 2 % of 6 mA.
+- At ss, -20 C with bcs passives M1 is 41.4 mV above saturation, and its copies in lna_bias 35.8 mV (xm1s) and 40.6 mV (xm1r). The cascode node x sits at 216 mV there, because the vcas leg's resistor is at its low end.
 
 Mismatch, 200 samples
 ---------------------
 
-``make mc SEED=3`` runs 200 mismatch samples at typical from seed 3. The 3 sigma gain imbalance about the mean is 0.13 dB and the 3 sigma phase imbalance 0.55 degrees, inside the 0.15 dB and 1.5 degree targets of the budget.
+``make mc SEED=3`` runs 200 mismatch samples at typical from seed 3, on the schematics. The 3 sigma gain imbalance about the mean is 0.14 dB and the 3 sigma phase imbalance 0.68 degrees, inside the 0.15 dB and 1.5 degree targets of the budget.
 
 Supply sweep at slow_cold
 -------------------------
 
-``make vdd-sweep`` runs the op bench at slow_cold with vdd at 1.0, 1.08, 1.2 and 1.32 V.
+``make vdd-sweep`` runs the op bench at slow_cold with vdd at 1.0, 1.08, 1.2 and 1.32 V, on the schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - vdd
-     - headroom
+     - Headroom
      - M1 current
-     - Ron of S
+     - M3 current
    * - 1.0 V
-     - 33.9 mV
-     - 5.33 mA
-     - 1.79 ohm
+     - 27.5 mV (M4)
+     - 5.89 mA
+     - 2.69 mA
    * - 1.08 V
-     - 89.0 mV
-     - 5.52 mA
-     - 1.50 ohm
+     - 62.5 mV
+     - 5.91 mA
+     - 2.95 mA
    * - 1.2 V
-     - 105.1 mV
-     - 5.74 mA
-     - 1.22 ohm
-   * - 1.32 V
-     - 119.5 mV
+     - 83.9 mV
      - 5.93 mA
-     - 1.05 ohm
+     - 3.31 mA
+   * - 1.32 V
+     - 102.8 mV
+     - 5.95 mA
+     - 3.64 mA
 
-Over the specified supply range every core and bias device is at least 89 mV above saturation. At 1.0 V, below that range, the least margin falls to 34 mV and M1 runs 11 % below its 6 mA design value.
-
-Not run yet
------------
-
-The crossings of the specification (ss at 1.08 V and -20 C with bcs passives, ff at 1.32 V and 85 C with wcs, ff at 1.08 V and 85 C, and typical transistors with bcs and wcs passives) have not been run. They stand in the pending list.
+Over the specified supply range every core and bias device is at least 62 mV above saturation and M1 moves by 0.7 %. At 1.0 V, below that range, M4 keeps 27.5 mV.

@@ -451,6 +451,37 @@ def test_sparams_sweep_short_of_stability_range(tmp_path):
         measure.sparams_figures(tmp_path)
 
 
+def test_noise_from_one_sweep_a_band(tmp_path):
+    thermal = 4 * 1.380649e-23 * 290 * 100
+    low = np.linspace(0.824e9, 0.96e9, 18)
+    high = np.linspace(1.57e9, 2.5e9, 94)
+    # the source is noiseless, so an added noise of 1 and 3 times its own reads 3 and 6 dB;
+    # rising over the low band and falling over the high one
+    low_factor = np.linspace(1, 3, len(low))
+    high_factor = np.linspace(3, 1, len(high))
+    write_wrdata(tmp_path / "noise_low.dat", "frequency", low, {
+        "inoise_spectrum": np.sqrt(low_factor * thermal), "onoise_spectrum": np.ones(len(low))})
+    write_wrdata(tmp_path / "noise_high.dat", "frequency", high, {
+        "inoise_spectrum": np.sqrt(high_factor * thermal), "onoise_spectrum": np.ones(len(high))})
+    figures = measure.noise_figures(tmp_path)
+    assert figures["nf_low_db"] == pytest.approx(10 * math.log10(4))
+    assert figures["nf_high_db"] == pytest.approx(10 * math.log10(4))
+
+
+def test_noise_with_the_high_band_missing_fails(tmp_path):
+    thermal = 4 * 1.380649e-23 * 290 * 100
+    low = np.linspace(0.824e9, 0.96e9, 18)
+    write_wrdata(tmp_path / "noise_low.dat", "frequency", low, {
+        "inoise_spectrum": np.full(len(low), math.sqrt(2 * thermal)), "onoise_spectrum": np.ones(len(low))})
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.noise_figures(tmp_path)
+
+
+def test_noise_without_a_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no noise"):
+        measure.noise_figures(tmp_path)
+
+
 def test_noise_sweep_missing_band_edge_exits_nonzero(tmp_path):
     frequency = np.linspace(830e6, 3e9, 100)
     write_wrdata(tmp_path / "noise.dat", "frequency", frequency, {

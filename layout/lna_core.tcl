@@ -1,0 +1,448 @@
+# an earlier gds must not survive a failed run
+file delete -force lna_core.gds
+
+set ::assembling 1
+set lna_core_dir [file dirname [file normalize [info script]]]
+foreach block {lna_input lna_tank lna_output} {
+    source [file join $lna_core_dir $block.tcl]
+}
+
+# mim arrays, unit side in um and units per side
+set core_cin_unit 26
+set core_cin_count 3
+set core_dec_unit 25
+set core_dec_count 3
+set core_damp_unit 30
+set core_damp_count 3
+
+namespace eval lna_core {
+    # floorplan in um: input bottom, input to tank gap, channel beside the tank,
+    # pin overhang past the output blocks
+    variable band 112.0
+    variable gap 2.0
+    variable channel 30.0
+    variable margin 3.0
+
+    # channel columns of the p half, left and right x
+    variable vss_column {-100.0 -96.0}
+    variable a_column {-108.0 -104.0}
+    variable b_column {-114.0 -110.0}
+    variable x_column {-119.0 -116.0}
+    variable d_column {-126.0 -122.0}
+    variable o_column {-130.0 -128.0}
+    variable enb_column {-129.0 -127.0}
+    variable vdd_column {-130.0 -124.0}
+
+    # magic refuses an exact copy on top of another, so every mim starts in its own spot
+    variable spot 0
+}
+
+proc lna_core::rect {layers x1 y1 x2 y2} {
+    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    foreach layer $layers {
+        paint $layer
+    }
+}
+
+# the p half as given, the n half mirrored about x = 0
+proc lna_core::pair {layers x1 y1 x2 y2} {
+    rect $layers $x1 $y1 $x2 $y2
+    rect $layers [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+# metal on every level from one to the other, each via on the one inner box.
+# Topvia1 sits 0.45 um inside, since it needs 0.42 um of topmetal1 around it.
+proc lna_core::stack {x1 y1 x2 y2 from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set inset [expr {$level == 5 ? 0.45 : 0.1}]
+        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc lna_core::stack_pair {x1 y1 x2 y2 from to} {
+    stack $x1 $y1 $x2 $y2 $from $to
+    stack [expr {-$x2}] $y1 [expr {-$x1}] $y2 $from $to
+}
+
+proc lna_core::pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+    lappend ::lna_core_pins [list $name $x1 $y1 $x2 $y2]
+}
+
+proc lna_core::pin_pair {name layer x1 y1 x2 y2} {
+    pin ${name}_p $layer $x1 $y1 $x2 $y2
+    pin ${name}_n $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+# pin box of a block in its own coordinates
+proc lna_core::block_pin {cell name} {
+    load $cell
+    select top cell
+    findlabel $name
+    set bounds [box values]
+    load lna_core
+    return $bounds
+}
+
+# mim array with its lower left corner at x y, plates filled solid
+proc lna_core::mim {name unit count x y} {
+    variable spot
+    incr spot
+    box values 2000 [expr {$spot * 200}] 2000 [expr {$spot * 200}]
+    magic::gencell sg13g2::cap_cmim $name w $unit l $unit nx $count ny $count
+    select cell $name
+    move to [format %.3f $x] [format %.3f $y]
+    set bounds [box values]
+    select clear
+    lassign $bounds left bottom right top
+    rect metal5 $left $bottom $right $top
+    rect metal6 [expr {$left + 0.8}] $bottom [expr {$right - 0.8}] $top
+    return $bounds
+}
+
+# o from the follower output down the channel to the input's rf end, on
+# metal3; side -1 draws the p half, 1 the n half
+proc lna_core::route_o {side out_pin in_pin} {
+    variable o_column
+    lassign $out_pin out_x1 out_y1 out_x2 out_y2
+    lassign $in_pin in_x1 in_y1 in_x2 in_y2
+    lassign $o_column left right
+    foreach {x1 y1 x2 y2} [list \
+            [expr {$out_x2 - 0.6}] $out_y1 $right $out_y2 \
+            $left $in_y1 $right $out_y2 \
+            $left $in_y1 $in_x1 $in_y2] {
+        if {$side > 0} {
+            rect metal3 [expr {-$x2}] $y1 [expr {-$x1}] $y2
+        } else {
+            rect metal3 $x1 $y1 $x2 $y2
+        }
+    }
+}
+
+proc draw_lna_core {} {
+    global core_cin_unit core_cin_count core_dec_unit core_dec_count
+    global core_damp_unit core_damp_count
+    foreach name {band gap channel margin vss_column a_column b_column x_column
+                  d_column o_column enb_column vdd_column} {
+        upvar #0 lna_core::$name $name
+    }
+    set saved_units [units]
+    units microns
+    snap internal
+
+    # a fresh cell, since load would read a stale lna_core.mag and its subcells from disk
+    if {[lsearch -exact [cellname list allcells] lna_core] < 0} {
+        cellname create lna_core
+    }
+
+    # block outlines and pins, in each block's own coordinates
+    foreach cell {lna_input lna_tank lna_output} {
+        load $cell
+        select top cell
+        set outline($cell) [box values]
+    }
+    load lna_core
+    set ::lna_core_pins {}
+    foreach name {s_p g_p x_p d_p o_p vg1 vcas} {
+        set input_pin($name) [lna_core::block_pin lna_input $name]
+    }
+    foreach name {a_p b_p enb en} {
+        set tank_pin($name) [lna_core::block_pin lna_tank $name]
+    }
+    foreach name {d o enb t1 t2 rfout vsink} {
+        set output_pin($name) [lna_core::block_pin lna_output $name]
+    }
+
+    # start empty
+    load lna_core
+    foreach name {xinput xtank xoutp xoutn xcinp xcinn xcdec1 xcdec2 xcdamp xrdamp} {
+        select clear
+        catch {select cell $name}
+        delete
+    }
+    box values -2000 -2000 3000 3000
+    select area
+    delete
+    select clear
+
+    # floorplan
+    set input_half [lindex $outline(lna_input) 2]
+    set input_height [lindex $outline(lna_input) 3]
+    set tank_half [lindex $outline(lna_tank) 2]
+    set output_width [lindex $outline(lna_output) 2]
+    set output_height [lindex $outline(lna_output) 3]
+    set y_input $band
+    set y_tank [expr {$band + $input_height + $gap}]
+    # the output sits just above the d row, so s, g and d leave under it
+    set y_output [expr {$band + ceil([lindex $input_pin(d_p) 3] + 2.9)}]
+    set x_output [expr {-$tank_half - $channel}]
+    set x_outer [expr {$x_output - $output_width}]
+    set edge [expr {$x_outer - $margin}]
+    set top [expr {$y_output + $output_height}]
+
+    # blocks
+    box values 0 0 0 0
+    getcell lna_input
+    identify xinput
+    move to [expr {-$input_half}] $y_input
+    box values 0 0 0 0
+    getcell lna_tank
+    identify xtank
+    move to [expr {-$tank_half}] $y_tank
+    box values 0 0 0 0
+    getcell lna_output
+    identify xoutp
+    move to $x_outer $y_output
+    box values 0 0 0 0
+    getcell lna_output
+    identify xoutn
+    sideways
+    move to [expr {-$x_output}] $y_output
+    select clear
+
+    # core pins of the blocks in core coordinates, p half
+    foreach name [array names input_pin] {
+        lassign $input_pin($name) x1 y1 x2 y2
+        set pin($name) [list $x1 [expr {$y1 + $y_input}] $x2 [expr {$y2 + $y_input}]]
+    }
+    foreach name [array names tank_pin] {
+        lassign $tank_pin($name) x1 y1 x2 y2
+        set pin(tank_$name) [list $x1 [expr {$y1 + $y_tank}] $x2 [expr {$y2 + $y_tank}]]
+    }
+    foreach name [array names output_pin] {
+        lassign $output_pin($name) x1 y1 x2 y2
+        set pin(out_$name) [list [expr {$x1 + $x_outer}] [expr {$y1 + $y_output}] \
+            [expr {$x2 + $x_outer}] [expr {$y2 + $y_output}]]
+    }
+
+    # decoupling and damping arrays on the bottom band
+    set damp_side [expr {$core_damp_count * ($core_damp_unit + 1.8) - 0.6}]
+    set damp [lna_core::mim xcdamp $core_damp_unit $core_damp_count [expr {-$damp_side / 2.0}] 14.0]
+    set dec1 [lna_core::mim xcdec1 $core_dec_unit $core_dec_count [expr {$x_outer + 4.0}] 14.0]
+    lassign $dec1 dec_left dec_bottom dec_right dec_top
+    set dec2 [lna_core::mim xcdec2 $core_dec_unit $core_dec_count [expr {-$dec_right}] 14.0]
+
+    # input dc blocks under the left and right output blocks
+    set cin_bottom 136.0
+    set cinp [lna_core::mim xcinp $core_cin_unit $core_cin_count [expr {$x_outer + 4.0}] $cin_bottom]
+    lassign $cinp cin_left cin_bottom cin_right cin_top
+    set cinn [lna_core::mim xcinn $core_cin_unit $core_cin_count [expr {-$cin_right}] $cin_bottom]
+
+    # rf input pins, bottom plate to metal4 and top plate down from topmetal1
+    set in_y1 [expr {$cin_top - 13.4}]
+    set in_y2 [expr {$cin_top - 3.4}]
+    lna_core::pair metal5 $edge $in_y1 [expr {$cin_left + 0.5}] $in_y2
+    lna_core::stack_pair $edge $in_y1 [expr {$edge + 5.0}] $in_y2 4 5
+    lna_core::pin_pair in metal4 $edge $in_y1 [expr {$edge + 5.0}] $in_y2
+    set rfin_y1 [expr {$in_y1 - 20.0}]
+    set rfin_y2 [expr {$in_y1 - 10.0}]
+    lna_core::pair metal6 $edge $rfin_y1 [expr {$cin_left + 3.0}] $rfin_y2
+    lna_core::stack_pair $edge $rfin_y1 [expr {$edge + 5.0}] $rfin_y2 4 6
+    lna_core::pin_pair rfin metal4 $edge $rfin_y1 [expr {$edge + 5.0}] $rfin_y2
+
+    # taps onto the input's side pins, metal3 pad to metal4
+    set tap_outer [expr {-$input_half - 4.0}]
+    foreach name {s_p g_p x_p d_p o_p} {
+        lassign $pin($name) x1 y1 x2 y2
+        lna_core::pair {metal3 metal4} $tap_outer $y1 [expr {$x1 + 1.0}] $y2
+        lna_core::pair via3 [expr {$tap_outer + 0.2}] [expr {$y1 + 0.1}] [expr {$x1 - 0.2}] [expr {$y2 - 0.1}]
+    }
+
+    # s and g straight out to the left edge under the output block
+    foreach name {s g} {
+        lassign $pin(${name}_p) x1 y1 x2 y2
+        lna_core::pair metal4 $edge $y1 $tap_outer $y2
+        lna_core::pin_pair $name metal4 $edge $y1 [expr {$edge + 4.0}] $y2
+    }
+
+    # d: metal3 under the x column, metal4 out to the edge and up to the follower gate
+    lassign $pin(d_p) x1 d_bottom x2 d_top
+    lassign $d_column d_left d_right
+    lna_core::pair metal3 $d_left $d_bottom $tap_outer $d_top
+    lna_core::pair via3 [expr {$d_left + 0.2}] [expr {$d_bottom + 0.2}] [expr {$d_right - 0.2}] [expr {$d_top - 0.2}]
+    lna_core::pair metal4 $edge $d_bottom $d_right $d_top
+    lna_core::pin_pair d metal4 $edge $d_bottom [expr {$edge + 4.0}] $d_top
+    lassign $pin(out_d) x1 y1 x2 y2
+    lna_core::pair metal4 $d_left $d_bottom $d_right $y2
+    lna_core::pair metal3 [expr {$x_output - 0.6}] $y1 $d_right $y2
+    lna_core::pair via3 [expr {$d_left + 0.2}] [expr {$y1 + 0.1}] [expr {$d_right - 0.2}] [expr {$y2 - 0.1}]
+
+    # o, kept apart so the two halves can be crossed in one place
+    lna_core::route_o -1 $pin(out_o) $pin(o_p)
+    lna_core::route_o 1 $pin(out_o) $pin(o_p)
+
+    # x up the channel to the top edge
+    lassign $pin(x_p) x1 y1 x2 y2
+    lassign $x_column left right
+    lna_core::pair metal4 $left $y1 $tap_outer $y2
+    lna_core::pair metal4 $left $y1 $right $top
+    lna_core::pin_pair x metal4 $left [expr {$top - 4.0}] $right $top
+
+    # a and b from the tank's side islands up to the top edge
+    foreach name {a b} {
+        lassign $pin(tank_${name}_p) x1 y1 x2 y2
+        lassign [set ${name}_column] left right
+        set mid [expr {($y1 + $y2) / 2.0}]
+        set half_height [expr {min(4.0, ($y2 - $y1) / 2.0)}]
+        lna_core::pair metal4 $left [expr {$mid - $half_height}] [expr {$x1 + 2.4}] [expr {$mid + $half_height}]
+        lna_core::pair metal4 $left [expr {$mid - $half_height}] $right $top
+        lna_core::pin_pair $name metal4 $left [expr {$top - 4.0}] $right $top
+    }
+
+    # enb from the tank on metal2, up to the output blocks
+    lassign $pin(tank_enb) x1 y1 x2 y2
+    lassign $enb_column left right
+    lna_core::pair metal2 $left $y1 [expr {-$tank_half + 1.0}] $y2
+    lassign $pin(out_enb) x1 out_y1 x2 out_y2
+    lna_core::pair metal2 $left $y1 $right $out_y2
+    lna_core::pair metal3 [expr {$x_output - 0.6}] $out_y1 $right $out_y2
+    lna_core::pair via2 [expr {$left + 0.1}] [expr {$out_y1 + 0.1}] [expr {$right - 0.1}] [expr {$out_y2 - 0.1}]
+
+    # output side pins, t2 widened outside the block
+    foreach name {t1 t2 rfout} {
+        lassign $pin(out_$name) x1 y1 x2 y2
+        lna_core::pair metal3 $edge $y1 $x2 $y2
+        if {$y2 - $y1 < 3.0} {
+            set y1 [expr {$y1 - 0.3}]
+            set y2 [expr {$y1 + 3.2}]
+        }
+        lna_core::pin_pair $name metal3 $edge $y1 $x1 $y2
+    }
+
+    # en straight up to the top edge
+    lassign $pin(tank_en) x1 y1 x2 y2
+    lna_core::rect metal3 -1.5 $y1 1.5 $top
+    lna_core::pin en metal3 -1.5 [expr {$top - 4.0}] 1.5 $top
+
+    # bias pins on the bottom edge
+    lassign $pin(vg1) x1 y1 x2 y2
+    lna_core::rect metal3 $x1 0 $x2 [expr {$y1 + 1.0}]
+    lna_core::pin vg1 metal3 [expr {$x2 - 3.0}] 0 $x2 4.0
+    lassign $pin(vcas) x1 y1 x2 y2
+    lna_core::rect metal3 $x1 0 $x2 [expr {$y1 + 1.0}]
+    set centre [expr {($x1 + $x2) / 2.0}]
+    lna_core::pin vcas metal3 [expr {$centre - 1.5}] 0 [expr {$centre + 1.5}] 4.0
+    lassign $pin(out_vsink) x1 y1 x2 y2
+    lna_core::pair metal3 $x1 10.0 $x2 [expr {$y1 + 2.0}]
+    lna_core::pair via3 [expr {$x1 + 0.1}] 10.1 [expr {$x2 - 0.1}] 11.9
+    lna_core::rect metal4 $x1 10.0 [expr {-$x1}] 12.0
+    lna_core::rect metal3 3.0 0 6.0 12.0
+    lna_core::rect via3 3.1 10.1 5.9 11.9
+    lna_core::pin vsink metal3 3.0 0 6.0 4.0
+
+    # vss: pins under the decoupling arrays, a bar from them to the input strap
+    set vss_x2 [expr {$dec_right - 4.0}]
+    lna_core::pair metal5 [expr {$dec_left + 0.2}] 0 $vss_x2 [expr {$dec_bottom + 1.0}]
+    lna_core::stack_pair [expr {$dec_left + 0.2}] 0 $vss_x2 8.0 4 5
+    lna_core::pin vss metal4 [expr {$dec_left + 0.2}] 0 $vss_x2 8.0
+    lna_core::pin vss metal4 [expr {-$vss_x2}] 0 [expr {-$dec_left - 0.2}] 8.0
+    set bar_bottom 100.0
+    set bar_top [expr {$y_input + 1.0}]
+    set bar_left [expr {$dec_right - 10.0}]
+    lna_core::pair metal4 $bar_left $bar_bottom [expr {-$input_half + 13.0}] $bar_top
+    lna_core::pair metal5 [expr {$bar_left + 1.0}] [expr {$dec_top - 0.5}] [expr {$dec_right - 1.0}] [expr {$bar_top - 4.0}]
+    lna_core::pair via4 [expr {$bar_left + 1.1}] [expr {$bar_bottom + 0.1}] [expr {$dec_right - 1.1}] [expr {$bar_top - 4.1}]
+
+    # vss column in topmetal1 from the bar up to the tank strap, output strap on metal5
+    lassign $vss_column left right
+    lna_core::stack_pair $left $bar_bottom $right $bar_top 4 6
+    lna_core::pair metal6 $left $bar_bottom $right [expr {$y_tank + 5.0}]
+    lna_core::stack_pair $left $y_tank $right [expr {$y_tank + 5.0}] 4 6
+    lna_core::stack_pair [expr {$x_output - 4.6}] [expr {$y_output + 0.2}] [expr {$x_output - 0.4}] [expr {$y_output + 4.8}] 4 5
+    lna_core::pair metal5 [expr {$x_output - 4.6}] $y_output $right [expr {$y_output + 5.0}]
+    lna_core::pair via5 [expr {$left + 0.45}] [expr {$y_output + 0.45}] [expr {$right - 0.45}] [expr {$y_output + 4.55}]
+
+    # damping resistor beside the damping array, with its own substrate tap
+    set res_x [expr {[lindex $damp 0] - 24.6}]
+    set res_y 60.0
+    box values 2000 0 2000 0
+    magic::gencell sg13g2::rsil xrdamp w 10 l 3 bar 0 res_diff_spacing 0.75 end_spacing 0.75 guard 0
+    select cell xrdamp
+    move to [format %.3f $res_x] [format %.3f $res_y]
+    select clear
+    set res_right [expr {$res_x + 10.0}]
+    lna_core::rect via2 [expr {$res_x + 0.2}] [expr {$res_y + 0.005}] [expr {$res_right - 0.2}] [expr {$res_y + 0.295}]
+    lna_core::rect via2 [expr {$res_x + 0.2}] [expr {$res_y + 3.405}] [expr {$res_right - 0.2}] [expr {$res_y + 3.695}]
+    lna_core::rect metal3 [expr {$res_x - 8.0}] [expr {$res_y - 1.1}] $res_right [expr {$res_y + 0.55}]
+    lna_core::rect metal4 [expr {$res_x - 12.0}] [expr {$res_y - 1.1}] [expr {$res_x - 4.0}] [expr {$res_y + 0.55}]
+    lna_core::rect via3 [expr {$res_x - 7.8}] [expr {$res_y - 1.0}] [expr {$res_x - 4.2}] [expr {$res_y + 0.45}]
+    lna_core::rect metal4 [expr {$res_x - 8.0}] [expr {$res_y - 1.1}] [expr {$res_x - 4.0}] [expr {$bar_bottom + 1.0}]
+    box values [format %.3f [expr {$res_x - 12.0}]] [format %.3f [expr {$res_y - 2.0}]] \
+        [format %.3f [expr {$res_x - 10.0}]] [format %.3f [expr {$res_y + 6.0}]]
+    sg13g2::subconn_draw
+    lna_core::stack [expr {$res_x - 12.0}] [expr {$res_y - 1.1}] [expr {$res_x - 10.0}] [expr {$res_y + 0.55}] 1 4
+    lna_core::rect metal3 $res_x [expr {$res_y + 3.15}] $res_right [expr {$res_y + 8.0}]
+    lna_core::stack [expr {$res_x + 1.0}] [expr {$res_y + 4.0}] [expr {$res_right - 1.0}] [expr {$res_y + 8.0}] 3 5
+    lna_core::rect metal5 [expr {$res_x + 1.0}] [expr {$res_y + 4.0}] [expr {[lindex $damp 0] + 1.0}] [expr {$res_y + 8.0}]
+
+    # vdd: pins under the damping array, topmetal2 over the band and up both channels
+    lna_core::stack_pair -44.0 0 -8.0 8.0 4 6
+    lna_core::pair metal6 -44.0 0 -8.0 [expr {[lindex $damp 1] + 2.0}]
+    lna_core::pin vdd metal4 -44.0 0 -8.0 8.0
+    lna_core::pin vdd metal4 8.0 0 44.0 8.0
+    lna_core::rect metal7 [expr {$dec_left}] 50.0 [expr {-$dec_left}] 56.0
+    lna_core::pair via6 [expr {$dec_left + 2.0}] 50.0 [expr {$dec_right - 2.0}] 56.0
+    lna_core::rect via6 [expr {[lindex $damp 0] + 2.0}] 50.0 [expr {[lindex $damp 2] - 2.0}] 56.0
+    lassign $vdd_column vdd_left vdd_right
+    lna_core::pair metal7 $vdd_left 50.0 $vdd_right $top
+
+    # input, tank and output vdd straps onto the channel column
+    set input_vdd [expr {$y_input + $input_height - 5.5}]
+    set tank_vdd [expr {$y_tank + [lindex $outline(lna_tank) 3] - 4.5}]
+    foreach {x_strap y_strap} [list [expr {-$input_half + 0.5}] $input_vdd [expr {-$tank_half + 0.2}] $tank_vdd] {
+        lna_core::stack_pair $x_strap $y_strap [expr {$x_strap + 3.0}] [expr {$y_strap + 4.0}] 4 5
+        lna_core::pair metal5 $vdd_left $y_strap [expr {$x_strap + 3.0}] [expr {$y_strap + 4.0}]
+        lna_core::stack_pair $vdd_left $y_strap $vdd_right [expr {$y_strap + 4.0}] 5 7
+    }
+    lna_core::stack_pair [expr {$x_output - 4.6}] [expr {$top - 4.8}] [expr {$x_output - 0.4}] [expr {$top - 0.2}] 4 7
+    lna_core::pair metal7 [expr {$x_output - 4.6}] [expr {$top - 5.0}] $vdd_right $top
+
+    # report
+    select top cell
+    lassign [box values] left bottom right upper
+    puts "lna_core bounding box: $left $bottom $right $upper"
+    foreach entry [lsort -index 0 $::lna_core_pins] {
+        puts [format "lna_core pin %-7s %8.2f %8.2f %8.2f %8.2f" {*}$entry]
+    }
+    puts [format "lna_core: %.1f x %.1f um, MIM %.0f um2" [expr {$right - $left}] \
+        [expr {$upper - $bottom}] [lna_core::mim_area]]
+    units {*}$saved_units
+}
+
+# every cap_cmim unit of the core and its blocks
+proc lna_core::mim_area {} {
+    global core_cin_unit core_cin_count core_dec_unit core_dec_count
+    global core_damp_unit core_damp_count
+    global tank_c1_unit tank_c1_count tank_cb_unit tank_cb_count
+    global lna_output_cout_unit lna_output_cout_count lna_output_trap_unit
+    global lna_output_trap_count lna_output_dc_unit lna_output_dc_count
+    set arrays [list \
+        2 $core_cin_unit $core_cin_count 2 $core_dec_unit $core_dec_count \
+        1 $core_damp_unit $core_damp_count \
+        2 $lna_input::cx_unit $lna_input::cx_count 2 $lna_input::cfb_unit $lna_input::cfb_count \
+        2 $lna_input::cex_unit 1 2 $lna_input::cvcas_unit 1 \
+        2 $tank_c1_unit $tank_c1_count 2 $tank_cb_unit $tank_cb_count \
+        2 $lna_output_cout_unit $lna_output_cout_count 2 $lna_output_trap_unit $lna_output_trap_count \
+        2 $lna_output_dc_unit $lna_output_dc_count]
+    set area 0.0
+    foreach {copies unit count} $arrays {
+        set area [expr {$area + $copies * $count * $count * $unit * $unit}]
+    }
+    return $area
+}
+
+draw_lna_input
+draw_lna_tank
+draw_lna_output
+draw_lna_core
+save lna_core
+writeall force
+gds write lna_core.gds
+quit -noprompt
