@@ -32,7 +32,7 @@ ifneq ($(TEMP),)
 AT += --at temp=$(TEMP)
 endif
 
-.PHONY: sparams noise function op loop switch enable mc vdd-sweep crossings tune layout extract picture test check
+.PHONY: sparams noise function op loop switch enable mc vdd-sweep crossings tune noise-parts layout extract picture test check
 
 sparams noise function op loop switch enable:
 	signoff sim $(CONFIG) $@ --corner $(CORNER_NAME) $(AT)
@@ -43,6 +43,10 @@ mc:
 # the inductor search over the four corners, run outside ci; it prints the .param line for cells/caudal_notch.spice
 tune:
 	$(PYTHON) -m caudal_notch.tune
+
+# shares of the output noise at 2 ghz on the extracted core, run outside ci
+noise-parts:
+	signoff sim $(CONFIG) noise_parts --corner $(CORNER_NAME)
 
 # the shortest benches at the crossings of the specification's ranges, run outside ci
 CROSSINGS := ss_cold_bcs,ff_hot_wcs,ff_hot_low,tt_bcs,tt_wcs

@@ -1,8 +1,8 @@
 """Centre the lumped inductors over the four corners.
 
 Objective: maximise the least margin, over the four corners with the notch on,
-of S21 above 11 dB, notch depth above 8 dB, S11 below -9 dB and NF below
-4.2 dB at typical and 4.8 dB elsewhere, in both bands.
+of S21 above 11 dB, notch depth above 8 dB, S11 below -9 dB and (unless left
+out) NF below 4.2 dB at typical and 4.8 dB elsewhere, in both bands.
 """
 import argparse
 import csv
@@ -56,13 +56,12 @@ def read_values(path):
     return values
 
 
-def simulate(values, out, cores):
+def simulate(values, out, cores, noise=True):
     at = [f"--at={name}={value:.6g}" for name, value in values.items()]
     corners = ",".join(CORNERS)
-    runs = (
-        ("sparams", ["--at=notch=1", "--at=indq=0", "--at=biased=0"]),
-        ("noise", ["--at=notch=1"]),
-    )
+    runs = [("sparams", ["--at=notch=1", "--at=indq=0", "--at=biased=0"])]
+    if noise:
+        runs.append(("noise", ["--at=notch=1"]))
     figures = {}
     for bench, extra in runs:
         folder = out / bench
@@ -75,8 +74,8 @@ def simulate(values, out, cores):
         if not table.is_file():
             raise TuneError(f"{' '.join(command)} wrote no table:\n{result.stdout}{result.stderr}")
         figures.update(read_values(table))
-    missing = [f"{row}@{corner}" for row in list(AIMS) + ["nf_low", "nf_high"]
-               for corner in CORNERS if (row, corner) not in figures]
+    rows = list(AIMS) + (["nf_low", "nf_high"] if noise else [])
+    missing = [f"{row}@{corner}" for row in rows for corner in CORNERS if (row, corner) not in figures]
     if missing:
         raise TuneError(f"no value for {', '.join(missing)}")
     return figures
@@ -90,7 +89,8 @@ def margins(figures):
             result[f"{row}@{corner}"] = value - aim if sense == "min" else aim - value
         nf_aim = NF_AIMS["typical" if corner == "typical" else "other"]
         for row in ("nf_low", "nf_high"):
-            result[f"{row}@{corner}"] = nf_aim - figures[(row, corner)]
+            if (row, corner) in figures:
+                result[f"{row}@{corner}"] = nf_aim - figures[(row, corner)]
     return result
 
 
@@ -113,17 +113,17 @@ def top_values(path=TOP):
     return {name: values[name] for name, _, _ in PARAMETERS}
 
 
-def to_values(point):
-    values = {}
-    for (name, lower, upper), coordinate in zip(PARAMETERS, point):
+def to_values(point, fixed, varied):
+    values = dict(fixed)
+    for (name, lower, upper), coordinate in zip(varied, point):
         # a sine map keeps every trial inside its bounds
         values[name] = lower + (upper - lower) * (1 + math.sin(coordinate)) / 2
     return values
 
 
-def to_point(values):
+def to_point(values, varied):
     point = []
-    for name, lower, upper in PARAMETERS:
+    for name, lower, upper in varied:
         share = (values[name] - lower) / (upper - lower)
         point.append(math.asin(min(max(2 * share - 1, -1.0), 1.0)))
     return np.array(point)
@@ -136,7 +136,15 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/tune"))
     parser.add_argument("--start", nargs="*", default=[], metavar="NAME=VALUE",
                         help="start values in place of the top level's")
+    parser.add_argument("--vary", nargs="*", default=[name for name, _, _ in PARAMETERS],
+                        metavar="NAME", help="the inductors to vary; the rest keep their start values")
+    parser.add_argument("--without-noise", action="store_true",
+                        help="leave the noise bench and the NF margins out, for a quicker search")
     arguments = parser.parse_args(argv)
+    varied = [entry for entry in PARAMETERS if entry[0] in arguments.vary]
+    unknown = set(arguments.vary) - {name for name, _, _ in PARAMETERS}
+    if unknown or not varied:
+        raise SystemExit(f"tune: cannot vary {', '.join(sorted(unknown)) or 'nothing'}")
 
     try:
         start = top_values()
@@ -153,8 +161,9 @@ def main(argv=None):
     history = []
 
     def cost(point):
-        values = to_values(point)
-        found = margins(simulate(values, arguments.out / "run", arguments.cores))
+        values = to_values(point, start, varied)
+        found = margins(simulate(values, arguments.out / "run", arguments.cores,
+                                 noise=not arguments.without_noise))
         least = soft_minimum(list(found.values()))
         worst = min(found, key=found.get)
         history.append((least, values, found))
@@ -164,7 +173,7 @@ def main(argv=None):
         log.write(line + "\n")
         return -least
 
-    point = to_point(start)
+    point = to_point(start, varied)
     simplex = [point] + [point + 0.15 * np.eye(len(point))[i] for i in range(len(point))]
     try:
         minimize(cost, point, method="Nelder-Mead",
