@@ -65,6 +65,7 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	test -s build/layout/lna_core.gds || { echo "layout: magic wrote no lna_core.gds" >&2; exit 1; }
+	grep "^lna_core:" build/layout/magic.log
 	$(LAYOUT_PYTHON) layout/extblock.py build/layout/lna_core.gds build/layout/lna_core_mended.gds
 
 # drc, lvs and extraction of the core, then its extracted benches

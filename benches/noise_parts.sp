@@ -17,9 +17,9 @@ rlp rfout_p 0 50 noisy=0
 rln rfout_n 0 50 noisy=0
 
 .control
-* one point with a summary, so every noise source of every device is kept
+* one point with a summary, so the spectrum of every noise source of every device is kept
 noise v(rfout_p, rfout_n) vemf lin 1 2e9 2e9 1
-setplot noise2
+setplot noise1
 print all > parts.dat
 .endc
 .end

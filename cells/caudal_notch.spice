@@ -3,7 +3,7 @@
 .include inductor.spice
 
 * inductor values from make tune (caudal_notch/tune.py), whose last run is in doc/runs.rst
-.param l_g=4.74n l_s=0.573n l_cm=2n l_d=24.9n l_1=3.77n l_2=4.3n l_3=1.37n
+.param l_g=4.74n l_s=0.573n l_cm=2n l_d=24.9n l_1=4.03n l_2=3.98n l_3=1.38n
 
 .subckt caudal_notch rfin_p rfin_n rfout_p rfout_n en iref vdd vss
 xcore rfin_p rfin_n in_p in_n g_p g_n s_p s_n d_p d_n x_p x_n a_p a_n b_p b_n

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A single Q = 8 tank at the cascode node leaves 3 to 4.5 dB of notch at fast_cold once the Rf loop compresses it and the MIM spread detunes it.
      - serious
      - The notch is budgeted closed-loop. A second trap L3 ∥ C3 sits in series with each output, outside the loop, shorted by S3 when the notch is off.
-     - sparams ``notch`` at every corner. The crossing at ss, 1.08 V, -20 C with bcs passives is not run yet and stands in the pending list.
+     - sparams ``notch`` at every corner; the crossing at ss, 1.08 V, -20 C with bcs passives, recorded in ``doc/runs.rst``.
    * - R2
      - With L_D at most 10 nH the least S21 over both bands is 7.8 dB with S11 at -10 dB and NF at 4 dB.
      - serious
@@ -31,16 +31,16 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With its channel at the cascode DC level, S has too little gate drive at slow_cold and the notch loses 2 to 3 dB.
      - serious
      - S sits behind the DC blocks C_b with its channel returned to vss through rppd, so its gate drive is the whole supply. S3 is held the same way.
-     - op ``ron_s`` and ``ron_s3`` (at most 4 ohm) at every corner, with vgs - vth printed beside them.
+     - switch ``ron_s`` and ``ron_s3`` (at most 4 ohm) at every corner.
    * - R5
      - At slow_cold vcas comes to 1.03 to 1.08 V, so the lna_bias leg that makes it is in triode.
      - serious
      - x sits near 0.25 V and vcas near vdd - 150 mV, with M1 at gm/Id near 13.
-     - op ``headroom`` (at least 50 mV over the core's signal devices and lna_bias) at every corner, and the sweep from 1.0 to 1.32 V at slow_cold (``make vdd-sweep``) recorded in ``doc/runs.rst``.
+     - op ``headroom`` (at least 50 mV over M1 to M4 and lna_bias) at every corner, and the sweep from 1.0 to 1.32 V at slow_cold (``make vdd-sweep``) recorded in ``doc/runs.rst``.
    * - R6
      - With M1 at 60/0.13 µm the 3 sigma gain imbalance is 0.30 dB, the limit itself.
      - serious
-     - M1 is 600/0.13 µm (78 µm² of gate) a side in four instances. R_D and Rf each have more than 20 µm² of rppd.
+     - M1 is 600/0.13 µm (78 µm² of gate) a side in four instances, drawn as one common-centroid row with the other half. R_D and Rf each have more than 20 µm² of rppd, drawn as interdigitated pairs.
      - mc ``gain_imbalance`` and ``phase_imbalance`` with 50 samples, and the 200-sample run ``make mc SEED=3`` recorded in ``doc/runs.rst``.
    * - R7
      - Equation 11 as printed lacks a factor Rf in its M1 term.
@@ -56,11 +56,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The crossing of passives against transistors held the transistors at typical.
      - minor
      - The crossings add ss at 1.08 V and -20 C with bcs passives, and ff at 1.32 V and 85 C with wcs.
-     - Not run yet. The crossings stand in the pending list.
+     - The crossings of ``make crossings``, recorded in ``doc/runs.rst``.
    * - R10
      - A plain diode replica of M1 runs M1 25 to 30 % low.
      - minor
-     - vg1 comes from a replica of M1 with an M2 replica above it at vcas and a source resistance scaled from Ls, L_cm and L_pkg.
+     - vg1 comes from a replica of M1 with an M2 replica above it at vcas and an rppd source resistance, fed by iref itself (see D3).
      - op ``m1_current`` (6 mA within 10 %) at every corner.
    * - C1
      - rfout was not DC-blocked from the S3 channel, so a mixer that biases its inputs at 0.6 V leaves S3 nearly off with the notch disabled.

@@ -52,3 +52,18 @@ iref node driven to 7 V at power-up
 -----------------------------------
 
 iref no longer enters a diode, so while the supply ramped the bench's ideal 100 uA source charged the iref node, vg1 and, through the gate feeds, both M1 gates to several volts. The gate network then took over 0.5 us to discharge through the 4.7 kohm feeds. The board's reference now needs 0.9 V of supply to deliver its full current, as a reference on the same supply would, and a start-up inverter pulls vcas and vg1 up while vcas is low. The vcas leg was raised from 17 to 70 uA with shorter PMOS mirror devices, which charge the vcas decoupling within 0.1 us.
+
+Layout traps met while drawing the blocks
+-----------------------------------------
+
+Three traps cost runs while the core was drawn, each found by the kit's KLayout deck or by LVS. The kit's generator leaves the Metal1 gate pads of a multi-finger device 0.08 um apart, which failed M1.b over a hundred times on S3 and M3 until the pads were joined by a Metal1 bar as well as the Metal2 one. TopMetal1 near a MIM array must keep 1.64 um from the generator's column straps, which stand 0.3 um beyond the plate, or TM1.b fails. Magic refused to place a generated cell on an exact copy of itself and left the n-side capacitors of the input block out without an error, which LVS caught; each capacitor is now generated at its own place and then moved.
+
+Sign-off sweep of over three hours on the extracted core
+--------------------------------------------------------
+
+The first sparams run on the extracted core was stopped after ten minutes. With 855 MOS fingers, 440 of them on the RF model, one frequency point took about 2.4 s with ngspice's default sparse solver, so the 4951-point sweep would have run for over three hours. The benches other than noise now set ``.option klu``, which solves the same sweep in about 70 s. KLU breaks .noise, so the noise bench keeps the default solver and sweeps 112 points, 18 in the low band and 94 in the high band, in place of 839.
+
+Notch at 1.17 GHz on the extracted core
+---------------------------------------
+
+With the inductors from the schematic search, the extracted core's notch minimum sat at 1.17 GHz at both slow corners and its depth at 1.25 GHz was 6.6 dB at slow_hot. The drawn cascode, tank and gate nets carry capacitance that the estimated wire loads left out, much of it the finger metal inside M1 and M2 (about 100 fF between s and x and 84 fF between x and d on each side, from the input block's extraction). L1, L2 and L3 were searched again on the extracted core, and the least depth is now above 8 dB at every corner.

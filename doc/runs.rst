@@ -8,7 +8,9 @@ Inductor search
 
 ``make tune`` runs ``caudal_notch/tune.py``. It varies L_g, L_s, L_D, L1, L2 and L3 by Nelder-Mead and, for each trial, runs sparams and noise at the four corners with the notch on. Its objective is the least margin, over the four corners, of S21 above 11 dB, notch depth above 8 dB, S11 below -9 dB and NF below 4.2 dB at typical and 4.8 dB elsewhere, taken as a soft minimum with a 0.2 dB width. L_D is bounded at 25 nH and the others at 0.3 to 8 nH.
 
-The last run was on the schematics, with wire loads, after C_b, C_fb and the decoupling were cut. It started from the first cut's inductors and made 120 trials. The best trial set L_g 4.74 nH, L_s 0.573 nH, L_D 24.9 nH, L1 3.77 nH, L2 4.3 nH and L3 1.37 nH, which are now in ``cells/caudal_notch.spice``. Its least margin was -0.07 dB, on S21 over 1.57 to 2.5 GHz at fast_cold (10.93 dB). The next were S11 over 824 to 960 MHz at slow_hot (0.00 dB), NF over 1.57 to 2.5 GHz at slow_hot (0.06 dB) and notch depth at slow_cold (0.18 dB). The search trades notch depth at the slow corners against S21 at the top of the high band at fast_cold, so the S21 minimum between 1.0 and 1.5 GHz sits at 1.30 GHz at typical: the slow corners move it down further than fast_cold moves it up.
+Two runs set the present values. The first ran on the schematics, with wire loads, after C_b, C_fb and the decoupling were cut. It started from the first cut's inductors and made 120 trials. The best trial set L_g 4.74 nH, L_s 0.573 nH, L_D 24.9 nH, L1 3.77 nH, L2 4.3 nH and L3 1.37 nH. Its least margin was -0.07 dB, on S21 over 1.57 to 2.5 GHz at fast_cold (10.93 dB). The next were S11 over 824 to 960 MHz at slow_hot (0.00 dB), NF over 1.57 to 2.5 GHz at slow_hot (0.06 dB) and notch depth at slow_cold (0.18 dB). The search trades notch depth at the slow corners against S21 at the top of the high band at fast_cold, so the S21 minimum between 1.0 and 1.5 GHz sat at 1.30 GHz at typical: the slow corners move it down further than fast_cold moves it up.
+
+On the extracted core with those values the least margin fell to -1.42 dB, on notch depth at slow_hot (6.58 dB), because the drawn tank and cascode nodes carry more capacitance than the estimated wire loads and the minimum moved to 1.17 GHz at both slow corners. The second run, ``python3 -m caudal_notch.tune --vary l_1 l_2 l_3 --without-noise --evaluations 30``, varied only the tank and trap inductors on the extracted core, with sparams alone, since the noise figures barely depend on them. Its best trial set L1 4.03 nH, L2 3.98 nH and L3 1.38 nH, which are now in ``cells/caudal_notch.spice`` with L_g, L_s and L_D from the first run. Its least margins were S21 over 1.57 to 2.5 GHz at slow_hot (-0.53 dB, 10.47 dB) and at fast_cold (-0.35 dB), then notch depth at slow_hot (0.07 dB) and slow_cold (0.25 dB). Each trial took about two minutes on 8 cores.
 
 Crossings
 ---------
@@ -107,3 +109,70 @@ Supply sweep at slow_cold
      - 3.64 mA
 
 Over the specified supply range every core and bias device is at least 62 mV above saturation and M1 moves by 0.7 %. At 1.0 V, below that range, M4 keeps 27.5 mV.
+
+Noise contributions on the extracted core
+-----------------------------------------
+
+``make noise-parts`` runs the noise_parts bench at typical on the extracted core: one noise point at 2 GHz, with each noise source of each device kept, grouped by the device's gate net or resistor nets. The shares of the output noise density are below. M1 and M2 run on the kit's RF model finger by finger, so their gate resistance and substrate network appear as sources of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share
+   * - M1 channel (drain and induced gate noise)
+     - 38.1 %
+   * - M2 channel
+     - 17.0 %
+   * - M1 gate resistance
+     - 5.5 %
+   * - M1 substrate network
+     - 5.3 %
+   * - M4 and M3
+     - 5.1 % each
+   * - Rf
+     - 4.2 %
+   * - Lg loss
+     - 2.8 %
+   * - switch S
+     - 2.7 %
+   * - M2 gate resistance
+     - 2.5 %
+   * - R_D
+     - 2.4 %
+   * - M1 flicker
+     - 1.9 %
+   * - tank inductor loss
+     - 1.9 %
+   * - M2 substrate network
+     - 1.8 %
+   * - everything else
+     - 3.7 %
+
+On the schematic, where the kit's 40 ohm gate offset counts once per instance, the same noise bench read 3.76 and 5.24 dB at typical with rfmode=1 on M1 and M2; the extracted core reads the values in the README.
+
+Run times on the extracted core
+-------------------------------
+
+Timed once each with ``signoff sim`` on 8 cores, other work running beside some of them. The extracted core has 855 MOS fingers, 440 of them on the RF model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Time
+   * - sparams (4951 points, klu)
+     - typical
+     - 71 s
+   * - noise (839 points, default solver, before the sweep was split by band)
+     - typical
+     - 298 s
+   * - function (klu, free step until the tones)
+     - slow_cold
+     - 184 s
+   * - enable (klu, 250 ns of tones)
+     - slow_cold
+     - 674 s, beside an inductor search
+
+Without klu one sparams point took about 2.4 s, so the 4951-point sweep would have taken over three hours. With klu the sweep's S-parameters differed from the default solver's by at most 3e-5 at 21 points checked.

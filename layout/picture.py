@@ -18,7 +18,7 @@ LAYERS = [
 ]
 
 
-def render(source, target, width=1200):
+def render(source, target, width=800):
     view = lay.LayoutView()
     view.load_layout(source, True)
     layout = view.cellview(0).layout()

@@ -22,49 +22,76 @@ Each side is a cascoded, inductively degenerated common-source stage (M1, M2) wi
                  └─ C1 ─┘                │ en          └─ C1 ─┘
 ```
 
-The n side mirrors the p side. lna_bias sets vg1 from a replica of M1 under an M2 replica, vcas from an M2-type diode, and vsink from a mirror of M4, all from a 100 µA reference current.
+The n side mirrors the p side. lna_bias feeds the 100 µA reference current straight into a replica of M1 under an M2 replica and a copy of that stack, which sinks the current of a level shift to vg1, so M1 runs at 120 times the replica's 50 µA with no current mirror in between. An uncascoded copy of the replica feeds a PMOS mirror that sets vcas through an M2-type diode and vsink through a diode of the M4 type, and a start-up inverter pulls vcas and vg1 up while vcas is low.
 
-## Results at the typical corner
+## Results
 
-From `signoff run signoff/caudal_notch.toml` (signoff 1.6c) on this revision. Every netlist in that run is a schematic, with junction areas and estimated wire loads; nothing is extracted from a layout yet. Typical is tt, 1.2 V, 27 C. The limits are the specification's.
+From `signoff run signoff/caudal_notch.toml` (signoff 1.6c) on this revision, which ended SIGNOFF OPEN with only the model row open. lna_core is simulated from its extraction (Magic, capacitance only) and lna_bias from its schematic with estimated wire loads; signoff reports such rows as met on the schematic because lna_bias is not drawn. The inductors are lumped models with Q = 8. The worst corner of each row is named; typical is tt, 1.2 V, 27 C. The limits are the specification's.
 
-| Figure | Typical | Limit |
-|---|---|---|
-| S21, least over 824 to 960 MHz | 12.66 dB | at least 9 dB |
-| S21, least over 1.57 to 2.5 GHz | 12.54 dB | at least 9 dB |
-| notch depth at 1.25 GHz | 11.69 dB | at least 5 dB |
-| S11, 824 to 960 MHz / 1.57 to 2.5 GHz | -10.61 / -10.93 dB | at most -7 dB |
-| NF, 824 to 960 MHz / 1.57 to 2.5 GHz | 2.56 / 3.97 dB | at most 5 dB |
-| gain and phase imbalance at 2 GHz, 3 sigma of 50 samples | 0.13 dB, 0.47 deg | 0.3 dB, 3 deg |
-| Rollett K, notch on / off | 1.43 / 1.56 | above 1 |
-| common-mode Rollett K, notch on / off | 2.78 / 2.40 | above 1 (own row) |
-| supply power with the reference current | 23.44 mW | at most 25 mW |
-| transient tone gain, lesser of 0.9 and 2 GHz | 12.98 dB | at least 9 dB |
-| blocker rejection at 1.25 GHz in the transient | 11.70 dB | none |
-| S22, 824 to 960 MHz / 1.57 to 2.5 GHz (stretch) | -5.28 / -4.14 dB | at most -10 dB, missed |
+| Figure | Worst | Corner | Typical | Limit |
+|---|---|---|---|---|
+| S21, least over 824 to 960 MHz | 12.12 dB | slow_hot | 13.00 dB | at least 9 dB |
+| S21, least over 1.57 to 2.5 GHz | 10.47 dB | slow_hot | 12.37 dB | at least 9 dB |
+| notch depth at 1.25 GHz | 8.04 dB | slow_hot | 12.93 dB | at least 5 dB |
+| S11, 824 to 960 MHz | -9.27 dB | slow_hot | -10.49 dB | at most -7 dB |
+| S11, 1.57 to 2.5 GHz | -11.34 dB | fast_cold | -13.54 dB | at most -7 dB |
+| NF, 824 to 960 MHz | 3.47 dB | slow_hot | 2.65 dB | at most 5 dB |
+| NF, 1.57 to 2.5 GHz | 4.84 dB | slow_hot | 4.08 dB | at most 5 dB |
+| gain imbalance at 2 GHz, 3 sigma of 50 samples | 0.12 dB | typical | | at most 0.3 dB |
+| phase imbalance at 2 GHz, 3 sigma of 50 samples | 0.62 deg | typical | | at most 3 deg |
+| Rollett K, 0.1 to 10 GHz, notch on and off | 1.23 | fast_cold, notch off | 1.51 | above 1 |
+| supply power with the reference current | | | 23.58 mW | at most 25 mW |
+| transient tone gain, lesser of 0.9 and 2 GHz | 12.69 dB | slow_hot | 13.38 dB | at least 9 dB |
+| S22, 824 to 960 MHz (stretch) | -3.62 dB | fast_cold | -4.77 dB | at most -10 dB, missed |
+| S22, 1.57 to 2.5 GHz (stretch) | -3.11 dB | fast_cold | -3.69 dB | at most -10 dB, missed |
 
-Every row of the specification except the model's S21 error holds at all four corners in the same run. The worst corner figures, the project's own rows and what is still open are in `signoff/pending` and `doc/design_review.rst`.
+The S21 minimum between 1.0 and 1.5 GHz lies at 1.235 GHz at typical, 1.178 GHz at both slow corners and 1.301 GHz at fast_cold. The project's own rows in the same run, each met at every corner:
+
+| Figure | Worst | Corner | Limit |
+|---|---|---|---|
+| common-mode Rollett K, notch on and off | 1.51 | fast_cold | above 1 |
+| mu, notch on and off | 1.015 | fast_cold | above 1 |
+| K and common-mode K with Q of 8 or more from 2.5 to 10 GHz | 1.75 / 1.46 | fast_cold / slow_hot | above 1 |
+| K and common-mode K with Q of 7.2 or more from 0.1 to 0.9 GHz | 1.10 / 1.07 | fast_cold / slow_cold | above 1 |
+| notch depth with en low, outputs open or held at vdd/2 | -5.92 dB | fast_cold | at most 1 dB |
+| blocker rejection in the transient, en high / after it falls / after it rises | 9.23 / -2.27 / 9.22 dB | slow_cold / typical / slow_cold | at least 5 / at most 1 / at least 5 dB |
+| wanted-tone settling after en falls / rises | 10 / 9 ns | typical | at most 50 ns |
+| saturation margin, M1 to M4 and lna_bias | 58.3 mV | slow_hot | at least 50 mV |
+| M1 drain current | 5.81 mA | fast_cold | 5.4 to 6.6 mA |
+| M1 current after a 10 % step of iref: overshoot / settling to 5 % | 0.60 % / 369 ns | slow_hot | at most 10 % / 500 ns |
+| Ron of S with both C_b / of S3 | 1.74 / 1.77 ohm | slow_hot | at most 4 ohm |
+
+The drawn core is 516.4 x 561.4 µm (289,910 µm²) and holds 110,567 µm² of MIM in 155 units, 63 % of the 174,800 µm² that rule MIM.gR recommends for a whole chip, against 167,100 µm² in the first cut. `signoff run signoff/lna_core.toml` on this revision ended SIGNOFF PASS: DRC clean in the kit's KLayout deck, LVS matched, notch depth at least 8.04 dB at every corner, and the dropped-finger fault caught by LVS. Antenna and density rules are not run. The picture below is made by `make picture` from the built GDS.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+The runs made outside CI (inductor search, crossings, 200 mismatch samples, supply sweep, noise contributions, run times) are in `doc/runs.rst`, and what is still open is in `signoff/pending`.
 
 ## Use
 
-The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest), and `signoff`, the sign-off command of this machine. signoff is required: it runs the benches at every corner and its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout with the kit's set-up (the layout pictures need KLayout's Python module, `$PYTHON_EXE`), Python 3 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest), and `signoff`, the sign-off command of this machine. signoff is required: it runs DRC, LVS and extraction of the drawn core and the benches at every corner, and its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 ```
-make sparams                          # S-parameters at typical, notch enabled
-make check                            # pytest, then signoff run on each configuration
+make layout extract                   # the core in Magic, then DRC, LVS, extraction and its notch row
+make sparams CORNER=slow TEMP=85 NOTCH=on
+make check                            # pytest, the layout, then signoff run on each configuration
 ```
 
-The bench targets take `CORNER=typical|slow|fast`, `TEMP`, `NOTCH=on|off` and, for `make mc`, `SEED`. A slow corner at 27 C or above is slow_hot, below it slow_cold, and fast is fast_cold. `make mc SEED=3` runs 200 mismatch samples, and `make vdd-sweep` runs the operating point over the supply at slow_cold.
+The bench targets (sparams, noise, function, enable, op, loop, switch) take `CORNER=typical|slow|fast`, `TEMP`, `NOTCH=on|off`. A slow corner at 27 C or above is slow_hot, below it slow_cold, and fast is fast_cold. Every bench runs on the extracted core once `make layout` has built it. Targets run outside CI: `make mc SEED=3` (200 mismatch samples), `make vdd-sweep`, `make crossings`, `make noise-parts`, `make tune` (the inductor search) and `make picture`.
 
 | Bench | What it runs | Prints |
 |---|---|---|
-| sparams | sp from 0.1 to 10 GHz on four single-ended ports, converted to mixed mode | s21_low_db, s21_high_db, notch_db, s11_low_db, s11_high_db, s22_low_db, s22_high_db, k_min, k_cm_min, mu_min |
-| noise | .noise from a noiseless 100 ohm differential source into noiseless loads, NF referred to 290 K | nf_low_db, nf_high_db |
+| sparams | sp from 0.1 to 10 GHz on four single-ended ports, converted to mixed mode | s21_low_db, s21_high_db, notch_db, notch_minimum_ghz, s11_low_db, s11_high_db, s22_low_db, s22_high_db, k_min, k_cm_min, mu_min |
+| noise | .noise over each band from a noiseless 100 ohm differential source into noiseless loads, NF referred to 290 K | nf_low_db, nf_high_db |
 | mc | ac at 2 GHz, one mismatch sample a run | gain_imbalance_db, phase_imbalance_deg |
-| function | power-up, en raised at 1 µs, tones at 0.9, 1.25 and 2 GHz at -40 dBm from 1.5 µs | wanted_gain_db, blocker_rejection_db, power_mw |
-| op | operating point from a 2 µs power-up transient | headroom_mv, id_m1_ma, id_m3_ma, idd_ma, ron_s_ohm, ron_s3_ohm |
+| function | power-up, en raised at 0.5 µs, tones at 0.9, 1.25 and 2 GHz at -40 dBm from 0.8 µs | wanted_gain_db, blocker_rejection_db, power_mw |
+| enable | as function, with en dropped at 0.85 µs and raised at 0.95 µs during the tones | rejection_on_db, rejection_off_db, rejection_again_db, settle_fall_ns, settle_rise_ns |
+| op | operating point from a 1 µs power-up transient; margins from one-finger copies of M1 to M4 at the core's voltages | headroom_mv, margin_m1_mv to margin_m4_mv, margin_bias_mv, id_m1_ma, id_m3_ma, idd_ma |
+| loop | iref stepped by 10 % at 1 µs | overshoot_pct, settle_ns |
+| switch | ac with the tank and trap inductors opened, a test current across S and across S3 | ron_s_ohm, ron_s3_ohm |
+| noise_parts | one noise point at 2 GHz with every source kept (outside CI) | share of each device group in the output noise |
 
-Every bench feeds vdd and vss through 1 nH bond wires, with its sources and loads on board ground (`benches/board.spice`). The measurement code is `caudal_notch/measure.py`.
+Every bench feeds vdd and vss through 1 nH bond wires, with its sources and loads on board ground, and takes the reference current from a board source that needs 0.9 V of supply (`benches/board.spice`). The measurement code is `caudal_notch/measure.py`.
 
 ## Ports
 
@@ -82,8 +109,9 @@ Every bench feeds vdd and vss through 1 nH bond wires, with its sources and load
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block: input_stage, notch_tank, output_buffer, lna_core, lna_bias, inductor and the top, caudal_notch |
+| layout | the Magic scripts of the core (lna_input, lna_tank, lna_output and the assembly lna_core), the GDS mending step and the picture script |
 | benches | the ngspice decks |
-| caudal_notch | measurement code |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| caudal_notch | measurement code, the noise breakdown and the inductor search |
+| signoff | the sign-off configurations of the whole circuit and of the drawn core, the locked limits, the crossing corners and the pending list |
 | tests | pytest tests, their own inputs in tests/cases and the planted faults in tests/faults |
 | doc | design review, design failures and runs made outside CI |
