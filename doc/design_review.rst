@@ -130,8 +130,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - D10
      - An extracted core has one device per finger, and the function deck forced 20 ps steps through 1.5 us of power-up, about 35 minutes a run.
      - serious
-     - The transient benches let the step grow until the tones, the tones start at 0.8 us and en rises at 0.5 us. vcas has a start-up pull-up and a 70 uA leg, so the bias settles within about 0.6 us at slow_cold.
-     - the extracted run times in ``doc/runs.rst``; CI time.
+     - The transient benches let the step grow until the tones, the tones start at 0.8 us and en rises at 0.5 us, and every bench but noise solves with klu. vcas has a start-up pull-up and a 70 uA leg. On the extracted core at slow_cold M1 reaches 95 % of its current 0.6 us after the supply ramp, so the aim of settling well inside 0.5 us is missed and stands in the pending list.
+     - the extracted run times and the power-up settling in ``doc/runs.rst``; CI time.
    * - D11
      - lna_bias, which stays a schematic, had no estimated wire loads.
      - minor

@@ -67,3 +67,8 @@ Notch at 1.17 GHz on the extracted core
 ---------------------------------------
 
 With the inductors from the schematic search, the extracted core's notch minimum sat at 1.17 GHz at both slow corners and its depth at 1.25 GHz was 6.6 dB at slow_hot. The drawn cascode, tank and gate nets carry capacitance that the estimated wire loads left out, much of it the finger metal inside M1 and M2 (about 100 fF between s and x and 84 fF between x and d on each side, from the input block's extraction). L1, L2 and L3 were searched again on the extracted core, and the least depth is now above 8 dB at every corner.
+
+Bias short of its current at 0.5 us
+-----------------------------------
+
+The op bench on the extracted core at slow_cold reads M1 at 5.22 mA 0.5 us after the supply ramp and 5.57 mA at 0.6 us, against 5.89 mA at 1 us. The gate of M1 follows vg1 through the 4.7 kohm feed with a time constant of about 140 ns, and vg1 and vcas are still a few mV short at 0.5 us. The start-up pull-up and the 70 uA vcas leg were added for vcas, which now reaches 0.82 V within 0.3 us; on the schematic, the earlier 17 uA leg without the pull-up had brought M1 closer to its current at 0.4 us (5.40 against 4.53 mA), so those changes did not help M1 itself. Settling well inside 0.5 us would need a faster gate feed, which the drawn input block does not have yet, so the transient benches start their tones at 0.8 us and the miss stands in the pending list.

@@ -15,7 +15,7 @@ On the extracted core with those values the least margin fell to -1.42 dB, on no
 Crossings
 ---------
 
-``make crossings`` runs op, switch and sparams (notch on) on the schematics at the crossings of the specification's ranges. The corners are defined in ``signoff/crossings/caudal_notch_crossings.toml``, which adds them to the sign-off configuration.
+``make crossings`` runs op, switch and sparams (notch on) at the crossings of the specification's ranges. The table below was run on the schematics, before the core was drawn, with the inductors of the first search. The corners are defined in ``signoff/crossings/caudal_notch_crossings.toml``, which adds them to the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +73,50 @@ Every locked row holds at every crossing, and M1 stays within 5 % of 6 mA. The h
 
 - At ff, 85 C the level-shift copy xm2s of lna_bias leaves saturation (-23.9 mV at 1.32 V with wcs, 31.7 mV at 1.08 V). Its drain sits at vg1, which is lowest at ff and hot, while the cascode node of the copy is highest there. M1 still takes 6.10 and 5.94 mA, within 2 % of 6 mA.
 - At ss, -20 C with bcs passives M1 is 41.4 mV above saturation, and its copies in lna_bias 35.8 mV (xm1s) and 40.6 mV (xm1r). The cascode node x sits at 216 mV there, because the vcas leg's resistor is at its low end.
+
+The sparams part of ``make crossings`` was run again on the extracted core with the present inductors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 low / high
+     - Notch
+     - Minimum at
+     - S11 low / high
+     - K
+   * - ss, 1.08 V, -20 C, bcs passives
+     - 12.24 / 10.33 dB
+     - 8.56 dB
+     - 1.301 GHz
+     - -10.58 / -12.06 dB
+     - 1.50
+   * - ff, 1.32 V, 85 C, wcs passives
+     - 12.73 / 11.91 dB
+     - 9.06 dB
+     - 1.178 GHz
+     - -9.87 / -13.28 dB
+     - 1.53
+   * - ff, 1.08 V, 85 C, typical passives
+     - 12.34 / 11.09 dB
+     - 12.75 dB
+     - 1.234 GHz
+     - -9.56 / -14.54 dB
+     - 1.58
+   * - tt, 1.2 V, 27 C, bcs passives
+     - 12.06 / 9.92 dB
+     - 9.02 dB
+     - 1.301 GHz
+     - -10.23 / -12.99 dB
+     - 1.53
+   * - tt, 1.2 V, 27 C, wcs passives
+     - 13.17 / 12.22 dB
+     - 8.79 dB
+     - 1.179 GHz
+     - -10.46 / -14.05 dB
+     - 1.49
+
+The notch is at least 8.56 dB deep at every crossing. The capacitor corner moves the minimum by about 5 % either way, so the bcs crossings put it at 1.30 GHz and the wcs ones at 1.18 GHz.
 
 Mismatch, 200 samples
 ---------------------
@@ -174,5 +218,13 @@ Timed once each with ``signoff sim`` on 8 cores, other work running beside some 
    * - enable (klu, 250 ns of tones)
      - slow_cold
      - 674 s, beside an inductor search
+   * - op (klu, 1 us power-up)
+     - slow_cold
+     - 48 s, beside a CI run
+   * - loop (klu, 1.6 us with the iref step)
+     - slow_cold
+     - 42 s, beside a CI run
+
+The op bench's power-up on the extracted core at slow_cold brings M1 to 3.19 mA at 0.3 us, 5.22 mA at 0.5 us, 5.57 mA at 0.6 us, 5.74 mA at 0.7 us and 5.89 mA at 1 us (read from the Ls branch current). The function and enable benches start their tones at 0.8 us, when M1 is within about 2 % of its final current. At 0.5 us vg1 is 3 mV and vcas 9 mV short of their final values, and the gate of M1 follows vg1 through the 4.7 kohm feed with a time constant of about 140 ns (12 mV short at 0.5 us), so the gate feed sets most of the pace. With both gate feeds edited to 2.35 kohm in a copy of the extracted netlist (not in the drawing), the same run brought M1 to 5.52 mA at 0.4 us, 5.78 mA at 0.5 us and 5.87 mA at 0.6 us; the feed's noise would then rise from about 1 % to about 2 % of the output noise.
 
 Without klu one sparams point took about 2.4 s, so the 4951-point sweep would have taken over three hours. With klu the sweep's S-parameters differed from the default solver's by at most 3e-5 at 21 points checked.
