@@ -21,10 +21,8 @@ let id = 1000 * l.xboard.xdut.xlsp.lcoil#branch
 meas tran before find id at=0.99u
 meas tran after avg id from=1.5u to=1.6u
 meas tran peak max id from=1u to=1.6u
-meas tran trough min id from=1u to=1.6u
 let change = after - before
 let overshoot_pct = 100 * (peak - after) / change
-let undershoot_pct = 100 * (after - trough) / change
 * settling: last time the current leaves a band of 5% of the step about its final value
 let high = after + 0.05 * change
 let low = after - 0.05 * change

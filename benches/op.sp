@@ -56,7 +56,7 @@ foreach d $biasp
   save @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[vds] @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[vdss] @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[ids]
 end
 save l.xboard.xdut.xlsp.lcoil#branch l.xboard.xdut.xlsn.lcoil#branch @r.xboard.xdut.xlsp.rshunt[i] @r.xboard.xdut.xlsn.rshunt[i]
-save i(vsupply) xboard.xdut.vg1 xboard.xdut.vcas xboard.xdut.x_p xboard.xdut.d_p xboard.xdut.xcore.o_p
+save i(vsupply) xboard.xdut.vg1 xboard.xdut.vcas xboard.xdut.x_p xboard.xdut.xcore.o_p
 
 tran 1n 1u
 let last = length(time) - 1

@@ -245,6 +245,12 @@ def tone_gain_db(vout, vsrc):
     return 20 * math.log10(2 * abs(vout) / abs(vsrc))
 
 
+def window_gains(time, vout, vsrc, tones, window):
+    out = tone_phasors(time, vout, tones, window)
+    source = tone_phasors(time, vsrc, tones, window)
+    return [tone_gain_db(o, v) for o, v in zip(out, source)]
+
+
 def mean_power(time, voltage, current, window):
     time = np.asarray(time, dtype=float)
     power = np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float)
@@ -342,9 +348,7 @@ def function_figures(directory, window, idle, tones=DEFAULT_TONES):
         if np.iscomplexobj(vectors[name]):
             raise MeasureError(f"function.dat: '{name}' is complex, expected a real vector")
 
-    vout = tone_phasors(time, vectors["vout"], tones, window)
-    vsrc = tone_phasors(time, vectors["vsrc"], tones, window)
-    gains = [tone_gain_db(out, source) for out, source in zip(vout, vsrc)]
+    gains = window_gains(time, vectors["vout"], vectors["vsrc"], tones, window)
     wanted = min(gains[0], gains[2])
 
     power = mean_power(time, vectors["vdd"], vectors["idd"], idle)
@@ -359,12 +363,6 @@ def function_figures(directory, window, idle, tones=DEFAULT_TONES):
     for frequency, gain in zip(tones, gains):
         figures[tone_name(frequency)] = gain
     return figures
-
-
-def window_gains(time, vout, vsrc, tones, window):
-    out = tone_phasors(time, vout, tones, window)
-    source = tone_phasors(time, vsrc, tones, window)
-    return [tone_gain_db(o, v) for o, v in zip(out, source)]
 
 
 def settle_time(time, vout, vsrc, tones, edge, final, length, step, tolerance_db):
