@@ -36,22 +36,22 @@ Once lower vcas had cleared the headroom, the op bench read id_m1_ma of 5.30 mA 
 Notch pushed up by the smaller MIM
 ----------------------------------
 
-To halve the MIM area, C_b fell from 30 to 10 pF, C_fb from 9.6 to 3.75 pF and the decoupling from 53 to 29 pF. With the old inductors the sparams bench then read notch depth of 0.8 dB and S21 of 7.6 dB over 1.57 to 2.5 GHz at fast_cold. A smaller C_b in series with each tank half raises f_stop by several percent. The lumped inductors were set again by ``make tune`` over the four corners, which also widened the notch by moving the tank and the trap apart.
+To halve the MIM area, C_b fell from 30 to 10 pF, C_fb from 9.6 to 3.75 pF and the decoupling from 53 to 29 pF. With the old inductors the sparams bench then read, on the schematic, notch depth of 0.8 dB and S21 of 7.6 dB over 1.57 to 2.5 GHz at fast_cold. A smaller C_b in series with each tank half raises f_stop by several percent. The lumped inductors were set again by ``make tune`` over the four corners, which also widened the notch by moving the tank and the trap apart.
 
 M1 current off by 14 to 22 % at the crossings
 ---------------------------------------------
 
-The first-cut replica drew its current through an NMOS mirror of iref and a PMOS mirror. At ss, 1.08 V, -20 C with bcs passives M1 took 5.16 mA, and at ff, 1.32 V, 85 C with wcs 7.34 mA. The PMOS output ran at a much lower source-drain voltage than its diode at 1.08 V and a much higher one at 1.32 V, and the NMOS mirror lost current at low supply too. iref now flows straight into the replica stack and a copy of it, which sinks the level-shift current, so no mirror stands between iref and M1. M1 now takes 5.72 to 6.10 mA over the corners and crossings.
+The first-cut replica drew its current through an NMOS mirror of iref and a PMOS mirror. In the op bench on the schematic, at ss, 1.08 V, -20 C with bcs passives M1 took 5.16 mA, and at ff, 1.32 V, 85 C with wcs 7.34 mA. The PMOS output ran at a much lower source-drain voltage than its diode at 1.08 V and a much higher one at 1.32 V, and the NMOS mirror lost current at low supply too. iref now flows straight into the replica stack and a copy of it, which sinks the level-shift current, so no mirror stands between iref and M1. M1 now takes 5.72 to 6.10 mA over the corners and crossings (op bench on the schematic, ``make crossings``).
 
 Bias held at zero by its own cascode
 ------------------------------------
 
-The first version of the new bias fed the PMOS mirror for vcas and vsink from a cascoded copy of the replica. A cascode gated by vcas cannot conduct before vcas exists, so the op bench found the bias at rest with M1 near 0 mA and the iref node at 7 V. The copy that feeds the mirror has no cascode now, and it conducts as soon as vg1 rises.
+The first version of the new bias fed the PMOS mirror for vcas and vsink from a cascoded copy of the replica. A cascode gated by vcas cannot conduct before vcas exists, so the op bench on the schematic found the bias at rest with M1 near 0 mA and the iref node at 7 V. The copy that feeds the mirror has no cascode now, and it conducts as soon as vg1 rises.
 
 iref node driven to 7 V at power-up
 -----------------------------------
 
-iref no longer enters a diode, so while the supply ramped the bench's ideal 100 uA source charged the iref node, vg1 and, through the gate feeds, both M1 gates to several volts. The gate network then took over 0.5 us to discharge through the 4.7 kohm feeds. The board's reference now needs 0.9 V of supply to deliver its full current, as a reference on the same supply would, and a start-up inverter pulls vcas and vg1 up while vcas is low. The vcas leg was raised from 17 to 70 uA with shorter PMOS mirror devices, which charge the vcas decoupling within 0.1 us.
+iref no longer enters a diode, so while the supply ramped the bench's ideal 100 uA source charged the iref node, vg1 and, through the gate feeds, both M1 gates to several volts. The gate network then took over 0.5 us to discharge through the 4.7 kohm feeds (op bench on the schematic at slow_cold). The board's reference now needs 0.9 V of supply to deliver its full current, as a reference on the same supply would, and a start-up inverter pulls vcas and vg1 up while vcas is low. The vcas leg was raised from 17 to 70 uA with shorter PMOS mirror devices, and vcas now reaches 0.82 V within 0.3 us on the extracted core.
 
 Layout traps met while drawing the blocks
 -----------------------------------------
