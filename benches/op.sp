@@ -43,7 +43,7 @@ xm4n d4n g4n s4n b4n finger l=0.26u
 
 .control
 set groups = ( m1 m2 m3 m4 )
-set bias = ( xmn xm1r xm2r xm1s xm2s xmc xm4r )
+set bias = ( xmn xm2n xm1r xm2r xm1s xmc xm4r )
 set biasp = ( xmp0 xmp4 xmpc )
 foreach g $groups
   save @n.x{$g}p.xm.nsg13_lv_nmos[vds] @n.x{$g}p.xm.nsg13_lv_nmos[vdss]
@@ -55,6 +55,7 @@ end
 foreach d $biasp
   save @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[vds] @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[vdss] @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[ids]
 end
+save @n.xboard.xdut.xbias.xmpk.nsg13_lv_pmos[ids]
 save l.xboard.xdut.xlsp.lcoil#branch l.xboard.xdut.xlsn.lcoil#branch @r.xboard.xdut.xlsp.rshunt[i] @r.xboard.xdut.xlsn.rshunt[i]
 save i(vsupply) xboard.xdut.vg1 xboard.xdut.vcas xboard.xdut.x_p xboard.xdut.xcore.o_p
 
@@ -101,6 +102,12 @@ echo "headroom_mv = $&headroom_mv"
 let id_m1p = l.xboard.xdut.xlsp.lcoil#branch[last] + @r.xboard.xdut.xlsp.rshunt[i][last]
 let id_m1n = l.xboard.xdut.xlsn.lcoil#branch[last] + @r.xboard.xdut.xlsn.rshunt[i][last]
 let id_m1_ma = 1000 * id_m1p
+* power-up: the last time the current of m1 enters a band of 2 % about its final value, from the start of the supply ramp
+let id_m1_t = l.xboard.xdut.xlsp.lcoil#branch + @r.xboard.xdut.xlsp.rshunt[i]
+let band_error = abs(id_m1_t - id_m1p) - 0.02 * id_m1p
+meas tran settled when band_error=0 cross=last
+let startup_ns = 1e9 * settled
+echo "startup_ns = $&startup_ns"
 let id_m1n_ma = 1000 * id_m1n
 echo "id_m1_ma = $&id_m1_ma"
 echo "id_m1n_ma = $&id_m1n_ma"
@@ -110,6 +117,8 @@ let bias_vdd = 0
 foreach d $biasp
   let bias_vdd = bias_vdd + @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[ids][last]
 end
+* the start-up comparator's pmos, off the margin list because it rests in triode
+let bias_vdd = bias_vdd + @n.xboard.xdut.xbias.xmpk.nsg13_lv_pmos[ids][last]
 let id_bias_ma = 1000 * bias_vdd + 0.1
 echo "id_bias_ma = $&id_bias_ma"
 * follower current per side from the supply balance, less iref, the bias and both m1

@@ -4,37 +4,35 @@
 xm2r iref vcas replica_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; one m2 finger, near the density of m2
 xm1r replica_drain vg1 replica_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 1/120 of m1 at 50 ua
 xrs replica_source vss vss rppd w=2u l=2.3u ; 300 ohm puts m1 at 6 ma at typical, below the 390 ohm that scales the source resistance of m1
-xm2s vg1 vcas shift_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; a copy of the replica stack sinks the level-shift current
-xm1s shift_drain vg1 shift_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+xm1s vg1 vg1 shift_source vss sg13_lv_nmos w=3.9u l=0.13u ng=1 ad=1.3p as=1.3p pd=8.6u ps=8.6u ; a diode copy sinks the level-shift current; its vds is vg1, so it stays saturated at every corner, and 3.9 um offsets its higher vds
 xrss shift_source vss vss rppd w=2u l=2.3u
 xrls iref vg1 vss rppd w=1u l=9u ; 2.4 kohm, a 120 mv shift that keeps xm2r saturated at low vg1
 xcff iref vg1 cap_cmim w=20u l=20u ; 0.6 pf across xrls for the replica loop
 
-* current for the pmos mirror
-* no cascode here, so the mirror and vcas cannot rest at zero
-xmn mirror_drain vg1 mirror_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; about 55 ua, above the replica's 50 ua by its higher vds
+* current for the pmos mirror, a cascoded copy of the replica stack, so it does not move with the pmos diode's voltage
+xm2n mirror_drain vcas mirror_mid vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+xmn mirror_mid vg1 mirror_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 50 ua, the replica's current
 xrn mirror_source vss vss rppd w=2u l=2.3u
-xmp0 mirror_drain mirror_drain vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24 ad=23p as=25p pd=138u ps=150u ; 2 ua per 5 um finger, low vdsat for xmpc, short for a fast mirror
-xmp4 vsink mirror_drain vdd vdd sg13_lv_pmos w=280u l=0.5u ng=56 ad=53p as=55p pd=314u ps=324u ; about 146 ua at typical, 3.5 ma in m4
-xmpc vcas mirror_drain vdd vdd sg13_lv_pmos w=160u l=0.5u ng=32 ad=30p as=31p pd=182u ps=186u ; about 70 ua, which charges the vcas decoupling within 0.1 us
+xmp0 mirror_drain mirror_drain vdd vdd sg13_lv_pmos w=180u l=0.5u ng=36 ad=34p as=36p pd=207u ps=218u ; 1.4 ua per 5 um finger, so xmpc keeps its margin at 1.08 v, short for a fast mirror
+xmp4 vsink mirror_drain vdd vdd sg13_lv_pmos w=560u l=0.5u ng=112 ad=106p as=108p pd=627u ps=638u ; about 165 ua at typical, 3.8 ma in m4
+xmpc vcas mirror_drain vdd vdd sg13_lv_pmos w=320u l=0.5u ng=64 ad=61p as=62p pd=363u ps=373u ; about 90 ua in the vcas leg
 
 * cascode bias
 xmc vcas vcas cascode_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=9.52u ps=17.4u ; m2 type near two thirds of its current density
-xrc cascode_tail vss vss rppd w=1u l=10.75u ; about 2.75 kohm, puts x near 0.3 v with the wide m2 and leaves xmpc room under vcas
+xrc cascode_tail vss vss rppd w=1u l=11.1u ; about 2.9 kohm, puts x near 0.29 v with the wide m2 and leaves xmpc room under vcas
 xcs vcas vss cap_cmim w=30u l=30u
 
 * sink replica
 xm4r vsink vsink vss vss sg13_lv_nmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 1/24 of m4, one 5 um finger
 xcsink vsink vss cap_cmim w=30u l=30u ; 1.35 pf on vsink
 
-* start-up
-* while vcas is low, xmsu pulls it up and xmsg charges the gate network, which iref alone would take 0.2 us to charge
-xmsp start vcas vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsn start vcas vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmbp start_b start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmbn start_b start vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsu vcas start_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
-xmsg vg1 start_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+* start-up, a current comparator
+* ok stays low while the pmos mirror carries less than about half its current, and meanwhile xmsu and xmsg pull vcas and vg1 up
+xmpk ok mirror_drain vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=4.8p pd=21.6u ps=27.8u ; 1/9 of xmp0, near 5.6 ua at full current
+xmnk ok vg1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long, 2 to 3.3 ua at the final vg1, so ok rises once the mirror passes 35 to 55 % of its current
+xcok ok vss cap_cmim w=10u l=10u ; 0.15 pf holds ok low while the supply ramps, so the pull-ups start fully on
+xmsu vcas ok vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xmsg vg1 ok vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=8.5p pd=43u ps=49u ; strong, so vg1 is charged within 20 ns
 
 * wire loads
 xwiref iref vss cparasitic c=20f
@@ -42,7 +40,6 @@ xwvg1 vg1 vss cparasitic c=40f
 xwvcas vcas vss cparasitic c=40f
 xwvsink vsink vss cparasitic c=40f
 xwmirror mirror_drain vss cparasitic c=20f
-xwstart start vss cparasitic c=5f
-xwstartb start_b vss cparasitic c=5f
+xwok ok vss cparasitic c=5f
 
 .ends lna_bias

@@ -95,15 +95,15 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - D3
      - At ss, 1.08 V, -20 C with bcs passives M1 took 5.16 mA, and at ff, 1.32 V, 85 C with wcs 7.34 mA. The NMOS and PMOS mirrors between iref and the replica lost current at low drain voltage, and the replica's rsil source resistor followed the corner and temperature.
      - serious
-     - iref feeds the replica stack directly and splits evenly with a copy of it that sinks the level-shift current, so no mirror sits between iref and M1. The source resistors are rppd, which drifts little with temperature. The bias copy for vcas and vsink stays uncascoded so the mirror cannot rest at zero.
-     - op ``m1_current`` and ``headroom`` at every corner; the crossings in ``doc/runs.rst``, where three crossings miss 50 mV of headroom and are listed there.
+     - iref feeds the replica stack directly and splits evenly with a diode-connected copy of M1 that sinks the level-shift current, so no mirror sits between iref and M1. The source resistors are rppd, which drifts little with temperature. The PMOS mirror for vcas and vsink is fed by a cascoded copy of the replica stack, so the vcas leg's current no longer follows the mirror's drain voltage, and a current comparator starts it.
+     - op ``m1_current`` and ``headroom`` at every corner; the op bench at the crossings in ``doc/runs.rst``, where every crossing keeps at least 50.9 mV and M1 stays within 8 % of 6 mA.
    * - D4
      - The least differential K (1.41 at 0.5 GHz) lay where the inductor model's Q is 6, so its loss held K up.
      - moderate
      - A third loss case (bench parameter ``indq = 2``) keeps Q at 7.2 or more from 0.1 to 0.9 GHz.
      - sparams ``stability_low_band_q`` and ``stability_cm_low_band_q``, notch on and off, at every corner.
    * - D5
-     - The replica loop drives two 4.7 kohm gate feeds into the gate network and its stability was never shown.
+     - The replica loop drives two gate feeds (then 4.7 kohm, now 2.4 kohm) into the gate network and its stability was never shown.
      - moderate
      - A loop bench steps iref by 10 % after power-up.
      - loop ``bias_loop_overshoot`` (at most 10 %) and ``bias_loop_settling`` (at most 500 ns) at every corner.
@@ -130,8 +130,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - D10
      - An extracted core has one device per finger, and the function deck forced 20 ps steps through 1.5 us of power-up, about 35 minutes a run.
      - serious
-     - The transient benches let the step grow until the tones, the tones start at 0.8 us and en rises at 0.5 us, and every bench but noise solves with klu. vcas has a start-up pull-up and a 70 uA leg. On the extracted core at slow_cold M1 reaches 95 % of its current 0.6 us after the supply ramp, so the aim of settling well inside 0.5 us is missed and stands in the pending list.
-     - the extracted run times and the power-up settling in ``doc/runs.rst``; CI time.
+     - The transient benches let the step grow until the tones, the tones start at 0.8 us and en rises at 0.5 us, and every bench but noise solves with klu. The gate feeds are 2.4 kohm, and a current comparator holds pull-ups on vcas and vg1 until the bias mirror carries about half of its current. On the extracted core M1 stays within 2 % of its current from 473 ns after the supply ramp at slow_cold, inside 0.5 us by a small margin.
+     - op ``bias_startup`` (at most 500 ns to 2 %) at every corner; the extracted run times and the power-up in ``doc/runs.rst``; CI time.
    * - D11
      - lna_bias, which stays a schematic, had no estimated wire loads.
      - minor

@@ -71,4 +71,14 @@ With the inductors from the schematic search, the extracted core's notch minimum
 Bias short of its current at 0.5 us
 -----------------------------------
 
-The op bench on the extracted core at slow_cold reads M1 at 5.22 mA 0.5 us after the supply ramp and 5.57 mA at 0.6 us, against 5.89 mA at 1 us. The gate of M1 follows vg1 through the 4.7 kohm feed with a time constant of about 140 ns, and vg1 and vcas are still a few mV short at 0.5 us. The start-up pull-up and the 70 uA vcas leg were added for vcas, which now reaches 0.82 V within 0.3 us; on the schematic, the earlier 17 uA leg without the pull-up had brought M1 closer to its current at 0.4 us (5.40 against 4.53 mA), so those changes did not help M1 itself. Settling well inside 0.5 us would need a faster gate feed, which the drawn input block does not have yet, so the transient benches start their tones at 0.8 us and the miss stands in the pending list.
+The op bench on the extracted core at slow_cold read M1 at 5.22 mA 0.5 us after the supply ramp and 5.57 mA at 0.6 us, against 5.89 mA at 1 us. The gate of M1 followed vg1 through the 4.7 kohm feed with a time constant of about 140 ns, and vg1 and vcas were still a few mV short at 0.5 us. The start-up pull-up and the 70 uA vcas leg had been added for vcas, which then reached 0.82 V within 0.3 us; on the schematic, the earlier 17 uA leg without the pull-up had brought M1 closer to its current at 0.4 us (5.40 against 4.53 mA), so those changes did not help M1 itself. The gate feeds were halved to 2.4 kohm in the schematic and in the drawn input block, and the start-up now holds its pull-ups on until the bias mirror carries current (next entries). M1 now stays within 2 % of its final current from 0.49 us at the slowest corner (op ``startup_ns``, row ``bias_startup``).
+
+Level-shift copy out of saturation at fast and hot
+--------------------------------------------------
+
+The cascoded copy of the replica that sinks the level-shift current had its drain at vg1, which is lowest at ff and 85 C, while its cascode gate vcas is not. At ff, 1.32 V, 85 C with wcs passives the copy's cascode xm2s sat 23.9 mV into triode, and 31.7 mV above it at 1.08 V (op on the schematics, ``make crossings``). The copy is now a single diode-connected device, 3.9 um wide to offset its higher drain voltage, so it stays saturated by its own gate voltage. At ss, 1.08 V, -20 C with bcs passives M1 and its copies were 36 to 41 mV above saturation, because the vcas leg's current followed the PMOS mirror's drain voltage and its resistor was at its low end. The mirror's feed is now a cascoded copy of the replica stack, and the PMOS mirror devices are twice as wide for a lower saturation voltage. Every crossing now keeps at least 50.9 mV.
+
+Start-up comparator that never let go
+-------------------------------------
+
+The cascoded mirror feed cannot conduct before vcas exists, which is why it had been uncascoded (the entry on the bias held at zero). The first start-up for the cascoded feed compared a copy of the mirror current with a long NMOS gated by vg1 and held its pull-ups on while the mirror lost. Its pull-up on vg1 raised the NMOS's current faster than the mirror's, so the comparator held the pull-ups on for good and the op bench found vg1 at 0.9 V and vcas near the supply at every corner. With the vg1 pull-up removed the bias started, but its comparator output floated up with the supply ramp and left the pull-ups half on. The comparator's NMOS is now 0.5 by 4 um, so the mirror wins once it carries about half of its current, and a 0.15 pF MIM holds the comparator output low while the supply ramps, so both pull-ups start fully on.

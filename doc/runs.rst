@@ -69,10 +69,73 @@ Crossings
      - -10.00 / -12.63 dB
      - 1.49
 
-Every locked row holds at every crossing, and M1 stays within 5 % of 6 mA. The headroom row (50 mV) is missed at three crossings, and these stay listed here:
+Every locked row held at every crossing, and M1 stayed within 5 % of 6 mA. The headroom row (50 mV) was missed at three crossings with that bias: at ff and 85 C the level-shift copy's cascode xm2s (-23.9 mV at 1.32 V with wcs, 31.7 mV at 1.08 V), and at ss, -20 C with bcs passives M1 (41.4 mV) and its copies (35.8 mV in xm1s). The bias was then repaired (``doc/failures.rst``, level-shift copy out of saturation), and the op bench was run again at every corner and crossing on the schematics of this revision (``signoff sim`` with lna_core's schematic in place of its layout):
 
-- At ff, 85 C the level-shift copy xm2s of lna_bias leaves saturation (-23.9 mV at 1.32 V with wcs, 31.7 mV at 1.08 V). Its drain sits at vg1, which is lowest at ff and hot, while the cascode node of the copy is highest there. M1 still takes 6.10 and 5.94 mA, within 2 % of 6 mA.
-- At ss, -20 C with bcs passives M1 is 41.4 mV above saturation, and its copies in lna_bias 35.8 mV (xm1s) and 40.6 mV (xm1r). The cascode node x sits at 216 mV there, because the vcas leg's resistor is at its low end.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Headroom
+     - M1 margin
+     - M1 current
+     - x
+     - Power-up to 2 %
+   * - typical
+     - 85.6 mV
+     - 97.0 mV
+     - 6.01 mA
+     - 291 mV
+     - 366 ns
+   * - slow_cold
+     - 66.4 mV
+     - 96.8 mV
+     - 6.00 mA
+     - 272 mV
+     - 467 ns
+   * - slow_hot
+     - 55.0 mV (M4)
+     - 92.5 mV
+     - 6.07 mA
+     - 294 mV
+     - 453 ns
+   * - fast_cold
+     - 83.2 mV
+     - 100.4 mV
+     - 5.96 mA
+     - 285 mV
+     - 270 ns
+   * - ss, 1.08 V, -20 C, bcs passives
+     - 50.9 mV (mirror feed xmn)
+     - 58.4 mV
+     - 5.72 mA
+     - 232 mV
+     - 334 ns
+   * - ff, 1.32 V, 85 C, wcs passives
+     - 89.5 mV
+     - 145.1 mV
+     - 6.48 mA
+     - 360 mV
+     - 353 ns
+   * - ff, 1.08 V, 85 C, typical passives
+     - 76.4 mV
+     - 90.1 mV
+     - 6.19 mA
+     - 303 mV
+     - 338 ns
+   * - tt, 1.2 V, 27 C, bcs passives
+     - 61.5 mV
+     - 73.7 mV
+     - 5.84 mA
+     - 267 mV
+     - 302 ns
+   * - tt, 1.2 V, 27 C, wcs passives
+     - 109.5 mV
+     - 120.1 mV
+     - 6.16 mA
+     - 314 mV
+     - 433 ns
+
+The headroom row now holds at every crossing, with the least margin at the ss, bcs crossing, where the cascode node x still follows the vcas leg's resistor. M1 stays within 8 % of 6 mA, and is highest at ff, 85 C with wcs passives, where the diode copy's higher drain voltage gives it a smaller share of iref than the replica. Ron of S and S3 from the switch bench in the same run lies between 1.1 and 1.9 ohm.
 
 The sparams part of ``make crossings`` was run again on the extracted core with the present inductors:
 
@@ -157,7 +220,7 @@ Over the specified supply range every core and bias device is at least 62 mV abo
 Noise contributions on the extracted core
 -----------------------------------------
 
-``make noise-parts`` runs the noise_parts bench at typical on the extracted core: one noise point at 2 GHz, with each noise source of each device kept, grouped by the device's gate net or resistor nets. The shares of the output noise density are below. M1 and M2 run on the kit's RF model finger by finger, so their gate resistance and substrate network appear as sources of their own.
+``make noise-parts`` runs the noise_parts bench at typical on the extracted core of this revision, with the 2.4 kohm gate feeds: one noise point at 2 GHz, with each noise source of each device kept, grouped by the device's gate net or resistor nets. The shares of the output noise density are below. M1 and M2 run on the kit's RF model finger by finger, so their gate resistance and substrate network appear as sources of their own.
 
 .. list-table::
    :header-rows: 1
@@ -165,33 +228,35 @@ Noise contributions on the extracted core
    * - Source
      - Share
    * - M1 channel (drain and induced gate noise)
-     - 38.1 %
+     - 38.0 %
    * - M2 channel
-     - 17.0 %
+     - 16.7 %
    * - M1 gate resistance
-     - 5.5 %
+     - 5.6 %
    * - M1 substrate network
      - 5.3 %
    * - M4 and M3
-     - 5.1 % each
+     - 5.1 % and 5.0 %
    * - Rf
-     - 4.2 %
+     - 4.1 %
    * - Lg loss
      - 2.8 %
    * - switch S
-     - 2.7 %
+     - 2.6 %
    * - M2 gate resistance
      - 2.5 %
    * - R_D
      - 2.4 %
    * - M1 flicker
-     - 1.9 %
+     - 2.0 %
    * - tank inductor loss
      - 1.9 %
    * - M2 substrate network
      - 1.8 %
+   * - gate feed R_G
+     - 1.5 %
    * - everything else
-     - 3.7 %
+     - 2.7 %
 
 On the schematic, where the kit's 40 ohm gate offset counts once per instance, the same noise bench read 3.76 and 5.24 dB at typical with rfmode=1 on M1 and M2; the extracted core reads the values in the README.
 
@@ -225,6 +290,6 @@ Timed once each with ``signoff sim`` on 8 cores, other work running beside some 
      - slow_cold
      - 42 s, beside a CI run
 
-The op bench's power-up on the extracted core at slow_cold brings M1 to 3.19 mA at 0.3 us, 5.22 mA at 0.5 us, 5.57 mA at 0.6 us, 5.74 mA at 0.7 us and 5.89 mA at 1 us (read from the Ls branch current). The function and enable benches start their tones at 0.8 us, when M1 is within about 2 % of its final current. At 0.5 us vg1 is 3 mV and vcas 9 mV short of their final values, and the gate of M1 follows vg1 through the 4.7 kohm feed with a time constant of about 140 ns (12 mV short at 0.5 us), so the gate feed sets most of the pace. With both gate feeds edited to 2.35 kohm in a copy of the extracted netlist (not in the drawing), the same run brought M1 to 5.52 mA at 0.4 us, 5.78 mA at 0.5 us and 5.87 mA at 0.6 us; the feed's noise would then rise from about 1 % to about 2 % of the output noise.
+The op bench's power-up on the extracted core at slow_cold, with the 4.7 kohm gate feeds and the first start-up, brought M1 to 3.19 mA at 0.3 us, 5.22 mA at 0.5 us, 5.57 mA at 0.6 us and 5.89 mA at 1 us (read from the Ls branch current). The gate of M1 followed vg1 through the feed with a time constant of about 140 ns. With the 2.4 kohm feeds drawn and the repaired bias, the same bench on the extracted core of this revision brings M1 at slow_cold to 5.24 mA at 0.3 us, 5.74 mA at 0.4 us and 5.91 mA at 0.5 us, against 6.00 mA at 1 us, and at slow_hot to 5.84 mA at 0.4 us and 5.99 mA at 0.5 us, against 6.07 mA. M1 stays within 2 % of its final current from 473 ns at slow_cold, 460 ns at slow_hot, 372 ns at typical and 275 ns at fast_cold (op ``startup_ns``). After the first 0.2 us one slow mode of about 90 ns remains, in which vg1 and the gates creep up together, because the gates' charging current is drawn from iref and lowers vg1 by its share over the replica's transconductance. The function and enable benches start their tones at 0.8 us.
 
 Without klu one sparams point took about 2.4 s, so the 4951-point sweep would have taken over three hours. With klu the sweep's S-parameters differed from the default solver's by at most 3e-5 at 21 points checked.

@@ -384,8 +384,8 @@ proc lna_input::draw {} {
     foreach side {-1 1} tag {p n} {
         set xc [expr {$side * 2.6}]
         box [expr {$xc - 0.25}] $rg_bottom [expr {$xc - 0.25}] $rg_bottom
-        magic::gencell sg13g2::rppd rg_$tag w 0.5 l 9 bar 0 guard 0
-        set y_pad_top [expr {$rg_bottom + 9.67}]
+        magic::gencell sg13g2::rppd rg_$tag w 0.5 l 4.5 bar 0 guard 0
+        set y_pad_top [expr {$rg_bottom + 5.17}]
         rect m2 [expr {$xc - 0.3}] [expr {$y_pad_top - 0.3}] [expr {$xc + 0.3}] [expr {$y_pad_top + 0.3}]
         rect via2 [expr {$xc - 0.145}] [expr {$y_pad_top - 0.145}] [expr {$xc + 0.145}] [expr {$y_pad_top + 0.145}]
         rect m3 [expr {$xc - 0.4}] [expr {$y_pad_top - 0.3}] [expr {$xc + 0.4}] [lindex $track(g_up) 1]

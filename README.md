@@ -22,7 +22,7 @@ Each side is a cascoded, inductively degenerated common-source stage (M1, M2) wi
                  └─ C1 ─┘                │ en          └─ C1 ─┘
 ```
 
-The n side mirrors the p side. lna_bias feeds the 100 µA reference current straight into a replica of M1 under an M2 replica and a copy of that stack, which sinks the current of a level shift to vg1, so M1 runs at 120 times the replica's 50 µA with no current mirror in between. An uncascoded copy of the replica feeds a PMOS mirror that sets vcas through an M2-type diode and vsink through a diode of the M4 type, and a start-up inverter pulls vcas and vg1 up while vcas is low.
+The n side mirrors the p side. lna_bias feeds the 100 µA reference current straight into a replica of M1 under an M2 replica and a diode-connected copy of M1, which sinks the current of a level shift to vg1, so M1 runs at 120 times the replica's 50 µA with no current mirror in between. A cascoded copy of the replica stack feeds a PMOS mirror that sets vcas through an M2-type diode and vsink through a diode of the M4 type. A start-up comparator senses the mirror's current and, until it passes about half of its final value, pulls vcas and vg1 up.
 
 ## Results
 
@@ -86,7 +86,7 @@ The bench targets (sparams, noise, function, enable, op, loop, switch) take `COR
 | mc | ac at 2 GHz, one mismatch sample a run | gain_imbalance_db, phase_imbalance_deg |
 | function | power-up, en raised at 0.5 µs, tones at 0.9, 1.25 and 2 GHz at -40 dBm from 0.8 µs | wanted_gain_db, blocker_rejection_db, power_mw |
 | enable | as function, with en dropped at 0.85 µs and raised at 0.95 µs during the tones | rejection_on_db, rejection_off_db, rejection_again_db, settle_fall_ns, settle_rise_ns |
-| op | operating point from a 1 µs power-up transient; margins from one-finger copies of M1 to M4 at the core's voltages | headroom_mv, margin_m1_mv to margin_m4_mv, margin_bias_mv, id_m1_ma, id_m3_ma, idd_ma |
+| op | operating point from a 1 µs power-up transient; margins from one-finger copies of M1 to M4 at the core's voltages | headroom_mv, margin_m1_mv to margin_m4_mv, margin_bias_mv, id_m1_ma, id_m3_ma, idd_ma, startup_ns |
 | loop | iref stepped by 10 % at 1 µs | overshoot_pct, settle_ns |
 | switch | ac with the tank and trap inductors opened, a test current across S and across S3 | ron_s_ohm, ron_s3_ohm |
 | noise_parts | one noise point at 2 GHz with every source kept (outside CI) | share of each device group in the output noise |
