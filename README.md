@@ -26,42 +26,43 @@ The n side mirrors the p side. lna_bias feeds the 100 µA reference current stra
 
 ## Results
 
-From `signoff run signoff/caudal_notch.toml` (signoff 1.6c) on this revision, which ended SIGNOFF OPEN with only the model row open. lna_core is simulated from its extraction (Magic, capacitance only) and lna_bias from its schematic with estimated wire loads; signoff reports such rows as met on the schematic because lna_bias is not drawn. The inductors are lumped models with Q = 8. The worst corner of each row is named; typical is tt, 1.2 V, 27 C. The limits are the specification's.
+From `signoff run signoff/caudal_notch.toml` (signoff 1.6c) in `.ci/run` on a clean clone of revision 1fca0bc, which ended SIGNOFF OPEN with only the model row open. lna_core is simulated from its extraction (Magic, capacitance only) and lna_bias from its schematic with estimated wire loads; signoff reports such rows as met on the schematic because lna_bias is not drawn. The inductors are lumped models with Q = 8. The worst corner of each row is named; typical is tt, 1.2 V, 27 C. The limits are the specification's.
 
 | Figure | Worst | Corner | Typical | Limit |
 |---|---|---|---|---|
-| S21, least over 824 to 960 MHz | 12.12 dB | slow_hot | 13.00 dB | at least 9 dB |
-| S21, least over 1.57 to 2.5 GHz | 10.47 dB | slow_hot | 12.37 dB | at least 9 dB |
-| notch depth at 1.25 GHz | 8.04 dB | slow_hot | 12.93 dB | at least 5 dB |
-| S11, 824 to 960 MHz | -9.27 dB | slow_hot | -10.49 dB | at most -7 dB |
-| S11, 1.57 to 2.5 GHz | -11.34 dB | fast_cold | -13.54 dB | at most -7 dB |
-| NF, 824 to 960 MHz | 3.47 dB | slow_hot | 2.65 dB | at most 5 dB |
-| NF, 1.57 to 2.5 GHz | 4.84 dB | slow_hot | 4.08 dB | at most 5 dB |
+| S21, least over 824 to 960 MHz | 12.22 dB | slow_hot | 13.03 dB | at least 9 dB |
+| S21, least over 1.57 to 2.5 GHz | 10.59 dB | slow_hot | 12.38 dB | at least 9 dB |
+| notch depth at 1.25 GHz | 8.14 dB | slow_hot | 12.90 dB | at least 5 dB |
+| S11, 824 to 960 MHz | -9.65 dB | slow_hot | -10.79 dB | at most -7 dB |
+| S11, 1.57 to 2.5 GHz | -11.19 dB | fast_cold | -13.36 dB | at most -7 dB |
+| NF, 824 to 960 MHz | 3.47 dB | slow_hot | 2.67 dB | at most 5 dB |
+| NF, 1.57 to 2.5 GHz | 4.86 dB | slow_hot | 4.12 dB | at most 5 dB |
 | gain imbalance at 2 GHz, 3 sigma of 50 samples | 0.12 dB | typical | | at most 0.3 dB |
 | phase imbalance at 2 GHz, 3 sigma of 50 samples | 0.62 deg | typical | | at most 3 deg |
-| Rollett K, 0.1 to 10 GHz, notch on and off | 1.23 | fast_cold, notch off | 1.51 | above 1 |
-| supply power with the reference current | | | 23.58 mW | at most 25 mW |
-| transient tone gain, lesser of 0.9 and 2 GHz | 12.69 dB | slow_hot | 13.38 dB | at least 9 dB |
-| S22, 824 to 960 MHz (stretch) | -3.62 dB | fast_cold | -4.77 dB | at most -10 dB, missed |
-| S22, 1.57 to 2.5 GHz (stretch) | -3.11 dB | fast_cold | -3.69 dB | at most -10 dB, missed |
+| Rollett K, 0.1 to 10 GHz, notch on and off | 1.25 | fast_cold, notch off | 1.35 | above 1 |
+| supply power with the reference current | | | 23.91 mW | at most 25 mW |
+| transient tone gain, lesser of 0.9 and 2 GHz | 12.85 dB | slow_hot | 13.44 dB | at least 9 dB |
+| S22, 824 to 960 MHz (stretch) | -3.66 dB | fast_cold | -4.76 dB | at most -10 dB, missed |
+| S22, 1.57 to 2.5 GHz (stretch) | -3.15 dB | fast_cold | -3.69 dB | at most -10 dB, missed |
 
 The S21 minimum between 1.0 and 1.5 GHz lies at 1.235 GHz at typical, 1.178 GHz at both slow corners and 1.301 GHz at fast_cold. The project's own rows in the same run, each met at every corner:
 
 | Figure | Worst | Corner | Limit |
 |---|---|---|---|
-| common-mode Rollett K, notch on and off | 1.51 | fast_cold | above 1 |
-| mu, notch on and off | 1.015 | fast_cold | above 1 |
-| K and common-mode K with Q of 8 or more from 2.5 to 10 GHz | 1.75 / 1.46 | fast_cold / slow_hot | above 1 |
-| K and common-mode K with Q of 7.2 or more from 0.1 to 0.9 GHz | 1.10 / 1.07 | fast_cold / slow_cold | above 1 |
-| notch depth with en low, outputs open or held at vdd/2 | -5.92 dB | fast_cold | at most 1 dB |
-| blocker rejection in the transient, en high / after it falls / after it rises | 9.23 / -2.27 / 9.22 dB | slow_cold / typical / slow_cold | at least 5 / at most 1 / at least 5 dB |
-| wanted-tone settling after en falls / rises | 10 / 9 ns | typical | at most 50 ns |
-| saturation margin, M1 to M4 and lna_bias | 58.3 mV | slow_hot | at least 50 mV |
-| M1 drain current | 5.81 mA | fast_cold | 5.4 to 6.6 mA |
-| M1 current after a 10 % step of iref: overshoot / settling to 5 % | 0.60 % / 369 ns | slow_hot | at most 10 % / 500 ns |
+| common-mode Rollett K, notch on and off | 1.60 | fast_cold | above 1 |
+| mu, notch on and off | 1.016 | fast_cold | above 1 |
+| K and common-mode K with Q of 8 or more from 2.5 to 10 GHz | 1.78 / 1.46 | fast_cold / slow_hot | above 1 |
+| K and common-mode K with Q of 7.2 or more from 0.1 to 0.9 GHz | 1.16 / 1.49 | slow_cold | above 1 |
+| notch depth with en low, outputs open or held at vdd/2 | -5.89 dB | fast_cold | at most 1 dB |
+| blocker rejection in the transient, en high / after it falls / after it rises | 9.32 / -2.25 / 9.33 dB | slow_cold / typical / slow_cold | at least 5 / at most 1 / at least 5 dB |
+| wanted-tone settling after en falls / rises | 10 / 9 ns | every corner | at most 50 ns |
+| saturation margin, M1 to M4 and lna_bias | 55.0 mV | slow_hot | at least 50 mV |
+| M1 drain current | 5.96 to 6.07 mA | fast_cold, slow_hot | 5.4 to 6.6 mA |
+| M1 current after a 10 % step of iref: overshoot / settling to 5 % | 0.14 % / 279 ns | slow_hot | at most 10 % / 500 ns |
+| power-up until M1 stays within 2 % | 473 ns | slow_cold | at most 500 ns |
 | Ron of S with both C_b / of S3 | 1.74 / 1.77 ohm | slow_hot | at most 4 ohm |
 
-The drawn core is 516.4 x 561.4 µm (289,910 µm²) and holds 110,567 µm² of MIM in 155 units, 63 % of the 174,800 µm² that rule MIM.gR recommends for a whole chip, against 167,100 µm² in the first cut. `signoff run signoff/lna_core.toml` on this revision ended SIGNOFF PASS: DRC clean in the kit's KLayout deck, LVS matched, notch depth at least 8.04 dB at every corner, and the dropped-finger fault caught by LVS. Antenna and density rules are not run. The picture below is made by `make picture` from the built GDS.
+The drawn core is 516.4 x 561.4 µm (289,910 µm²) and holds 110,567 µm² of MIM in 155 units, 63 % of the 174,800 µm² that rule MIM.gR recommends for a whole chip, against 167,100 µm² in the first cut. `signoff run signoff/lna_core.toml` in the same CI run ended SIGNOFF PASS: DRC clean in the kit's KLayout deck, LVS matched, notch depth at least 8.14 dB at every corner, and the dropped-finger fault caught by LVS. Antenna and density rules are not run. The picture below is made by `make picture` from the built GDS.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
