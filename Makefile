@@ -32,13 +32,30 @@ ifneq ($(TEMP),)
 AT += --at temp=$(TEMP)
 endif
 
-.PHONY: sparams noise function op loop switch enable mc vdd-sweep crossings tune noise-parts layout extract picture test check
+.PHONY: sparams noise function op loop switch enable mc model two-tone datasheet touchstone vdd-sweep crossings tune noise-parts layout extract picture test check
 
 sparams noise function op loop switch enable:
 	signoff sim $(CONFIG) $@ --corner $(CORNER_NAME) $(AT)
 
 mc:
 	signoff sim $(CONFIG) mc --corner typical --samples 200 $(if $(SEED),--seed $(SEED))
+
+# the python model against the transistors at one corner, with its s21 plot in build/model
+model:
+	mkdir -p build/model
+	MODEL_PLOT=$(CURDIR)/build/model/model_s21_$(CORNER_NAME).png signoff sim $(CONFIG) model --corner $(CORNER_NAME) $(if $(TEMP),--at temp=$(TEMP))
+
+# two tones at two powers on the transistors, against the model's iip3, run outside ci
+two-tone:
+	signoff sim $(CONFIG) two_tone --corner $(CORNER_NAME) --at pin_dbm=-20,-15 -j 2
+
+# from the last sign-off run of both configurations
+datasheet:
+	$(PYTHON) -m caudal_notch.datasheet build/signoff/caudal_notch --out doc --revision $$(git rev-parse --short HEAD) \
+	  --core-run build/signoff/lna_core --layout-log build/layout/magic.log
+
+touchstone:
+	$(PYTHON) -m caudal_notch.touchstone build/signoff/caudal_notch --out build/touchstone
 
 # the inductor search over the four corners, run outside ci; it prints the .param line for cells/caudal_notch.spice
 tune:

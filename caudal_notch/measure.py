@@ -408,6 +408,30 @@ def enable_figures(directory, states, edges, tones=DEFAULT_TONES, length=5e-9, s
 
 # command line
 
+def two_tone_figures(directory, window, pin_dbm, tones=(1.99e9, 2.01e9)):
+    if window is None or pin_dbm is None:
+        raise MeasureError("two_tone needs --window T1 T2 and --pin DBM")
+    low, high = sorted(tones)
+    products = (2 * low - high, 2 * high - low)
+    time, vectors = read_wrdata(Path(directory) / "two_tone.dat", "time", ["vout", "vsrc"])
+    out = tone_phasors(time, vectors["vout"], [low, high, *products], window)
+    source = tone_phasors(time, vectors["vsrc"], [low, high], window)
+
+    # output-referred distance of each product below the mean of the two tones,
+    # carried to the input at the tones' power
+    tone_db = 20 * np.log10(np.mean(np.abs(out[:2])))
+    product_db = 20 * np.log10(np.abs(out[2:]))
+    if not np.all(np.isfinite(product_db)):
+        raise MeasureError("a third-order product has zero amplitude")
+    distance = tone_db - product_db
+    return {
+        "gain_db": float(np.mean([tone_gain_db(o, v) for o, v in zip(out[:2], source)])),
+        "im3_low_dbc": float(-distance[0]),
+        "im3_high_dbc": float(-distance[1]),
+        "iip3_dbm": float(pin_dbm + np.mean(distance) / 2),
+    }
+
+
 def parse_tones(text):
     try:
         return tuple(float(field) for field in text.split(","))
@@ -417,7 +441,7 @@ def parse_tones(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m caudal_notch.measure")
-    parser.add_argument("bench", choices=["sparams", "noise", "mc", "function", "enable"])
+    parser.add_argument("bench", choices=["sparams", "noise", "mc", "function", "enable", "two_tone"])
     parser.add_argument("directory", nargs="?", default=None)
     parser.add_argument("--rs", type=float, default=100.0, metavar="OHMS")
     parser.add_argument("--window", type=float, nargs=2, metavar=("T1", "T2"))
@@ -425,6 +449,8 @@ def main(argv=None):
     parser.add_argument("--tones", type=parse_tones, default=DEFAULT_TONES, metavar="F1,F2,F3")
     parser.add_argument("--states", type=float, nargs=6, metavar="T")
     parser.add_argument("--edges", type=float, nargs=2, metavar=("FALL", "RISE"))
+    parser.add_argument("--pin", type=float, metavar="DBM",
+                        default=os.environ.get("SIGNOFF_PIN_DBM"))
     arguments = parser.parse_args(argv)
 
     directory = arguments.directory or os.environ.get("SIGNOFF_DIR") or "."
@@ -437,6 +463,8 @@ def main(argv=None):
             figures = mc_figures(directory)
         elif arguments.bench == "function":
             figures = function_figures(directory, arguments.window, arguments.idle, arguments.tones)
+        elif arguments.bench == "two_tone":
+            figures = two_tone_figures(directory, arguments.window, arguments.pin)
         else:
             figures = enable_figures(directory, arguments.states, arguments.edges, arguments.tones)
         for name, value in figures.items():

@@ -82,3 +82,8 @@ Start-up comparator that never let go
 -------------------------------------
 
 The cascoded mirror feed cannot conduct before vcas exists, which is why it had been uncascoded (the entry on the bias held at zero). The first start-up for the cascoded feed compared a copy of the mirror current with a long NMOS gated by vg1 and held its pull-ups on while the mirror lost. Its pull-up on vg1 raised the NMOS's current faster than the mirror's, so the comparator held the pull-ups on for good and the op bench found vg1 at 0.9 V and vcas near the supply at every corner. With the vg1 pull-up removed the bias started, but its comparator output floated up with the supply ramp and left the pull-ups half on. The comparator's NMOS is now 0.5 by 4 um, so the mirror wins once it carries about half of its current, and a 0.15 pF MIM holds the comparator output low while the supply ramps, so both pull-ups start fully on.
+
+Model bench stopped at fast_cold by its own MIM check
+-----------------------------------------------------
+
+The model's mismatch step checks that each measured capacitor holds at least the MIM that its drawn size gives. It computed that MIM at the kit's typical density, so at fast_cold, whose bcs capacitors are 10 % thinner, the measured C1 of 9.78 pF fell below the 10.79 pF it expected and the bench stopped, which voided that corner's S21 comparison too (``signoff sim ... model --corner fast_cold``). The check now allows for the kit's 10 % capacitor corners.

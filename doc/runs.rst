@@ -260,6 +260,56 @@ Noise contributions on the extracted core
 
 On the schematic, where the kit's 40 ohm gate offset counts once per instance, the same noise bench read 3.76 and 5.24 dB at typical with rfmode=1 on M1 and M2; the extracted core reads the values in the README.
 
+Model against the extracted core
+--------------------------------
+
+The model bench ran in the sign-off run of the revision that adds it (``signoff run signoff/caudal_notch.toml``, SIGNOFF PASS), about 48 s a corner. The model's S21 is within 0.091, 0.096, 0.083 and 0.105 dB of the extracted transistors over both bands at typical, slow_cold, slow_hot and fast_cold. With lna_core's schematic in place of its extraction (``signoff sim ... model --schematic`` at typical) the error was 3.62 dB, because the kit's RF model then counts its gate resistance once per instance and adds a loss at d that the half circuit's elements do not hold; on the extraction that loss is negligible.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - stop frequency of the built tank, model
+     - 1.250 GHz
+     - 1.192 GHz
+     - 1.192 GHz
+     - 1.317 GHz
+   * - S21 minimum, extracted sparams
+     - 1.235 GHz
+     - 1.178 GHz
+     - 1.178 GHz
+     - 1.301 GHz
+   * - stop frequency of equation 2
+     - 1.079 GHz
+     - 1.029 GHz
+     - 1.029 GHz
+     - 1.137 GHz
+   * - NF over 1.57 to 2.5 GHz, equation 10
+     - 3.65 dB
+     - 3.54 dB
+     - 3.78 dB
+     - 3.56 dB
+   * - NF over 1.57 to 2.5 GHz, extracted noise
+     - 4.12 dB
+     - 3.64 dB
+     - 4.86 dB
+     - 3.55 dB
+   * - IIP3 at 2 GHz, model
+     - 6.5 dBm
+     - 6.5 dBm
+     - 6.8 dBm
+     - 7.5 dBm
+
+Equation 2 takes the cascode node's capacitance as the one that equation 1 assumes and leaves out C_b, so it sits 14 % low; the built form, with the measured C1, C_b and Ron, lies 1.2 % above the transistors' minimum. Equation 10 counts Rs, Rf, M1 with R_D and M3 with its load, with the paper's Gamma of 2; it leaves out M2, the RF model's gate resistance and substrate network and the inductor losses, which together make up about a third of the output noise at 2 GHz (noise contributions above), so it reads low.
+
+``make two-tone`` runs two tones at 1.99 and 2.01 GHz on the whole circuit at typical, on the extracted core. At -35 and -30 dBm a tone the third-order products lie 56.1 and 44.2 dB below the tones, which puts the intercept at -6.9 and -7.9 dBm; at -20 and -15 dBm the gain has fallen by 1.6 and 4.1 dB and the products no longer follow the third-order slope. The model's 6.5 dBm holds only M1's transconductance nonlinearity (its Taylor coefficients from a DC sweep of the extracted core's gate) inside the input network, so it lies about 14 dB above the transistors; the stretch row reads the model's figure, as the specification states, and the transistors' -7.9 dBm also meets its -15 dBm.
+
+The model's 3 sigma imbalance at 2 GHz, from the kit's mismatch coefficients and the drawn sizes, is 0.233 dB and 1.01 degrees at typical, against 0.12 dB and 0.62 degrees from the 50 mismatch samples of the same run and 0.14 dB and 0.68 degrees from 200 samples (above). The model takes each element of each half as independent and applies a square-law rule to the transconductances (M1 at the shared gate voltage, M2 and M3 at a current set elsewhere). It reads about twice the imbalance of the samples, and the cause was not traced.
+
 Run times on the extracted core
 -------------------------------
 

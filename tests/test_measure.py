@@ -557,3 +557,33 @@ def test_enable_bench_fails_with_edges_inside_a_state(tmp_path):
 def test_enable_bench_fails_without_states(tmp_path):
     enable_file(tmp_path / "enable.dat")
     assert measure.main(["enable", str(tmp_path), "--edges", "40e-9", "140e-9"]) == 1
+
+
+# two tones
+
+def two_tone_file(path, tone, product, emf=0.1):
+    # 1.99 and 2.01 ghz at amplitude tone, both third-order products at amplitude product,
+    # sampled every 5 ps over 60 ns
+    time = np.arange(0, 60e-9, 5e-12)
+    low, high = 1.99e9, 2.01e9
+    vout = sum(amplitude * np.cos(2 * np.pi * f * time) for amplitude, f in
+               ((tone, low), (tone, high), (product, 2 * low - high), (product, 2 * high - low)))
+    vsrc = emf * (np.cos(2 * np.pi * low * time) + np.cos(2 * np.pi * high * time))
+    write_wrdata(path, "time", time, {"vout": vout, "vsrc": vsrc})
+
+
+def test_two_tone_intercept(tmp_path):
+    # products 40 db below the tones at -20 dbm: the intercept is 20 db above, at 0 dbm;
+    # a tone gain of 2 x 0.4 / 0.1 is 18.06 db
+    two_tone_file(tmp_path / "two_tone.dat", 0.4, 0.004)
+    figures = measure.two_tone_figures(tmp_path, (5e-9, 55e-9), -20.0)
+    assert figures["iip3_dbm"] == pytest.approx(0.0, abs=0.01)
+    assert figures["im3_low_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["im3_high_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(18.06, abs=0.01)
+
+
+def test_two_tone_needs_power(tmp_path):
+    two_tone_file(tmp_path / "two_tone.dat", 0.4, 0.004)
+    with pytest.raises(MeasureError, match="--pin"):
+        measure.two_tone_figures(tmp_path, (5e-9, 55e-9), None)

@@ -1,0 +1,252 @@
+import math
+
+import numpy as np
+import pytest
+import skrf
+
+from caudal_notch import datasheet, touchstone
+from caudal_notch.datasheet import DatasheetError
+from caudal_notch.touchstone import TouchstoneError
+
+LIMITS = """kind = "models"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "slow_hot"
+process = "ss"
+vdd = 1.08
+temp = 85
+
+[[spec]]
+name = "s21_low"
+figure = "sparams.s21_low_db"
+min = 9
+unit = "dB"
+about = "S21 low"
+
+[[spec]]
+name = "s11_low"
+figure = "sparams.s11_low_db"
+max = -7
+unit = "dB"
+about = "S11 low"
+
+[[spec]]
+name = "m1_current"
+figure = "op.id_m1_ma"
+min = 5.4
+max = 6.6
+unit = "mA"
+about = "M1 current"
+"""
+
+CONFIGURATION = """include = "signoff/tiny.limits.toml"
+
+[[spec]]
+name = "stability"
+figure = "sparams.k_min"
+min = 1
+at = {notch = [0, 1]}
+about = "Rollett K"
+"""
+
+VALUES = """row,where,value,unit,netlist
+s21_low,typical,12.5,dB,schematic
+s21_low,slow_hot,9.75,dB,schematic
+s11_low,typical,-6.5,dB,schematic
+s11_low,slow_hot,-10,dB,schematic
+m1_current,typical,6.0,mA,schematic
+m1_current,slow_hot,6.5,mA,schematic
+stability,typical notch=0,1.25,,schematic
+stability,typical notch=1,1.5,,schematic
+stability,slow_hot notch=0,2.0,,schematic
+stability,slow_hot notch=1,1.125,,schematic
+"""
+
+KINDS = {"sparams": "extracted", "op": "extracted"}
+CORNERS = ["typical", "slow_hot"]
+SPARAM_NAMES = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
+
+# differential S21 of the test data: 4 in the low band, 3.5 in the high band,
+# 2 at 1.0 and 1.5 GHz and 1 at 1.25 GHz
+FREQUENCIES = np.array([0.824, 0.96, 1.0, 1.25, 1.5, 1.57, 2.5]) * 1e9
+GAINS = np.array([4.0, 4.0, 2.0, 1.0, 2.0, 3.5, 3.5])
+
+
+def write_project(root, values=VALUES, limits=LIMITS):
+    (root / "signoff").mkdir()
+    (root / "signoff" / "tiny.limits.toml").write_text(limits)
+    (root / "signoff" / "tiny.toml").write_text(CONFIGURATION)
+    run = root / "run"
+    (run / "spec").mkdir(parents=True)
+    if values is not None:
+        (run / "spec" / "values.csv").write_text(values)
+    return root / "signoff" / "tiny.toml", run
+
+
+def load(root, values=VALUES, limits=LIMITS):
+    path, run = write_project(root, values, limits)
+    configuration = datasheet.load_configuration(path, root)
+    return configuration, datasheet.read_values(run, configuration)
+
+
+def table_lines(configuration, values):
+    results = datasheet.collect_results(configuration, values)
+    return datasheet.results_table(list(results.values()), CORNERS, KINDS)
+
+
+def single_ended(gains):
+    # with S31 = S42 = a and every other term zero, sdd21 = (S31 - S32 - S41 + S42) / 2 = a
+    s = np.zeros((len(gains), 4, 4), dtype=complex)
+    s[:, 2, 0] = gains
+    s[:, 3, 1] = gains
+    s[:, 0, 0] = 0.1 + 0.2j
+    s[:, 0, 1] = -0.03 + 0.01j
+    return s
+
+
+def write_sparams(folder, s, frequencies=FREQUENCIES, deck=".param notch=1 indq=0 biased=0\n"):
+    folder.mkdir(parents=True)
+    names = ["frequency"]
+    for name in SPARAM_NAMES:
+        names += [name, name]
+    lines = [" ".join(names)]
+    for index, frequency in enumerate(frequencies):
+        fields = [f"{frequency:.10e}"]
+        for name in SPARAM_NAMES:
+            i, j = int(name[2]) - 1, int(name[4]) - 1
+            fields += [f"{s[index, i, j].real:.10e}", f"{s[index, i, j].imag:.10e}"]
+        lines.append(" ".join(fields))
+    (folder / "sparams.dat").write_text("\n".join(lines) + "\n")
+    (folder / "run.sp").write_text("sparams\n" + deck)
+
+
+def test_margins_of_every_kind(tmp_path):
+    configuration, values = load(tmp_path)
+    results = datasheet.collect_results(configuration, values)
+    rows = configuration.rows
+
+    # 12.5 - 9 and 9.75 - 9
+    assert datasheet.margin(rows["s21_low"], 12.5) == pytest.approx(3.5)
+    assert datasheet.margin(rows["s21_low"], 9.75) == pytest.approx(0.75)
+    # -7 - (-6.5) is a miss by 0.5
+    assert datasheet.margin(rows["s11_low"], -6.5) == pytest.approx(-0.5)
+    # 6.5 mA sits 1.1 above 5.4 and 0.1 below 6.6
+    assert datasheet.margin(rows["m1_current"], 6.5) == pytest.approx(0.1)
+
+    assert results["s21_low"].met
+    assert not results["s11_low"].met
+    worst = results["stability"].worst()
+    assert (worst.corner, worst.condition, worst.value) == ("slow_hot", "notch=1", 1.125)
+    assert results["stability"].worst("typical").value == 1.25
+
+
+def test_table_lines(tmp_path):
+    configuration, values = load(tmp_path)
+    lines = table_lines(configuration, values)
+    assert lines[0] == "| Figure | Limit | typical | slow_hot | Least margin | Simulated |"
+    assert lines[2] == "| S21 low | at least 9 dB | 12.5 | 9.75 | 0.75 dB at slow_hot | extracted |"
+    assert lines[3] == "| S11 low | at most -7 dB | -6.5 | -10 | -0.5 dB at typical, missed | extracted |"
+    assert lines[4] == "| M1 current | 5.4 to 6.6 mA | 6 | 6.5 | 0.1 mA at slow_hot | extracted |"
+    assert lines[5] == "| Rollett K | at least 1 | 1.25 | 1.125 | 0.125 at slow_hot, notch=1 | extracted |"
+
+
+def test_worst_corner_in_both_orders(tmp_path):
+    swapped = VALUES.replace("s21_low,typical,12.5", "s21_low,typical,TEMP").replace(
+        "s21_low,slow_hot,9.75", "s21_low,slow_hot,12.5").replace("TEMP", "9.75")
+    configuration, values = load(tmp_path, swapped)
+    assert table_lines(configuration, values)[2] == \
+        "| S21 low | at least 9 dB | 9.75 | 12.5 | 0.75 dB at typical | extracted |"
+
+
+def test_row_not_measured(tmp_path):
+    configuration, values = load(tmp_path, VALUES.replace("m1_current,", "s21_low,").replace(",mA,", ",dB,"))
+    line = table_lines(configuration, values)[4]
+    assert line == "| M1 current | 5.4 to 6.6 mA |  |  | not measured |  |"
+
+
+def test_report_that_disagrees_fails(tmp_path):
+    configuration, values = load(tmp_path)
+    results = datasheet.collect_results(configuration, values)
+    report = {"checks": {"spec": {"items": [{"name": "s11_low", "status": "pass", "text": ""}]}}}
+    with pytest.raises(DatasheetError, match="s11_low"):
+        datasheet.check_against_report(results, report, tmp_path / "report.json")
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="values.csv"):
+        load(tmp_path, values=None)
+
+
+def test_row_without_limit_in_values_fails(tmp_path):
+    values = VALUES + "gain,typical,10,dB,schematic\n"
+    with pytest.raises(DatasheetError, match=r"values\.csv:12: row gain has no limit"):
+        load(tmp_path, values)
+
+
+def test_spec_row_without_limit_fails(tmp_path):
+    limits = LIMITS.replace("min = 9\n", "")
+    with pytest.raises(DatasheetError, match=r"tiny\.limits\.toml: row s21_low has no limit"):
+        load(tmp_path, limits=limits)
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(DatasheetError, match=r"values\.csv:3"):
+        load(tmp_path, VALUES.replace("9.75", "nan"))
+
+
+def test_notch_figures_of_known_gains(tmp_path):
+    folder = tmp_path / "spec" / "sparams" / "typical"
+    write_sparams(folder, single_ended(GAINS))
+    frequency, sdd = datasheet.differential(folder)
+    figures = datasheet.notch_figures(frequency, datasheet.measure.db20(sdd[:, 1, 0]))
+
+    # 20 log10 of 4, 3.5 and 1; the parabola through 2, 1, 2 at equal steps has its vertex at 1.25 GHz
+    assert figures["s21_low_db"] == pytest.approx(20 * math.log10(4), abs=1e-9)
+    assert figures["s21_high_db"] == pytest.approx(20 * math.log10(3.5), abs=1e-9)
+    assert figures["s21_notch_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["notch_db"] == pytest.approx(20 * math.log10(3.5), abs=1e-9)
+    assert figures["notch_minimum_ghz"] == pytest.approx(1.25, abs=1e-9)
+
+
+def test_touchstone_round_trip(tmp_path):
+    on = single_ended(GAINS)
+    off = single_ended(0.5 * GAINS[::-1])
+    sparams = tmp_path / "run" / "spec" / "sparams"
+    write_sparams(sparams / "typical", on)
+    write_sparams(sparams / "typical_notch_0", off, deck=".param notch=1 indq=0 biased=0\n.param notch=0\n")
+    write_sparams(sparams / "slow_hot_notch_1", on, deck=".param notch=1\n")
+    write_sparams(sparams / "slow_hot_notch_0", off, deck=".param notch=0\n")
+
+    written = touchstone.write_touchstone(tmp_path / "run", tmp_path / "out", CORNERS)
+    assert sorted(path.name for path in written) == [
+        "caudal_notch_slow_hot_notch_off.s4p", "caudal_notch_slow_hot_notch_on.s4p",
+        "caudal_notch_typical_notch_off.s4p", "caudal_notch_typical_notch_on.s4p"]
+
+    for corner in CORNERS:
+        for state, expected in (("on", on), ("off", off)):
+            network = skrf.Network(str(tmp_path / "out" / f"caudal_notch_{corner}_notch_{state}.s4p"))
+            assert np.allclose(network.f, FREQUENCIES, rtol=1e-12, atol=0)
+            assert np.allclose(network.z0, 50)
+            assert np.allclose(network.s, expected, rtol=1e-9, atol=1e-12)
+            # port 3 is rfout_p and port 1 rfin_p
+            assert network.s[0, 2, 0] == pytest.approx(expected[0, 2, 0])
+
+
+def test_plain_folder_with_the_notch_off_fails(tmp_path):
+    sparams = tmp_path / "spec" / "sparams"
+    write_sparams(sparams / "typical", single_ended(GAINS), deck=".param notch=1\n.param notch=0\n")
+    with pytest.raises(TouchstoneError, match="notch = 0, expected 1"):
+        touchstone.sparams_folder(tmp_path, "typical", "on")
+
+
+def test_missing_notch_off_run_fails(tmp_path):
+    write_sparams(tmp_path / "spec" / "sparams" / "typical", single_ended(GAINS))
+    with pytest.raises(TouchstoneError, match="typical_notch_0"):
+        touchstone.sparams_folder(tmp_path, "typical", "off")

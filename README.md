@@ -26,7 +26,7 @@ The n side mirrors the p side. lna_bias feeds the 100 µA reference current stra
 
 ## Results
 
-From `signoff run signoff/caudal_notch.toml` (signoff 1.6c) in `.ci/run` on a clean clone of revision 1fca0bc, which ended SIGNOFF OPEN with only the model row open. lna_core is simulated from its extraction (Magic, capacitance only) and lna_bias from its schematic with estimated wire loads; signoff reports such rows as met on the schematic because lna_bias is not drawn. The inductors are lumped models with Q = 8. The worst corner of each row is named; typical is tt, 1.2 V, 27 C. The limits are the specification's.
+From `signoff run signoff/caudal_notch.toml` (signoff 1.6c) in `.ci/run` on a clean clone of revision 1fca0bc, which ended SIGNOFF OPEN with only the model row open; the run with the model bench, on the revision that adds it, ended SIGNOFF PASS with the same figures. lna_core is simulated from its extraction (Magic, capacitance only) and lna_bias from its schematic with estimated wire loads; signoff reports such rows as met on the schematic because lna_bias is not drawn. The inductors are lumped models with Q = 8. The worst corner of each row is named; typical is tt, 1.2 V, 27 C. The limits are the specification's.
 
 | Figure | Worst | Corner | Typical | Limit |
 |---|---|---|---|---|
@@ -66,6 +66,16 @@ The drawn core is 516.4 x 561.4 µm (289,910 µm²) and holds 110,567 µm² of M
 
 ![lna_core layout](doc/lna_core_layout.png)
 
+## Model
+
+`caudal_notch/model.py` implements the equations of "A Selective Feedback LNA Using Notch Filter in 0.18 µm CMOS" (Section II): the tank impedance with its stop and pass frequencies (equations 1 to 3), the input impedance (equation 4), the voltage gain (equation 5) and the noise figure (equation 10, and equation 11 with the factor Rf that its M1 term lacks as printed restored). Equations 1 to 3 map onto the tank as built with L = L1 + L2 and k = L2/(L1 + L2), and a second form adds C_b and the switch. It also gives IIP3 from M1's transconductance nonlinearity inside the input network, and the 3 sigma gain and phase imbalance from the kit's mismatch coefficients (read from the kit's own files) and the drawn device sizes. `caudal_notch/half_circuit.py` solves the differential half circuit by nodal analysis from small-signal elements: M1 to M3, the tank with S closed, the lumped inductors with their Q model, R_D, Rf with C_fb, the DC blocks, the trap and the 50 ohm ports.
+
+The model bench (`caudal_notch/model_bench.py`) measures those elements on the extracted core at each corner, from the admittances between the core's own nets at the operating point, and compares the half circuit's S21 with an S-parameter run of the whole circuit. In the run above the model is within 0.105 dB of the transistors over both bands at every corner (locked limit 1 dB). Its built tank stops at 1.192 to 1.317 GHz, against the transistors' S21 minimum of 1.178 to 1.301 GHz. Where the model and the transistors part is recorded in `doc/runs.rst`: the model's IIP3 of 6.5 dBm covers M1 alone, while a two-tone transient of the transistors at typical reads -7.9 dBm; its NF from equation 10 omits M2 and the RF model's gate and substrate noise; and its 3 sigma imbalance (0.23 dB, 1.0 degree at typical) is about twice that of the 50 mismatch samples.
+
+With the paper's own design values (Section II.1.c) equation 10 gives 2.85 and 3.49 dB at 0.9 and 2 GHz and the restored equation 11 gives 2.63 and 3.28 dB, not the 2.23 and 2.3 dB that the paper prints; `tests/test_model.py` keeps that comparison as an expected failure, a listed miss that does not fail CI.
+
+The datasheet, `doc/datasheet.md`, is generated from the sign-off run by `make datasheet`.
+
 The runs made outside CI (inductor search, crossings, 200 mismatch samples, supply sweep, noise contributions, run times) are in `doc/runs.rst`, and what is still open is in `signoff/pending`.
 
 ## Use
@@ -78,7 +88,7 @@ make sparams CORNER=slow TEMP=85 NOTCH=on
 make check                            # pytest, the layout, then signoff run on each configuration
 ```
 
-The bench targets (sparams, noise, function, enable, op, loop, switch) take `CORNER=typical|slow|fast`, `TEMP`, `NOTCH=on|off`. A slow corner at 27 C or above is slow_hot, below it slow_cold, and fast is fast_cold. Every bench runs on the extracted core once `make layout` has built it. Targets run outside CI: `make mc SEED=3` (200 mismatch samples), `make vdd-sweep`, `make crossings`, `make noise-parts`, `make tune` (the inductor search) and `make picture`.
+The bench targets (sparams, noise, function, enable, op, loop, switch) take `CORNER=typical|slow|fast`, `TEMP`, `NOTCH=on|off`. A slow corner at 27 C or above is slow_hot, below it slow_cold, and fast is fast_cold. Every bench runs on the extracted core once `make layout` has built it. `make model CORNER=typical` runs the model bench at one corner and writes its S21 plot into build/model. `make datasheet` writes doc/datasheet.md and its plots from the last `signoff run` of both configurations, and `make touchstone` writes build/touchstone/caudal_notch_CORNER_notch_on.s4p and _notch_off.s4p from its S-parameter runs. Targets run outside CI: `make mc SEED=3` (200 mismatch samples), `make two-tone`, `make vdd-sweep`, `make crossings`, `make noise-parts`, `make tune` (the inductor search) and `make picture`.
 
 | Bench | What it runs | Prints |
 |---|---|---|
@@ -91,6 +101,8 @@ The bench targets (sparams, noise, function, enable, op, loop, switch) take `COR
 | loop | iref stepped by 10 % at 1 µs | overshoot_pct, settle_ns |
 | switch | ac with the tank and trap inductors opened, a test current across S and across S3 | ron_s_ohm, ron_s3_ohm |
 | noise_parts | one noise point at 2 GHz with every source kept (outside CI) | share of each device group in the output noise |
+| model | a command: the operating point and S-parameters of the whole circuit, the core's admittances between its own nets, a DC sweep of M1's gate, then the model | s21_error_db, f_stop_built_ghz, f_stop_ghz, f_pass1_ghz, f_pass2_ghz, nf_low_db, nf_high_db, iip3_dbm, gain_imbalance_db, phase_imbalance_deg, and the closed forms beside the nodal solve |
+| two_tone | tones at 1.99 and 2.01 GHz from 0.8 µs at `pin_dbm` each (outside CI) | gain_db, im3_low_dbc, im3_high_dbc, iip3_dbm |
 
 Every bench feeds vdd and vss through 1 nH bond wires, with its sources and loads on board ground, and takes the reference current from a board source that needs 0.9 V of supply (`benches/board.spice`). The measurement code is `caudal_notch/measure.py`.
 
@@ -112,7 +124,7 @@ Every bench feeds vdd and vss through 1 nH bond wires, with its sources and load
 | cells | one SPICE subcircuit a block: input_stage, notch_tank, output_buffer, lna_core, lna_bias, inductor and the top, caudal_notch |
 | layout | the Magic scripts of the core (lna_input, lna_tank, lna_output and the assembly lna_core), the GDS mending step and the picture script |
 | benches | the ngspice decks |
-| caudal_notch | measurement code, the noise breakdown and the inductor search |
+| caudal_notch | measurement code, the model with its half-circuit solve and bench, the datasheet and Touchstone writers, the noise breakdown and the inductor search |
 | signoff | the sign-off configurations of the whole circuit and of the drawn core, the locked limits, the crossing corners and the pending list |
 | tests | pytest tests, their own inputs in tests/cases and the planted faults in tests/faults |
-| doc | design review, design failures and runs made outside CI |
+| doc | the datasheet (generated), design review, design failures and runs made outside CI |
