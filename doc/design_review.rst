@@ -25,8 +25,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R3
      - Equations 4 and 5 of the published design have no follower, no Rf and no losses, so a model built on them misses the transistors by 5 to 11 dB.
      - serious
-     - The model is a nodal solve of the whole half-circuit.
-     - The model bench and ``model_s21`` are not built yet and stand in the pending list.
+     - The model's S21 is a nodal solve of the whole half circuit from elements measured on the extracted core, with equations 4 and 5 printed beside it.
+     - model ``model_s21`` (at most 1 dB) at every corner; ``tests/test_half_circuit.py`` reduces the solve to equation 4.
    * - R4
      - With its channel at the cascode DC level, S has too little gate drive at slow_cold and the notch loses 2 to 3 dB.
      - serious
@@ -45,8 +45,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R7
      - Equation 11 as printed lacks a factor Rf in its M1 term.
      - minor
-     - The model will implement equation 10 and check equation 11 with the factor restored.
-     - Not built yet, with the model.
+     - The model implements equation 10 and equation 11 with the factor restored, and takes its NF from equation 10.
+     - ``tests/test_model.py``: equation 10 in its 1 + Rf/Rs limit, both equations at the paper's design values against a hand calculation, and equation 11 against equation 10 where their conditions hold; the paper's printed 2.23 and 2.3 dB stay an expected failure there.
    * - R8
      - A noise run with noisy 50 ohm loads reads NF 0.2 dB high.
      - minor
