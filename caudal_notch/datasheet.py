@@ -423,12 +423,11 @@ def differential(folder):
 
 
 def notch_figures(frequency, s21_db):
-    passband = min(measure.band_min(frequency, s21_db, band) for band in (LOW_BAND, HIGH_BAND))
     return {
         "s21_low_db": measure.band_min(frequency, s21_db, LOW_BAND),
         "s21_high_db": measure.band_min(frequency, s21_db, HIGH_BAND),
         "s21_notch_db": measure.value_at(frequency, s21_db, NOTCH_FREQUENCY),
-        "notch_db": passband - measure.value_at(frequency, s21_db, NOTCH_FREQUENCY),
+        "notch_db": measure.notch_depth(frequency, s21_db),
         "notch_minimum_ghz": measure.minimum_frequency(frequency, s21_db) / 1e9,
     }
 

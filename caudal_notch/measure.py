@@ -263,10 +263,17 @@ def mean_power(time, voltage, current, window):
 
 # benches
 
+SPARAM_NAMES = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
+
+
+def read_four_port(path):
+    frequency, vectors = read_wrdata(path, "frequency", SPARAM_NAMES)
+    s = np.stack([vectors[name].astype(complex) for name in SPARAM_NAMES], axis=-1).reshape(-1, 4, 4)
+    return frequency, vectors, s
+
+
 def sparams_figures(directory):
-    names = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
-    frequency, vectors = read_wrdata(Path(directory) / "sparams.dat", "frequency", names)
-    s = np.stack([vectors[name].astype(complex) for name in names], axis=-1).reshape(-1, 4, 4)
+    frequency, _, s = read_four_port(Path(directory) / "sparams.dat")
     sdd, scc = mixed_mode(frequency, s)
 
     s21 = db20(sdd[:, 1, 0])

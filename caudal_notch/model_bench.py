@@ -12,7 +12,8 @@ import numpy as np
 
 from caudal_notch import half_circuit
 from caudal_notch.measure import (
-    HIGH_BAND, LOW_BAND, MeasureError, band_values, db20, mixed_mode, read_wrdata)
+    HIGH_BAND, LOW_BAND, SPARAM_NAMES, MeasureError, band_values, db20, mixed_mode, read_four_port,
+    read_wrdata)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -122,7 +123,7 @@ def whole_deck(environment, inner):
             probes.append(whole_net(node, side, inner))
     probes += [whole_common(net) for net in COMMON_NETS]
     count, start, stop = WHOLE_SWEEP
-    sparams = " ".join(f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5))
+    sparams = " ".join(SPARAM_NAMES)
     return "\n".join([
         "caudal_notch whole circuit, operating point and s-parameters for the model bench",
         f".include {environment['SIGNOFF_HEADER']}",
@@ -448,9 +449,7 @@ def core_fit_error(elements, frequency, measured):
 # whole circuit against the model
 
 def whole_sparams(directory):
-    names = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
-    frequency, vectors = read_wrdata(Path(directory) / "whole_sparams.dat", "frequency", names)
-    s = np.stack([vectors[name].astype(complex) for name in names], axis=-1).reshape(-1, 4, 4)
+    frequency, _, s = read_four_port(Path(directory) / "whole_sparams.dat")
     sdd, _ = mixed_mode(frequency, s)
     return frequency, sdd
 

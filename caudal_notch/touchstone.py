@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from caudal_notch.measure import MeasureError, read_wrdata
+from caudal_notch.measure import SPARAM_NAMES, MeasureError, read_four_port
 
-SPARAM_NAMES = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
 PORT_NAMES = ("rfin_p", "rfin_n", "rfout_p", "rfout_n")
 NOTCH_STATES = {"on": 1, "off": 0}
 REFERENCE_OHMS = 50.0
@@ -117,7 +116,7 @@ def sparams_folder(run_folder, corner, state):
 def read_sparams(folder):
     path = Path(folder) / "sparams.dat"
     try:
-        frequency, vectors = read_wrdata(path, "frequency", SPARAM_NAMES)
+        frequency, vectors, s = read_four_port(path)
     except MeasureError as error:
         raise TouchstoneError(str(error)) from None
     for name in SPARAM_NAMES:
@@ -125,7 +124,6 @@ def read_sparams(folder):
             raise TouchstoneError(f"{path}: {name} is real, expected real and imaginary columns")
     if len(frequency) > 1 and np.any(np.diff(frequency) <= 0):
         raise TouchstoneError(f"{path}: frequency repeats")
-    s = np.stack([vectors[name] for name in SPARAM_NAMES], axis=-1).reshape(-1, 4, 4)
     return frequency, s
 
 
