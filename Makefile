@@ -1,104 +1,163 @@
 CONFIG := signoff/caudal_notch.toml
-CORNER ?= typical
-NOTCH ?= on
-SEED ?=
-TEMP ?=
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CORNERS := typical slow fast
-NOTCHES := on off
+CORE_GDS := build/layout/lna_core_mended.gds
+CORE_SOURCES := $(wildcard layout/*.tcl) layout/extblock.py $(wildcard cells/*.spice)
+RUN_CODE := measure model model_bench half_circuit noise_parts runs
+SIGNOFF_SOURCES := $(CORE_SOURCES) $(wildcard benches/*.sp benches/*.spice signoff/*.toml tests/faults/*) \
+  $(RUN_CODE:%=caudal_notch/%.py)
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-ifeq ($(filter $(CORNER),$(CORNERS)),)
-$(error CORNER=$(CORNER) is not one of: $(CORNERS))
-endif
-ifeq ($(filter $(NOTCH),$(NOTCHES)),)
-$(error NOTCH=$(NOTCH) is not one of: $(NOTCHES))
-endif
+# wall time of each sign-off configuration on 8 cores, from doc/runs.rst
+MINUTES_caudal_notch := 18
+MINUTES_lna_core := 2
 
-# slow at 27 C or above is slow_hot, below it slow_cold
-ifeq ($(CORNER),typical)
-CORNER_NAME := typical
-else ifeq ($(CORNER),fast)
-CORNER_NAME := fast_cold
-else
-CORNER_NAME := $(if $(TEMP),$(shell awk 'BEGIN { print ($(TEMP) >= 27) ? "slow_hot" : "slow_cold" }'),slow_cold)
+# TEMP often names a folder in the environment, so only a TEMP given to make counts
+ifeq ($(origin TEMP),environment)
+override TEMP :=
 endif
 
-AT := --at notch=$(if $(filter on,$(NOTCH)),1,0)
-ifneq ($(TEMP),)
-AT += --at temp=$(TEMP)
+# CORNER, TEMP, NOTCH and SEED are checked before any target runs
+quote = '$(subst ','\'',$(1))'
+CHOICE := $(shell $(PYTHON) -m caudal_notch.targets corner --corner $(call quote,$(CORNER)) --temp $(call quote,$(TEMP)) \
+  --notch $(call quote,$(NOTCH)) --seed $(call quote,$(SEED)))
+ifeq ($(firstword $(CHOICE)),error:)
+$(error $(wordlist 2,$(words $(CHOICE)),$(CHOICE)))
+endif
+ifneq ($(firstword $(CHOICE)),ok)
+$(error could not check the arguments with $(PYTHON) -m caudal_notch.targets; is requirements.txt installed?)
+endif
+SIM_CONFIG := $(word 2,$(CHOICE))
+SIM_CORNER := $(word 3,$(CHOICE))
+SIM_TEMP := $(filter-out -,$(word 4,$(CHOICE)))
+SIM_NOTE := $(wordlist 5,$(words $(CHOICE)),$(CHOICE))
+SIM_LABEL := $(SIM_CORNER)$(if $(SIM_TEMP),_temp_$(SIM_TEMP))
+
+BENCHES := sparams noise function enable op loop switch
+ifneq ($(SIM_NOTE),)
+ifneq ($(filter $(BENCHES) mc model two-tone noise-parts,$(MAKECMDGOALS)),)
+$(info $(SIM_NOTE))
+endif
 endif
 
-.PHONY: sparams noise function op loop switch enable mc model two-tone datasheet touchstone vdd-sweep crossings tune noise-parts layout extract picture test check
+SIM := $(PYTHON) -m caudal_notch.targets sim --config $(SIM_CONFIG) --corner $(SIM_CORNER) $(if $(SIM_TEMP),--temp $(SIM_TEMP))
+NOTCH_ARGUMENTS := $(if $(NOTCH),--notch $(NOTCH)) $(if $(filter command line,$(origin NOTCH)),--notch-given)
 
-sparams noise function op loop switch enable:
-	signoff sim $(CONFIG) $@ --corner $(CORNER_NAME) $(AT)
+.PHONY: help $(BENCHES) mc model two-tone noise-parts datasheet touchstone vdd-sweep crossings tune layout extract picture test check
 
-mc:
-	signoff sim $(CONFIG) mc --corner typical --samples 200 $(if $(SEED),--seed $(SEED))
+help:
+	@echo "Targets (times on 8 cores, from doc/runs.rst; the first bench run adds 5 s to build the core):"
+	@echo "  make sparams|noise|function|enable|op|loop|switch [CORNER=typical|slow|fast] [TEMP=-20..85] [NOTCH=on|off]"
+	@echo "      one bench at one corner on the extracted core, every other bench parameter at its default;"
+	@echo "      sparams and noise about 1 min, op, loop and switch 1 to 2 min, function and enable 5 to 8 min"
+	@echo "  make mc [SEED=N] [CORNER=...] [TEMP=...]   200 mismatch samples, about 4 min"
+	@echo "  make layout                                the core in Magic, 5 s"
+	@echo "  make extract                               signoff run signoff/lna_core.toml: DRC, LVS, extraction, about $(MINUTES_lna_core) min"
+	@echo "  make model [CORNER=...] [TEMP=...]         the model against the transistors at one corner, about 2 min"
+	@echo "  make datasheet                             doc/datasheet.md from the sign-off run of both configurations;"
+	@echo "                                             runs them first when missing or older than the sources, about $(MINUTES_caudal_notch) + $(MINUTES_lna_core) min"
+	@echo "  make touchstone                            build/touchstone/*.s4p from the same sign-off run"
+	@echo "  make check                                 pytest, the layout, then signoff run on each configuration (CI), about 20 min"
+	@echo "  make two-tone, vdd-sweep, crossings, noise-parts, tune, picture   runs outside CI, recorded in doc/runs.rst"
+	@echo "CORNER slow is slow_cold at -20 C and slow_hot at 85 C, fast is fast_cold at -20 C, typical is 27 C;"
+	@echo "any other TEMP runs the same process, supply and passives at that temperature. SEED is a whole number."
+
+# benches at one corner and state
+$(BENCHES): $(CORE_GDS)
+	$(SIM) $(NOTCH_ARGUMENTS) --out build/sim/$@/$(SIM_LABEL)$(if $(NOTCH),_notch_$(NOTCH)) $@
+
+mc: $(CORE_GDS)
+	$(SIM) --samples 200 $(if $(SEED),--seed $(SEED)) --out build/sim/mc/$(SIM_LABEL)_seed_$(or $(SEED),default) mc
 
 # the python model against the transistors at one corner, with its s21 plot in build/model
-model:
+model: $(CORE_GDS)
 	mkdir -p build/model
-	MODEL_PLOT=$(CURDIR)/build/model/model_s21_$(CORNER_NAME).png signoff sim $(CONFIG) model --corner $(CORNER_NAME) $(if $(TEMP),--at temp=$(TEMP))
+	MODEL_PLOT=$(CURDIR)/build/model/model_s21_$(SIM_LABEL).png $(SIM) --out build/sim/model/$(SIM_LABEL) model
 
 # two tones at two powers on the transistors, against the model's iip3, run outside ci
-two-tone:
-	signoff sim $(CONFIG) two_tone --corner $(CORNER_NAME) --at pin_dbm=-20,-15 -j 2
-
-# from the last sign-off run of both configurations
-datasheet:
-	$(PYTHON) -m caudal_notch.datasheet build/signoff/caudal_notch --out doc --revision $$(git rev-parse --short HEAD) \
-	  --core-run build/signoff/lna_core --layout-log build/layout/magic.log
-
-touchstone:
-	$(PYTHON) -m caudal_notch.touchstone build/signoff/caudal_notch --out build/touchstone
-
-# the inductor search over the four corners, run outside ci; it prints the .param line for cells/caudal_notch.spice
-tune:
-	$(PYTHON) -m caudal_notch.tune
+two-tone: $(CORE_GDS)
+	$(SIM) --set pin_dbm=-20,-15 --out build/sim/two_tone/$(SIM_LABEL) two_tone -- -j 2
 
 # shares of the output noise at 2 ghz on the extracted core, run outside ci
-noise-parts:
-	signoff sim $(CONFIG) noise_parts --corner $(CORNER_NAME)
+noise-parts: $(CORE_GDS)
+	$(SIM) $(NOTCH_ARGUMENTS) --out build/sim/noise_parts/$(SIM_LABEL) noise_parts
+
+# the op bench over the supply range at slow_cold, run outside ci
+vdd-sweep: $(CORE_GDS)
+	signoff sim $(CONFIG) op --corner slow_cold --at vdd=1.0,1.08,1.2,1.32 --out build/sim/vdd_sweep
 
 # the shortest benches at the crossings of the specification's ranges, run outside ci
 CROSSINGS := ss_cold_bcs,ff_hot_wcs,ff_hot_low,tt_bcs,tt_wcs
-crossings:
+crossings: $(CORE_GDS)
 	-signoff sim signoff/crossings/caudal_notch_crossings.toml op switch --corner $(CROSSINGS) --out build/signoff/crossings/op
 	-signoff sim signoff/crossings/caudal_notch_crossings.toml sparams --corner $(CROSSINGS) --at notch=1 --at indq=0 --at biased=0 --out build/signoff/crossings/sparams
 
-# the op bench over the supply range at slow_cold, run outside ci
-vdd-sweep:
-	signoff sim $(CONFIG) op --corner slow_cold --at vdd=1.0,1.08,1.2,1.32
+# the inductor search over the four corners, run outside ci; it prints the .param line for cells/caudal_notch.spice
+tune: $(CORE_GDS)
+	$(PYTHON) -m caudal_notch.tune
 
-# the core in magic, its gds mended with the rppd blocking layer
-layout:
+# the core in magic, its gds mended with the rppd blocking layer; make layout always draws it again
+define draw_core
 	mkdir -p build/layout
-	rm -f build/layout/lna_core.gds build/layout/lna_core_mended.gds
+	rm -f build/layout/lna_core.gds $(CORE_GDS)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	test -s build/layout/lna_core.gds || { echo "layout: magic wrote no lna_core.gds" >&2; exit 1; }
 	grep "^lna_core:" build/layout/magic.log
-	$(LAYOUT_PYTHON) layout/extblock.py build/layout/lna_core.gds build/layout/lna_core_mended.gds
+	$(LAYOUT_PYTHON) layout/extblock.py build/layout/lna_core.gds $(CORE_GDS)
+endef
+
+$(CORE_GDS): $(CORE_SOURCES)
+	$(draw_core)
+
+layout:
+	$(draw_core)
+
+# one sign-off configuration, with its time, its progress each minute and the revision it ran on
+define signoff_run
+	@name=$$(basename $(1) .toml); minutes=$(MINUTES_$(basename $(notdir $(1)))); \
+	revision=$$(git describe --always --dirty 2>/dev/null || echo "not a git checkout"); \
+	rm -f build/signoff/$$name.revision; \
+	echo "signoff run $(1): about $$minutes min on 8 cores, revision $$revision"; \
+	start=$$(date +%s); reported=0; \
+	signoff run $(1) & pid=$$!; \
+	while kill -0 $$pid 2>/dev/null; do \
+	  sleep 5; elapsed=$$(( ($$(date +%s) - start) / 60 )); \
+	  if [ $$elapsed -gt $$reported ] && kill -0 $$pid 2>/dev/null; then reported=$$elapsed; \
+	    echo "  signoff run $(1): $$elapsed of about $$minutes min, $$(find build/signoff/$$name/spec -name run.log 2>/dev/null | wc -l) bench runs started"; fi; \
+	done; \
+	wait $$pid; status=$$?; \
+	if [ $$status -eq 0 ]; then echo "$$revision" > build/signoff/$$name.revision; fi; \
+	exit $$status
+endef
+
+build/signoff/%.revision: signoff/%.toml $(SIGNOFF_SOURCES) $(CORE_GDS)
+	$(call signoff_run,$<)
 
 # drc, lvs and extraction of the core, then its extracted benches
 extract: layout
-	signoff run signoff/lna_core.toml
+	$(call signoff_run,signoff/lna_core.toml)
+
+# from the sign-off run of both configurations, made first where missing or older than the sources
+datasheet: build/signoff/caudal_notch.revision build/signoff/lna_core.revision
+	$(PYTHON) -m caudal_notch.datasheet build/signoff/caudal_notch --out doc \
+	  --core-run build/signoff/lna_core --layout-log build/layout/magic.log
+
+touchstone: build/signoff/caudal_notch.revision
+	$(PYTHON) -m caudal_notch.touchstone build/signoff/caudal_notch --out build/touchstone
 
 # the core's picture for the documents, from the built gds
-picture: layout
-	$(LAYOUT_PYTHON) layout/picture.py build/layout/lna_core_mended.gds doc/lna_core_layout.png
+picture: $(CORE_GDS)
+	$(LAYOUT_PYTHON) layout/picture.py $(CORE_GDS) doc/lna_core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config; \
-	done
+# every configuration in signoff/, one after the other
+check: test layout $(CONFIGURATIONS:signoff/%.toml=signoff-%)
+
+signoff-%: test layout
+	$(call signoff_run,signoff/$*.toml)

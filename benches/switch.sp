@@ -4,7 +4,6 @@ caudal_notch on resistance of the switches s and s3
 
 * klu solves the extracted core several times faster than the default sparse solver
 .option klu
-.param notch=1
 
 * the tank and trap inductors are opened at rf, so each switch is alone between its nets
 .param l_1=1 l_2=1 l_3=1

@@ -1,0 +1,320 @@
+import argparse
+import math
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+CONFIG = "signoff/caudal_notch.toml"
+TEMPERATURE_CONFIG = "signoff/temperature/caudal_notch_temperature.toml"
+TEMPERATURE_RANGE = (-20.0, 85.0)
+
+# the sign-off corner of each CORNER at the temperatures it is defined at, and the
+# corner of the temperature configuration that takes any other temperature
+SIGNOFF_CORNERS = {
+    "typical": {27.0: "typical"},
+    "slow": {-20.0: "slow_cold", 85.0: "slow_hot"},
+    "fast": {-20.0: "fast_cold"},
+}
+DEFAULT_TEMPERATURE = {"typical": 27.0, "slow": -20.0, "fast": -20.0}
+ANY_TEMPERATURE = {"typical": "tt_1v20", "slow": "ss_1v08_wcs", "fast": "ff_1v32_bcs"}
+NOTCH_STATES = {"on": 1, "off": 0}
+
+UNITS = {"db": "dB", "dbm": "dBm", "dbc": "dBc", "deg": "deg", "ghz": "GHz", "mv": "mV", "ma": "mA",
+         "mw": "mW", "ns": "ns", "ohm": "ohm", "pct": "%"}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<rest>.*)$")
+FIGURE = re.compile(rf"^(?P<name>\w+)=(?P<value>{NUMBER})$")
+ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): ")
+TRAILER = "Not a sign-off."
+
+
+class TargetError(Exception):
+    pass
+
+
+# arguments
+
+@dataclass
+class Choice:
+    config: str
+    corner: str
+    temperature: float | None
+    note: str
+
+
+def temperature_value(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    low, high = TEMPERATURE_RANGE
+    if not re.fullmatch(NUMBER, text) or not low <= value <= high:
+        raise TargetError(f"TEMP={text} is refused: give a temperature in C from {low:g} to {high:g}, "
+                          f"such as TEMP=85")
+    return value
+
+
+def choose_corner(corner="", temperature=""):
+    notes = []
+    if not corner:
+        corner = "typical"
+        notes.append("CORNER not given, so typical")
+    if corner not in SIGNOFF_CORNERS:
+        raise TargetError(f"CORNER={corner} is refused: give one of {', '.join(SIGNOFF_CORNERS)}")
+
+    if temperature:
+        value = temperature_value(temperature)
+    else:
+        value = DEFAULT_TEMPERATURE[corner]
+        if corner != "typical" or notes:
+            notes.append(f"TEMP not given, so {value:g} C")
+
+    named = SIGNOFF_CORNERS[corner].get(value)
+    if named:
+        choice = Choice(CONFIG, named, None, "")
+    else:
+        choice = Choice(TEMPERATURE_CONFIG, ANY_TEMPERATURE[corner], value, "")
+        others = ", ".join(f"{name} at {temp:g} C" for temp, name in SIGNOFF_CORNERS[corner].items())
+        notes.append(f"{value:g} C is not a sign-off corner ({others})")
+    choice.note = "; ".join(notes)
+    return choice
+
+
+def check_notch(notch):
+    if notch and notch not in NOTCH_STATES:
+        raise TargetError(f"NOTCH={notch} is refused: give on or off")
+
+
+def check_seed(seed):
+    if seed and not re.fullmatch(r"\d+", seed):
+        raise TargetError(f"SEED={seed} is refused: give a whole number of 0 or more, such as SEED=3")
+
+
+# configuration
+
+def configuration(path, root="."):
+    # a configuration with its includes, corners and benches in the order signoff reads them
+    root = Path(root)
+    corners, benches = {}, {}
+
+    def read(name, seen):
+        file = root / name
+        if file in seen:
+            raise TargetError(f"{file}: included twice")
+        if not file.is_file():
+            raise TargetError(f"{file}: no such file")
+        try:
+            data = tomllib.loads(file.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise TargetError(f"{file}: {error}") from None
+        include = data.get("include", [])
+        for child in [include] if isinstance(include, str) else include:
+            read(child, seen | {file})
+        corners.update((corner["name"], corner) for corner in data.get("corner", []))
+        benches.update((bench["name"], bench) for bench in data.get("bench", []))
+
+    read(path, frozenset())
+    return corners, benches
+
+
+def describe_corner(corner, temperature=None):
+    temp = corner["temp"] if temperature is None else temperature
+    passives = "typical passives"
+    if corner.get("res") or corner.get("cap"):
+        passives = f"{corner.get('res', 'typical')} resistors, {corner.get('cap', 'typical')} capacitors"
+    return f"{corner['process']}, {corner['vdd']:g} V, {temp:g} C, {passives}"
+
+
+def deck_parameters(deck):
+    # the deck's own .param defaults that are plain numbers; expressions are derived, not set
+    deck = Path(deck)
+    if not deck.is_file():
+        raise TargetError(f"{deck}: no such file")
+    parameters = {}
+    for line in deck.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
+                if re.fullmatch(NUMBER, value) and name.lower() not in parameters:
+                    parameters[name.lower()] = value
+    return parameters
+
+
+def bench_settings(bench, benches, notch="", notch_given=False, fixed=None):
+    # every parameter of the bench at its deck's default, the notch at the state asked for
+    if bench not in benches:
+        raise TargetError(f"no bench {bench} in the configuration")
+    deck = benches[bench].get("deck")
+    parameters = deck_parameters(deck) if deck else {}
+    if "notch" in parameters:
+        parameters["notch"] = str(NOTCH_STATES[notch or "on"])
+    elif notch_given:
+        raise TargetError(f"NOTCH={notch} is refused: bench {bench} has no notch state "
+                          f"(NOTCH applies to the benches whose deck sets notch)")
+    parameters.update(fixed or {})
+    return parameters
+
+
+# running
+
+@dataclass
+class Run:
+    where: str
+    figures: dict
+
+
+def parse_output(bench, text):
+    # sort what signoff sim printed into runs with figures and failures
+    runs, failures, misses = [], [], []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith(TRAILER):
+            continue
+        row = ROW_LINE.match(line)
+        if row:
+            status = row["status"]
+            if status.startswith("not measured"):
+                failures.append(line)
+            elif status.startswith(("met", "missed")):
+                misses += [line] if status.startswith("missed") else []
+            else:
+                failures.append(f"unread row status: {line}")
+            continue
+        run = RUN_LINE.match(line)
+        if run and run["bench"] == bench:
+            pairs = [FIGURE.match(part) for part in run["rest"].split(", ")]
+            if all(pairs):
+                runs.append(Run(run["where"], {pair["name"]: float(pair["value"]) for pair in pairs}))
+            else:
+                failures.append(line)
+            continue
+        failures.append(f"unread line: {line}")
+    return runs, failures, misses
+
+
+def unit(name):
+    return UNITS.get(name.rsplit("_", 1)[-1], "")
+
+
+def figure_text(name, value):
+    return f"{name} = {value:.5g} {unit(name)}".rstrip()
+
+
+def sample_summary(runs):
+    # mean and spread of each figure over mismatch samples, sample standard deviation
+    lines = []
+    names = sorted({name for run in runs for name in run.figures})
+    for name in names:
+        values = [run.figures[name] for run in runs if name in run.figures]
+        if len(values) < 2:
+            raise TargetError(f"{name}: {len(values)} sample, at least 2 are needed for a spread")
+        sigma = statistics.stdev(values)
+        mean = statistics.fmean(values)
+        lines.append(f"{name}: {len(values)} samples, mean {mean:.4g} {unit(name)}, sigma {sigma:.4g} "
+                     f"{unit(name)}, 3 sigma {3 * sigma:.4g} {unit(name)}, "
+                     f"mean - 3 sigma to mean + 3 sigma {mean - 3 * sigma:.4g} to {mean + 3 * sigma:.4g} "
+                     f"{unit(name)}")
+    return lines
+
+
+def simulate(arguments):
+    corners, benches = configuration(arguments.config)
+    if arguments.corner not in corners:
+        raise TargetError(f"{arguments.config}: no corner {arguments.corner}")
+    parameters = bench_settings(arguments.bench, benches, arguments.notch, arguments.notch_given,
+                                dict(item.split("=", 1) for item in arguments.set))
+    temperature = None if arguments.temp in (None, "") else float(arguments.temp)
+    if "notch" in parameters and not arguments.notch:
+        print("NOTCH not given, so on")
+
+    command = ["signoff", "sim", arguments.config, arguments.bench, "--corner", arguments.corner,
+               "--out", arguments.out]
+    for name, value in sorted(parameters.items()):
+        command += ["--at", f"{name}={value}"]
+    if temperature is not None:
+        command += ["--at", f"temp={temperature:g}"]
+    if arguments.samples:
+        command += ["--samples", arguments.samples]
+    if arguments.seed:
+        command += ["--seed", arguments.seed]
+    command += arguments.extra
+
+    print(f"{arguments.bench} at {arguments.corner}: "
+          f"{describe_corner(corners[arguments.corner], temperature)}"
+          + "".join(f", {name} = {value}" for name, value in sorted(parameters.items())))
+    print(" ".join(command), flush=True)
+    Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    completed = subprocess.run(command, capture_output=True, text=True)
+    log = Path(arguments.out) / "sim.log"
+    log.write_text(completed.stdout + completed.stderr)
+
+    runs, failures, misses = parse_output(arguments.bench, completed.stdout)
+    for run in runs:
+        if not arguments.samples:
+            print(f"{arguments.bench} {run.where}:")
+            for name, value in run.figures.items():
+                print(f"  {figure_text(name, value)}")
+    if arguments.samples and runs:
+        for line in sample_summary(runs):
+            print(line)
+    for line in completed.stderr.splitlines():
+        failures.append(f"stderr: {line}")
+    if completed.returncode != 0 and not failures and not misses:
+        failures.append(f"signoff sim exited with {completed.returncode} and named no cause")
+    if not runs:
+        failures.append("no run printed its figures")
+    print(f"signoff sim's own output is in {log}; rows are judged at every corner by make check, "
+          f"not by this target")
+    if failures:
+        for line in failures:
+            print(f"failed: {line}", file=sys.stderr)
+        return 1
+    return 0
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m caudal_notch.targets")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    corner = commands.add_parser("corner", help="check CORNER, TEMP, NOTCH and SEED and print the corner")
+    for name in ("corner", "temp", "notch", "seed"):
+        corner.add_argument(f"--{name}", default="")
+
+    sim = commands.add_parser("sim", help="run one bench at one corner and state")
+    sim.add_argument("bench")
+    sim.add_argument("--config", default=CONFIG)
+    sim.add_argument("--corner", required=True)
+    sim.add_argument("--temp", default="")
+    sim.add_argument("--notch", default="")
+    sim.add_argument("--notch-given", action="store_true")
+    sim.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
+    sim.add_argument("--samples", default="")
+    sim.add_argument("--seed", default="")
+    sim.add_argument("--out", required=True)
+    sim.add_argument("extra", nargs="*", help="more signoff sim arguments, after --")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "corner":
+            check_notch(arguments.notch)
+            check_seed(arguments.seed)
+            choice = choose_corner(arguments.corner, arguments.temp)
+            temperature = "-" if choice.temperature is None else f"{choice.temperature:g}"
+            print(f"ok {choice.config} {choice.corner} {temperature} {choice.note}".rstrip())
+            return 0
+        return simulate(arguments)
+    except TargetError as error:
+        if arguments.command == "corner":
+            print(f"error: {error}")
+        else:
+            print(f"error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,210 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from caudal_notch import targets
+from caudal_notch.targets import TargetError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+
+def clean_environment(**extra):
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("CORNER", "TEMP", "NOTCH", "SEED", "MAKEFLAGS")}
+    return environment | extra
+
+
+def make_dry(*arguments, **environment):
+    # make -n prints the commands without running them; the arguments are checked as make reads the Makefile
+    return subprocess.run(["make", "-n", "--no-print-directory", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env=clean_environment(**environment))
+
+
+# corner and temperature
+
+@pytest.mark.parametrize("corner, temperature, expected", [
+    ("typical", "", "typical"),
+    ("typical", "27", "typical"),
+    ("slow", "85", "slow_hot"),
+    ("slow", "85.0", "slow_hot"),
+    ("slow", "-20", "slow_cold"),
+    ("fast", "-20", "fast_cold"),
+])
+def test_signoff_corners(corner, temperature, expected):
+    choice = targets.choose_corner(corner, temperature)
+    assert (choice.config, choice.corner, choice.temperature) == (targets.CONFIG, expected, None)
+
+
+@pytest.mark.parametrize("corner, temperature, expected", [
+    ("fast", "85", "ff_1v32_bcs"),
+    ("slow", "27", "ss_1v08_wcs"),
+    ("typical", "-20", "tt_1v20"),
+])
+def test_other_temperatures_run_a_corner_named_by_process_and_supply(corner, temperature, expected):
+    choice = targets.choose_corner(corner, temperature)
+    assert choice.config == targets.TEMPERATURE_CONFIG
+    assert choice.corner == expected
+    assert choice.temperature == float(temperature)
+    assert "not a sign-off corner" in choice.note
+
+
+def test_defaults_are_named():
+    assert "CORNER not given, so typical" in targets.choose_corner("", "").note
+    slow = targets.choose_corner("slow", "")
+    assert slow.corner == "slow_cold" and "TEMP not given, so -20 C" in slow.note
+    assert targets.choose_corner("typical", "").note == ""
+
+
+@pytest.mark.parametrize("temperature", ["1e3", "abc", "86", "-21", "nan", "inf", "85C"])
+def test_bad_temperatures_are_refused(temperature):
+    with pytest.raises(TargetError, match=f"TEMP={temperature} is refused.*-20 to 85"):
+        targets.choose_corner("slow", temperature)
+
+
+def test_bad_corner_is_refused():
+    with pytest.raises(TargetError, match="CORNER=slow_hot is refused: give one of typical, slow, fast"):
+        targets.choose_corner("slow_hot", "")
+
+
+@pytest.mark.parametrize("seed", ["-1", "3.5", "abc", " 3"])
+def test_bad_seeds_are_refused(seed):
+    with pytest.raises(TargetError, match="SEED=.* is refused: give a whole number"):
+        targets.check_seed(seed)
+
+
+def test_good_seeds_pass():
+    for seed in ("", "0", "3", "12345"):
+        targets.check_seed(seed)
+
+
+def test_bad_notch_is_refused():
+    with pytest.raises(TargetError, match="NOTCH=1 is refused: give on or off"):
+        targets.check_notch("1")
+
+
+# bench parameters
+
+def write_deck(tmp_path, text):
+    deck = tmp_path / "bench.sp"
+    deck.write_text(text)
+    return {"sparams": {"name": "sparams", "deck": str(deck)}, "model": {"name": "model", "command": "x"}}
+
+
+def test_bench_parameters_take_their_defaults_and_the_notch_asked_for(tmp_path):
+    benches = write_deck(tmp_path, "title\n.param notch=1 indq=0 biased=0\n.param level={2*notch}\n")
+    assert targets.bench_settings("sparams", benches, "off") == {"notch": "0", "indq": "0", "biased": "0"}
+    assert targets.bench_settings("sparams", benches, "") == {"notch": "1", "indq": "0", "biased": "0"}
+
+
+def test_notch_is_refused_on_a_bench_without_one(tmp_path):
+    benches = write_deck(tmp_path, "title\n.param iref_step=1u\n")
+    assert targets.bench_settings("sparams", benches, "on") == {}
+    with pytest.raises(TargetError, match="NOTCH=off is refused: bench sparams has no notch state"):
+        targets.bench_settings("sparams", benches, "off", notch_given=True)
+
+
+def test_missing_deck_and_bench_fail(tmp_path):
+    with pytest.raises(TargetError, match="no such file"):
+        targets.bench_settings("sparams", {"sparams": {"deck": str(tmp_path / "none.sp")}})
+    with pytest.raises(TargetError, match="no bench noise"):
+        targets.bench_settings("noise", {})
+
+
+def test_the_project_benches():
+    _, benches = targets.configuration(targets.CONFIG, ROOT)
+    assert targets.bench_settings("sparams", benches, "off") == {"notch": "0", "indq": "0", "biased": "0"}
+    assert targets.bench_settings("op", benches) == {}
+    assert "ss_1v08_wcs" in targets.configuration(targets.TEMPERATURE_CONFIG, ROOT)[0]
+
+
+# what signoff sim prints
+
+OUTPUT = """sparams slow_hot biased=0 indq=0 notch=1: s21_low_db=12.221, notch_minimum_ghz=1.1776, k_min=1.6094
+row s21_low, met on the schematic: 12.2207 dB (at least 9) at slow_hot
+row notch_off, missed on the schematic: 8.13953 (at most 1) at slow_hot
+Not a sign-off. Schematic of lna_bias; runs in build/sim/sparams/spec
+"""
+
+
+def test_figures_are_read_and_forced_misses_kept_apart():
+    runs, failures, misses = targets.parse_output("sparams", OUTPUT)
+    assert failures == []
+    assert len(misses) == 1 and "notch_off" in misses[0]
+    assert runs[0].where == "slow_hot biased=0 indq=0 notch=1"
+    assert runs[0].figures == {"s21_low_db": 12.221, "notch_minimum_ghz": 1.1776, "k_min": 1.6094}
+
+
+@pytest.mark.parametrize("line", [
+    "sparams slow_hot notch=1: the post of bench sparams exited with 1: ModuleNotFoundError",
+    "row s21_low, not measured: 1 of 1 runs gave no value",
+    "sparams slow_hot notch=1: s21_low_db=nan",
+    "something signoff sim never printed before",
+    "row s21_low, judged later: 12",
+])
+def test_a_failed_or_unread_line_fails(line):
+    _, failures, _ = targets.parse_output("sparams", OUTPUT + line + "\n")
+    assert len(failures) == 1 and line in failures[0]
+
+
+def test_units_come_from_the_name():
+    assert targets.figure_text("s21_low_db", 12.2207) == "s21_low_db = 12.221 dB"
+    assert targets.figure_text("phase_imbalance_deg", 0.5) == "phase_imbalance_deg = 0.5 deg"
+    assert targets.figure_text("k_min", 1.5) == "k_min = 1.5"
+
+
+def test_sample_summary_known_spread():
+    runs = [targets.Run(f"typical sample {index}", {"gain_imbalance_db": value})
+            for index, value in enumerate([1.0, 3.0, 2.0, 4.0])]
+    line, = targets.sample_summary(runs)
+    # sample standard deviation of 1, 2, 3, 4 is 1.29099
+    assert "4 samples, mean 2.5 dB, sigma 1.291 dB, 3 sigma 3.873 dB" in line
+    with pytest.raises(TargetError, match="at least 2"):
+        targets.sample_summary(runs[:1])
+
+
+# the make targets, as make reads their arguments
+
+@pytest.mark.parametrize("arguments, expected", [
+    (["sparams", "CORNER=slow", "TEMP=85", "NOTCH=on"],
+     "--config signoff/caudal_notch.toml --corner slow_hot"),
+    (["noise", "CORNER=fast", "TEMP=-20"], "--corner fast_cold"),
+    (["mc", "SEED=3"], "--samples 200 --seed 3"),
+    (["sparams", "CORNER=fast", "TEMP=85"],
+     "--config signoff/temperature/caudal_notch_temperature.toml --corner ff_1v32_bcs --temp 85"),
+    (["model", "CORNER=typical"], "--corner typical"),
+    (["sparams", "NOTCH=off"], "--notch off --notch-given"),
+])
+def test_make_accepts(arguments, expected):
+    result = make_dry(*arguments)
+    assert result.returncode == 0, result.stderr
+    assert expected in result.stdout
+
+
+def test_make_names_the_default_corner():
+    result = make_dry("sparams", "CORNER=slow")
+    assert result.returncode == 0
+    assert "TEMP not given, so -20 C" in result.stdout
+    assert "--corner slow_cold" in result.stdout
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["mc", "SEED=-1"], "SEED=-1 is refused"),
+    (["sparams", "TEMP=1e3"], "TEMP=1e3 is refused"),
+    (["sparams", "TEMP=abc"], "TEMP=abc is refused"),
+    (["sparams", "CORNER=hot"], "CORNER=hot is refused: give one of typical, slow, fast"),
+    (["sparams", "NOTCH=yes"], "NOTCH=yes is refused: give on or off"),
+])
+def test_make_refuses(arguments, message):
+    result = make_dry(*arguments)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "signoff" not in result.stdout
+
+
+def test_make_ignores_a_temp_folder_in_the_environment():
+    result = make_dry("sparams", "CORNER=slow", TEMP="/tmp")
+    assert result.returncode == 0, result.stderr
+    assert "--corner slow_cold" in result.stdout
