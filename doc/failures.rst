@@ -1,89 +1,140 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was built, with its cause and the fix.
+Each entry is a failure met while the design was built, with its cause and the fix. Its Revision line gives the short revision of the design that showed the failure where the history holds that design, and otherwise the commit the entry came with. Its Run line gives the bench that showed the failure, as far as the history records it. Figures in an entry are of that revision unless they name a later run. A figure of the present design names its run, which is mostly the sign-off run in the README's results (revision 1fca0bc, and a0a7375 with the same figures).
 
 Notch too high and high band cut by its skirt
 ---------------------------------------------
 
-The first hand-sized schematic put the notch minimum at 1.35 GHz, left S21 at 7 dB at 1.57 GHz and S11 at -6.8 dB at both band edges (sparams at typical). The tank sizes ignored the device capacitance at the cascode node, and the output trap's skirt added to the tank's. The passive values and L_D were then set by a Nelder-Mead search over ngspice runs of the whole circuit, first at typical and later at all four corners, starting from the hand sizes. That first search was run outside the repository. The inductors are now set by ``caudal_notch/tune.py`` (``make tune``), whose last run is recorded in ``doc/runs.rst``.
+The first hand-sized schematic put the notch minimum at 1.35 GHz, left S21 at 7 dB at 1.57 GHz and S11 at -6.8 dB at both band edges. The tank sizes ignored the device capacitance at the cascode node, and the output trap's skirt added to the tank's. The passive values and L_D were then set by a Nelder-Mead search over ngspice runs of the whole circuit, first at typical and later at all four corners, starting from the hand sizes. That first search was run outside the repository. Since d52c9cf the inductors are set by ``caudal_notch/tune.py`` (``make tune``), whose last run is recorded in ``doc/runs.rst``.
+
+:Revision: 54e175d, the commit the entry came with, which already holds the searched values. The hand-sized schematic was never committed.
+:Run: sparams on the schematic at typical.
 
 Common-mode Rollett K below zero
 --------------------------------
 
-With 1 nH bond wires on both vdd and vss, k_cm_min read -0.86 at typical, with K below 1 near 0.9 GHz and from 2.8 to 4.3 GHz. The bond wires resonate with the 20 pF of decoupling near 1.1 GHz, and the common mode had only L_pkg for degeneration. A damped decoupling branch (34 pF of cap_cmim in series with 3 ohm of rsil) and a 2 nH common-mode inductor L_cm between cs and L_pkg were added. cs is a virtual ground for the signal, so L_cm does not load the differential path. k_cm_min is now above 2.5 at every corner.
+With 1 nH bond wires on both vdd and vss, k_cm_min read -0.86 at typical, with K below 1 near 0.9 GHz and from 2.8 to 4.3 GHz. The bond wires resonate with the 20 pF of decoupling near 1.1 GHz, and the common mode had only L_pkg for degeneration. A damped decoupling branch (34 pF of cap_cmim in series with 3 ohm of rsil) and a 2 nH common-mode inductor L_cm between cs and L_pkg were added. cs is a virtual ground for the signal, so L_cm does not load the differential path. The sign-off run of 54e175d then read k_cm_min of 2.78 with the notch on and 2.40 with it off at typical (README of that revision). The damped branch was later cut with the rest of the MIM (entry on the smaller MIM), and the sign-off run of 1fca0bc reads at least 1.60, at fast_cold (README, results).
+
+:Revision: 54e175d, the commit the entry came with, which already holds L_cm and the damped branch. The first cut without them was never committed.
+:Run: sparams on the schematic at typical.
 
 Bias still settling when the tones started
 ------------------------------------------
 
-The first function bench raised en at 60 ns and measured idle power at 80 to 100 ns. It read 0.68 mW, because vg1 was still rising. vg1 came through a 9.4 kohm level-shift resistor into about 40 pF of gate network (C_in, C_fb, Cex and the M1 gates behind the 5 kohm feeds), which took about 2 µs to settle at slow_cold. The level-shift resistor was halved with twice its current, which keeps the 80 mV shift, and the benches now raise en at 1 µs, measure idle power from 1.4 to 1.5 µs and start the tones at 1.5 µs. The op bench runs its transient to 2 µs.
+The first function bench raised en at 60 ns and measured idle power at 80 to 100 ns. It read 0.68 mW, because vg1 was still rising. vg1 came through a 9.4 kohm level-shift resistor into about 40 pF of gate network (C_in, C_fb, Cex and the M1 gates behind the 5 kohm feeds), which took about 2 µs to settle at slow_cold. In 54e175d the level-shift resistor was halved with twice its current, which kept the 80 mV shift, and the benches raised en at 1 µs, measured idle power from 1.4 to 1.5 µs and started the tones at 1.5 µs, with the op transient run to 2 µs. Since 9163cb6 the level-shift resistor xrls joins the iref node to vg1 (2.4 kohm for a 120 mV shift, ``cells/lna_bias.spice``). The benches now raise en at 0.5 µs and start the tones at 0.8 µs, and the op transient runs to 1 µs (README, bench table), with idle power read from 0.7 to 0.8 µs (``signoff/caudal_notch.toml``). The power-up time has its own entry (bias short of its current at 0.5 us).
+
+:Revision: 54e175d, the commit the entry came with, which already holds the fix. The first function bench was never committed.
+:Run: function on the schematic. The history does not record the corner of the 0.68 mW reading.
 
 Noise figure of 6.6 dB at 2.5 GHz
 ---------------------------------
 
 The first tuned schematic met gain and match but read nf_high_db of 6.6 dB at typical. Of the output noise at 2.5 GHz, about half came from the cascode M2. Above the upper pass peak of the tank, the cascode node is held low by C_x, so M2's drain noise reaches the output. C_x was cut from 5.4 pF to about 2.6 pF of cap_cmim, the tank inductors were raised to keep f_stop, and M2 was widened from 200 to 500 µm a side so that gm2 rises at the same current.
 
+:Revision: 54e175d, the commit the entry came with, which already holds the smaller C_x and the wider M2. The first tuned schematic was never committed.
+:Run: noise on the schematic at typical. The history does not name the run that split the output noise by device.
+
 Cascode bias PMOS short of saturation at slow_hot
 -------------------------------------------------
 
-After M2 was widened, the op bench read headroom_mv of 36.7 mV at slow_hot, on xmpc, the PMOS that feeds vcas. vcas sat within 150 mV of a 1.08 V supply, which left xmpc 37 mV above saturation. The wider M2 needs less gate voltage, so vcas was lowered by about 45 mV with a smaller resistor under its diode. headroom_mv is now at least 64 mV at every corner.
+After M2 was widened, the op bench read headroom_mv of 36.7 mV at slow_hot, on xmpc, the PMOS that feeds vcas (an output of the bias mirror since 9163cb6). vcas sat within 150 mV of a 1.08 V supply, which left xmpc 37 mV above saturation. The wider M2 needs less gate voltage, so vcas was lowered by about 45 mV with a smaller resistor under its diode. At 54e175d headroom_mv was then at least 64 mV at every corner. The sign-off run of 1fca0bc reads a saturation margin of at least 55.0 mV, at slow_hot (README, results).
+
+:Revision: 54e175d, the commit the entry came with, which already holds the lower vcas. The failing version was never committed.
+:Run: op on the schematic at slow_hot.
 
 M1 current low at slow_cold
 ---------------------------
 
-Once lower vcas had cleared the headroom, the op bench read id_m1_ma of 5.30 mA at slow_cold, 11.7 % under the 6 mA design value. At typical it read 5.93 mA. The PMOS mirror that feeds the M1 replica delivers less than its ratio at slow_cold, because its output runs at a much lower source-drain voltage than its diode. The replica's feed device xmp1 was widened from 28 to 29 fingers, which centres M1 over the corners. id_m1_ma now lies from 5.52 to 6.37 mA.
+Once lower vcas had cleared the headroom, the op bench read id_m1_ma of 5.30 mA at slow_cold, 11.7 % under the 6 mA design value. At typical it read 5.93 mA. The PMOS mirror that fed the M1 replica delivered less than its ratio at slow_cold, because its output ran at a much lower source-drain voltage than its diode. The replica's feed device xmp1 was widened from 28 to 29 fingers, which centred M1 over the corners, and id_m1_ma then lay from 5.52 to 6.37 mA. xmp1 and the whole PMOS feed were removed in 9163cb6, when iref was fed straight into the replica (entry on the crossings). The sign-off run of 1fca0bc reads 5.96 to 6.07 mA (README, results).
+
+:Revision: 7ad1e0d, the commit the entry came with, whose bias is that of 54e175d with xmp1 at 29 fingers. The 28-finger version was never committed.
+:Run: op on the schematic at slow_cold and typical.
 
 Notch pushed up by the smaller MIM
 ----------------------------------
 
-To halve the MIM area, C_b fell from 30 to 10 pF, C_fb from 9.6 to 3.75 pF and the decoupling from 53 to 29 pF. With the old inductors the sparams bench then read, on the schematic, notch depth of 0.8 dB and S21 of 7.6 dB over 1.57 to 2.5 GHz at fast_cold. A smaller C_b in series with each tank half raises f_stop by several percent. The lumped inductors were set again by ``make tune`` over the four corners, which also widened the notch by moving the tank and the trap apart.
+To halve the MIM area, C_b fell from 30 to 10 pF, C_fb from 9.6 to 3.75 pF and the decoupling from 53 to 29 pF. With the old inductors the sparams bench then read, on the schematic, notch depth of 0.8 dB and S21 of 7.6 dB over 1.57 to 2.5 GHz at fast_cold. A smaller C_b in series with each tank half raises f_stop by several percent. The lumped inductors were set again by ``make tune`` over the four corners in d52c9cf, which also widened the notch by moving the tank and the trap apart.
+
+:Revision: 9163cb6, the commit before the fix, which cut the MIM and kept the first cut's inductors. The entry came with 67b92f0.
+:Run: sparams on the schematic at fast_cold.
 
 M1 current off by 14 to 22 % at the crossings
 ---------------------------------------------
 
-The first-cut replica drew its current through an NMOS mirror of iref and a PMOS mirror. In the op bench on the schematic, at ss, 1.08 V, -20 C with bcs passives M1 took 5.16 mA, and at ff, 1.32 V, 85 C with wcs 7.34 mA. The PMOS output ran at a much lower source-drain voltage than its diode at 1.08 V and a much higher one at 1.32 V, and the NMOS mirror lost current at low supply too. iref now flows straight into the replica stack and a copy of it, which sinks the level-shift current, so no mirror stands between iref and M1. M1 now takes 5.72 to 6.10 mA over the corners and crossings (op bench on the schematic, ``make crossings``).
+The first-cut replica drew its current through an NMOS mirror of iref and a PMOS mirror. In the op bench on the schematic, at ss, 1.08 V, -20 C with bcs passives M1 took 5.16 mA, and at ff, 1.32 V, 85 C with wcs 7.34 mA. The PMOS output ran at a much lower source-drain voltage than its diode at 1.08 V and a much higher one at 1.32 V, and the NMOS mirror lost current at low supply too. iref now flows straight into the replica stack and a copy of it, which sinks the level-shift current, so no mirror stands between iref and M1. With the bias of 9163cb6, ``make crossings`` on the schematics of d52c9cf read M1 at 5.72 to 6.10 mA (``doc/runs.rst``, crossings, first table). After the bias repair of 1fca0bc the op bench on its schematics reads 5.72 to 6.48 mA over the crossings (``doc/runs.rst``, crossings, second table).
+
+:Revision: 7ad1e0d, the commit before the fix in 9163cb6. The entry came with 67b92f0.
+:Run: op on the schematic at the two crossings above.
 
 Bias held at zero by its own cascode
 ------------------------------------
 
-The first version of the new bias fed the PMOS mirror for vcas and vsink from a cascoded copy of the replica. A cascode gated by vcas cannot conduct before vcas exists, so the op bench on the schematic found the bias at rest with M1 near 0 mA and the iref node at 7 V. The copy that feeds the mirror has no cascode now, and it conducts as soon as vg1 rises.
+The first version of the new bias fed the PMOS mirror for vcas and vsink from a cascoded copy of the replica. A cascode gated by vcas cannot conduct before vcas exists, so the op bench on the schematic found the bias at rest with M1 near 0 mA and the iref node at 7 V. In 9163cb6 the copy that fed the mirror (xmn) had no cascode, so it conducted as soon as vg1 rose. 1fca0bc cascoded it again (xm2n) and added a current comparator to start it (entries on the level-shift copy and the start-up comparator).
+
+:Revision: 9163cb6, the commit that holds the fix. The cascoded first version was never committed, and the entry came with 67b92f0.
+:Run: op on the schematic. The history does not record the corner.
 
 iref node driven to 7 V at power-up
 -----------------------------------
 
-iref no longer enters a diode, so while the supply ramped the bench's ideal 100 uA source charged the iref node, vg1 and, through the gate feeds, both M1 gates to several volts. The gate network then took over 0.5 us to discharge through the 4.7 kohm feeds (op bench on the schematic at slow_cold). The board's reference now needs 0.9 V of supply to deliver its full current, as a reference on the same supply would, and a start-up inverter pulls vcas and vg1 up while vcas is low. The vcas leg was raised from 17 to 70 uA with shorter PMOS mirror devices, and vcas now reaches 0.82 V within 0.3 us on the extracted core.
+iref no longer entered a diode, so while the supply ramped the bench's ideal 100 uA source charged the iref node, vg1 and, through the gate feeds, both M1 gates to several volts. The gate network then took over 0.5 us to discharge through the 4.7 kohm feeds. The board's reference was made to need 0.9 V of supply to deliver its full current, as a reference on the same supply would, and it still does (``benches/board.spice``). A start-up inverter pulled vcas and vg1 up while vcas was low, and the vcas leg was raised from 17 to 70 uA with shorter PMOS mirror devices. vcas then reached 0.82 V within 0.3 us on the extracted core of 5cfc59f (entry on the bias short of its current at 0.5 us). In 1fca0bc the inverter was replaced by the current comparator and the feeds were cut to 2.4 kohm (entries below).
+
+:Revision: 9163cb6, the commit that holds the fix. The failing version was never committed, and the entry came with 67b92f0.
+:Run: op on the schematic at slow_cold.
 
 Layout traps met while drawing the blocks
 -----------------------------------------
 
-Three traps cost runs while the core was drawn, each found by the kit's KLayout deck or by LVS. The kit's generator leaves the Metal1 gate pads of a multi-finger device 0.08 um apart, which failed M1.b over a hundred times on S3 and M3 until the pads were joined by a Metal1 bar as well as the Metal2 one. TopMetal1 near a MIM array must keep 1.64 um from the generator's column straps, which stand 0.3 um beyond the plate, or TM1.b fails. Magic refused to place a generated cell on an exact copy of itself and left the n-side capacitors of the input block out without an error, which LVS caught; each capacitor is now generated at its own place and then moved.
+Three traps cost runs while the core was drawn, each found by the kit's KLayout deck or by LVS. The kit's generator leaves the Metal1 gate pads of a multi-finger device 0.08 um apart, which failed M1.b over a hundred times on S3 and M3 until the pads were joined by a Metal1 bar as well as the Metal2 one. TopMetal1 near a MIM array must keep 1.64 um from the generator's column straps, which stand 0.3 um beyond the plate, or TM1.b fails. Magic refused to place a generated cell on an exact copy of itself and left the n-side capacitors of the input block out without an error, which LVS caught. Each capacitor is now generated at its own place and then moved.
+
+:Revision: 67b92f0, whose block scripts hold the fixes. The failing drafts were never committed, and the entry came with 07688ba.
+:Run: DRC in the kit's KLayout deck and LVS of the drawn core. The history does not name the command.
 
 Sign-off sweep of over three hours on the extracted core
 --------------------------------------------------------
 
-The first sparams run on the extracted core was stopped after ten minutes. With 855 MOS fingers, 440 of them on the RF model, one frequency point took about 2.4 s with ngspice's default sparse solver, so the 4951-point sweep would have run for over three hours. The benches other than noise now set ``.option klu``, which solves the same sweep in about 70 s. KLU breaks .noise, so the noise bench keeps the default solver and sweeps 112 points, 18 in the low band and 94 in the high band, in place of 839.
+The first sparams run on the extracted core was stopped after ten minutes. With 855 MOS fingers, 440 of them on the RF model, one frequency point took about 2.4 s with ngspice's default sparse solver, so the 4951-point sweep would have run for over three hours. Since 67b92f0 every bench but the two noise benches sets ``.option klu``, which solved the same sweep in 71 s at typical (``doc/runs.rst``, run times). KLU breaks .noise, so the noise bench keeps the default solver and sweeps 112 points, 18 in the low band and 94 in the high band, in place of 839.
+
+:Revision: 67b92f0, which drew the core and holds the fix. The run without klu was never committed (the benches of d52c9cf still use the default solver and the 839-point noise sweep), and the entry came with 07688ba.
+:Run: sparams on the extracted core. The history does not record the corner.
 
 Notch at 1.17 GHz on the extracted core
 ---------------------------------------
 
-With the inductors from the schematic search, the extracted core's notch minimum sat at 1.17 GHz at both slow corners and its depth at 1.25 GHz was 6.6 dB at slow_hot. The drawn cascode, tank and gate nets carry capacitance that the estimated wire loads left out, much of it the finger metal inside M1 and M2 (about 100 fF between s and x and 84 fF between x and d on each side, from the input block's extraction). L1, L2 and L3 were searched again on the extracted core, and the least depth is now above 8 dB at every corner.
+With the inductors from the schematic search, the extracted core's notch minimum sat at 1.17 GHz at both slow corners and its depth at 1.25 GHz was 6.6 dB at slow_hot. The drawn cascode, tank and gate nets carry capacitance that the estimated wire loads left out, much of it the finger metal inside M1 and M2 (about 100 fF between s and x and 84 fF between x and d on each side, from the input block's extraction). L1, L2 and L3 were searched again on the extracted core in 07688ba. The sign-off run of 1fca0bc reads a depth of at least 8.14 dB, at slow_hot (README, results).
+
+:Revision: 19ebc1c, the commit before the fix in 07688ba, with the core as drawn in 67b92f0 and the inductors of d52c9cf. The entry came with 07688ba.
+:Run: sparams on the extracted core at slow_cold and slow_hot, as recorded before the second search in ``doc/runs.rst`` (inductor search).
 
 Bias short of its current at 0.5 us
 -----------------------------------
 
-The op bench on the extracted core at slow_cold read M1 at 5.22 mA 0.5 us after the supply ramp and 5.57 mA at 0.6 us, against 5.89 mA at 1 us. The gate of M1 followed vg1 through the 4.7 kohm feed with a time constant of about 140 ns, and vg1 and vcas were still a few mV short at 0.5 us. The start-up pull-up and the 70 uA vcas leg had been added for vcas, which then reached 0.82 V within 0.3 us; on the schematic, the earlier 17 uA leg without the pull-up had brought M1 closer to its current at 0.4 us (5.40 against 4.53 mA), so those changes did not help M1 itself. The gate feeds were halved to 2.4 kohm in the schematic and in the drawn input block, and the start-up now holds its pull-ups on until the bias mirror carries current (next entries). M1 now stays within 2 % of its final current from 0.49 us at the slowest corner (op ``startup_ns``, row ``bias_startup``).
+The op bench on the extracted core at slow_cold read M1 at 5.22 mA 0.5 us after the supply ramp and 5.57 mA at 0.6 us, against 5.89 mA at 1 us. The gate of M1 followed vg1 through the 4.7 kohm feed with a time constant of about 140 ns, and vg1 and vcas were still a few mV short at 0.5 us. The start-up pull-up and the 70 uA vcas leg had been added for vcas, which then reached 0.82 V within 0.3 us. On the schematic, the earlier 17 uA leg without the pull-up had brought M1 closer to its current at 0.4 us (5.40 against 4.53 mA), so those changes did not help M1 itself. In 1fca0bc the gate feeds were halved to 2.4 kohm in the schematic and in the drawn input block, and the start-up now holds its pull-ups on until the bias mirror carries current (next entries). In the sign-off run of 1fca0bc M1 stays within 2 % of its final current from 473 ns at slow_cold (op ``startup_ns``, row ``bias_startup``, README results).
+
+:Revision: 5cfc59f, the commit the entry came with. Its design is that of 07688ba, unchanged up to 6e8b50d, the commit before the fix.
+:Run: op on the extracted core at slow_cold (``doc/runs.rst``, run times). The history does not name the revision of the schematic run at 0.4 us.
 
 Level-shift copy out of saturation at fast and hot
 --------------------------------------------------
 
-The cascoded copy of the replica that sinks the level-shift current had its drain at vg1, which is lowest at ff and 85 C, while its cascode gate vcas is not. At ff, 1.32 V, 85 C with wcs passives the copy's cascode xm2s sat 23.9 mV into triode, and 31.7 mV above it at 1.08 V (op on the schematics, ``make crossings``). The copy is now a single diode-connected device, 3.9 um wide to offset its higher drain voltage, so it stays saturated by its own gate voltage. At ss, 1.08 V, -20 C with bcs passives M1 and its copies were 36 to 41 mV above saturation, because the vcas leg's current followed the PMOS mirror's drain voltage and its resistor was at its low end. The mirror's feed is now a cascoded copy of the replica stack, and the PMOS mirror devices are twice as wide for a lower saturation voltage. Every crossing now keeps at least 50.9 mV.
+The cascoded copy of the replica that sank the level-shift current had its drain at vg1, which is lowest at ff and 85 C, while its cascode gate vcas is not. At ff, 1.32 V, 85 C with wcs passives the copy's cascode xm2s sat 23.9 mV into triode, and 31.7 mV above it at 1.08 V. The copy is now a single diode-connected device (xm1s), 3.9 um wide to offset its higher drain voltage, so it stays saturated by its own gate voltage, and xm2s was removed. At ss, 1.08 V, -20 C with bcs passives M1 and its copies were 36 to 41 mV above saturation, because the vcas leg's current followed the PMOS mirror's drain voltage and its resistor was at its low end. The mirror's feed is now a cascoded copy of the replica stack (xm2n over xmn), and the PMOS mirror devices are wider for a lower saturation voltage (xmp4 and xmpc twice, xmp0 1.5 times). In the op bench on the schematics of 1fca0bc every crossing keeps at least 50.9 mV (``doc/runs.rst``, crossings, second table).
+
+:Revision: d52c9cf, whose schematics ``make crossings`` ran on (``doc/runs.rst``, crossings, first table). The bias was unchanged up to 6e8b50d, the commit before the fix in 1fca0bc, which the entry came with.
+:Run: ``make crossings`` (op) on the schematics, at the two ff crossings and at ss, 1.08 V, -20 C with bcs passives.
 
 Start-up comparator that never let go
 -------------------------------------
 
-The cascoded mirror feed cannot conduct before vcas exists, which is why it had been uncascoded (the entry on the bias held at zero). The first start-up for the cascoded feed compared a copy of the mirror current with a long NMOS gated by vg1 and held its pull-ups on while the mirror lost. Its pull-up on vg1 raised the NMOS's current faster than the mirror's, so the comparator held the pull-ups on for good and the op bench found vg1 at 0.9 V and vcas near the supply at every corner. With the vg1 pull-up removed the bias started, but its comparator output floated up with the supply ramp and left the pull-ups half on. The comparator's NMOS is now 0.5 by 4 um, so the mirror wins once it carries about half of its current, and a 0.15 pF MIM holds the comparator output low while the supply ramps, so both pull-ups start fully on.
+The cascoded mirror feed cannot conduct before vcas exists, which is why it had been uncascoded (the entry on the bias held at zero). The first start-up for the cascoded feed compared a copy of the mirror current with a long NMOS gated by vg1 and held its pull-ups on while the mirror lost. Its pull-up on vg1 raised the NMOS's current faster than the mirror's, so the comparator held the pull-ups on for good and the op bench found vg1 at 0.9 V and vcas near the supply at every corner. With the vg1 pull-up removed the bias started, but its comparator output floated up with the supply ramp and left the pull-ups half on. The comparator's NMOS (xmnk) is now 0.5 by 4 um, so the mirror wins once it carries about half of its current, and a 0.15 pF MIM (xcok) holds the comparator output low while the supply ramps, so both pull-ups start fully on.
+
+:Revision: 1fca0bc, the commit the entry came with, which holds the fix. The first comparator was never committed.
+:Run: op at every corner. The history does not say whether lna_core was its schematic or its extraction.
 
 Model bench stopped at fast_cold by its own MIM check
 -----------------------------------------------------
 
-The model's mismatch step checks that each measured capacitor holds at least the MIM that its drawn size gives. It computed that MIM at the kit's typical density, so at fast_cold, whose bcs capacitors are 10 % thinner, the measured C1 of 9.78 pF fell below the 10.79 pF it expected and the bench stopped, which voided that corner's S21 comparison too (``signoff sim ... model --corner fast_cold``). The check now allows for the kit's 10 % capacitor corners.
+The model's mismatch step checks that each measured capacitor holds at least the MIM that its drawn size gives. It computed that MIM at the kit's typical density, so at fast_cold, whose bcs capacitors are 10 % thinner, the measured C1 of 9.78 pF fell below the 10.79 pF it expected and the bench stopped, which voided that corner's S21 comparison too. The check now allows for the kit's 10 % capacitor corners.
+
+:Revision: a0a7375, the commit the entry came with, which holds the fix. The first check was never committed.
+:Run: ``signoff sim ... model --corner fast_cold`` on the extracted core.
