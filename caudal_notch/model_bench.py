@@ -212,7 +212,10 @@ def block_deck(environment, inner, voltages, sweep=BLOCK_SWEEP):
     currents = [f"i({source_name(node, side)})" for node in HALF_NODES for side in "pn"]
     currents += [f"i({source_name(net)})" for net in COMMON_NETS]
     count, start, stop = sweep
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op",
+
+    # save the hold currents alone, because ngspice otherwise keeps every vector of the extracted
+    # core (some 20000) for each analysis, and the deck ended at 6 GB
+    lines += ["", ".control", "save " + " ".join(currents), "set wr_singlescale", "set wr_vecnames", "op",
               "print " + " ".join(currents) + " > block_op.txt"]
 
     # one differential drive a half net, the n net in antiphase
