@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+import skrf
 
 # every element of the differential half circuit, in SI units; nets named as the core's ports,
 # with the core's inner nets m (channel of S), o (follower output), f (between Rf and C_fb)
@@ -304,7 +305,12 @@ def injection(elements, frequency, into, out_of):
 
 
 def s_parameters(elements, frequency):
-    return solve(elements, frequency).s
+    # two-port of one half, referred to z0 at both ports
+    solution = solve(elements, frequency)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(solution.frequency, unit="Hz"), s=solution.s,
+                           z0=elements["z0"], name="half_circuit")
+    network.port_names = list(PORTS)
+    return network
 
 
 def core_admittance(elements, frequency):

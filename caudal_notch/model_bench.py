@@ -12,8 +12,8 @@ import numpy as np
 
 from caudal_notch import half_circuit
 from caudal_notch.measure import (
-    HIGH_BAND, LOW_BAND, SPARAM_NAMES, MeasureError, band_values, db20, mixed_mode, read_four_port,
-    read_wrdata)
+    HIGH_BAND, LOW_BAND, SPARAM_NAMES, MeasureError, band_values, db20, read_wrdata)
+from caudal_notch.runs import four_port_network
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -451,10 +451,28 @@ def core_fit_error(elements, frequency, measured):
 
 # whole circuit against the model
 
+# se2gmm pairs ports 1 with 2 and 3 with 4, each with its positive leg first
+WHOLE_PORTS = ["rfin_p", "rfin_n", "rfout_p", "rfout_n"]
+
+
 def whole_sparams(directory):
-    frequency, _, s = read_four_port(Path(directory) / "whole_sparams.dat")
-    sdd, _ = mixed_mode(frequency, s)
-    return frequency, sdd
+    # differential two-port of the transistors
+    path = Path(directory) / "whole_sparams.dat"
+    network = four_port_network(path, name="transistors")
+    if list(network.port_names) != WHOLE_PORTS:
+        raise BenchError(f"{path}: ports {', '.join(network.port_names)}, expected {', '.join(WHOLE_PORTS)}")
+    network.se2gmm(p=2)
+    return network.subnetwork([0, 1])
+
+
+def model_against(transistors, elements):
+    # the half circuit at the transistors' sweep points; its ports are one half of the
+    # differential ports, so its reference is half of theirs
+    half = half_circuit.s_parameters(elements, transistors.f)
+    if not np.allclose(transistors.z0, 2 * half.z0, rtol=1e-12, atol=0):
+        raise BenchError(f"differential ports of {transistors.z0[0, 0].real:g} ohm against "
+                         f"{half.z0[0, 0].real:g} ohm for a half")
+    return half
 
 
 def s21_error_db(frequency, s21_model, s21_transistors, bands=(LOW_BAND, HIGH_BAND)):
@@ -645,7 +663,7 @@ def closed_form_figures(elements, frequency, gate_sweep, sizes, drain_currents):
         sigmas = call(function, dict(quantities, sizes=sizes, elements=elements, drain_currents=drain_currents))
 
         def s21(values, at):
-            return complex(half_circuit.s_parameters(values, at)[0, 1, 0])
+            return complex(half_circuit.s_parameters(values, at).s[0, 1, 0])
 
         result = model.imbalance(s21, elements, sigmas, IMBALANCE_FREQUENCY)
         return {"gain_imbalance_db": float(result.gain_imbalance_db),
@@ -716,17 +734,19 @@ def main(argv=None):
         elements = measure_elements(block_frequency, measured, common, lumped_inductors())
         (directory / "model_elements.json").write_text(json.dumps(elements, indent=1) + "\n")
 
-        frequency, sdd = whole_sparams(directory)
-        s_model = half_circuit.s_parameters(elements, frequency)
+        transistors = whole_sparams(directory)
+        half = model_against(transistors, elements)
+        frequency = transistors.f
+        s21_model, s21_transistors = half.s[:, 1, 0], transistors.s[:, 1, 0]
         figures = {
-            "s21_error_db": s21_error_db(frequency, s_model[:, 1, 0], sdd[:, 1, 0]),
+            "s21_error_db": s21_error_db(frequency, s21_model, s21_transistors),
             "core_fit_error_pct": 100 * core_fit_error(elements, block_frequency, measured),
             "id_m1_ma": 1e3 * drain_currents["m1"],
             "id_m3_ma": 1e3 * drain_currents["m3"],
         }
         # every run leaves its plot beside its data for the datasheet, and --plot adds a copy
         for path in [directory / "model_s21.png"] + ([arguments.plot] if arguments.plot else []):
-            plot_s21(path, frequency, s_model[:, 1, 0], sdd[:, 1, 0],
+            plot_s21(path, frequency, s21_model, s21_transistors,
                      environment["SIGNOFF_CORNER"], figures["s21_error_db"])
 
         gate_sweep = read_gate_sweep(directory / "gate_sweep.dat", voltages)

@@ -5,7 +5,7 @@ import pytest
 
 from caudal_notch import half_circuit, model_bench
 from caudal_notch.half_circuit import ELEMENTS, ElementError
-from caudal_notch.measure import MeasureError
+from caudal_notch.measure import SPARAM_NAMES, MeasureError
 
 
 def reduced_elements():
@@ -54,7 +54,7 @@ def test_reduced_input_impedance_real_part_follows_gm1():
 def test_divider_through_the_whole_solve():
     # 100 ohm between two 50 ohm ports: S21 = 100 / (100 + 100) = 0.5 and
     # S11 = (150 - 50) / (150 + 50) = 0.5
-    s = half_circuit.s_parameters(divider_elements(), [1e9, 2e9])
+    s = half_circuit.s_parameters(divider_elements(), [1e9, 2e9]).s
     for point in s:
         assert point[1, 0] == pytest.approx(0.5, abs=1e-5)
         assert point[0, 1] == pytest.approx(0.5, abs=1e-5)
@@ -65,7 +65,7 @@ def test_divider_through_the_whole_solve():
 def test_divider_follows_the_port_impedance():
     # 100 ohm between two 25 ohm ports: S21 = 50 / (50 + 100) = 1/3
     elements = dict(divider_elements(), z0=25.0)
-    s = half_circuit.s_parameters(elements, 1e9)
+    s = half_circuit.s_parameters(elements, 1e9).s
     assert s[0, 1, 0] == pytest.approx(1 / 3, abs=1e-5)
 
 
@@ -78,6 +78,29 @@ def test_injection_through_the_divider():
     voltages = half_circuit.injection(divider_elements(), 1e9, into="rfin", out_of="ground")
     assert voltages["rfin"][0] == pytest.approx(37.5, abs=1e-3)
     assert voltages["rfout"][0] == pytest.approx(12.5, abs=1e-3)
+
+
+# s11, s12, s21 and s22 of chosen_core() from the nodal solve's array form, before it became a network
+CHOSEN_CORE_S = {
+    0.9e9: (0.1584917748 - 0.1622693957j, 0.03334200296 + 0.002305527447j,
+            -4.512804083 + 1.31154625j, -0.3123117935 - 0.3835863857j),
+    1.25e9: (0.1652995861 - 0.2984452524j, 0.01957030557 - 0.00352245024j,
+             -0.6704380347 + 0.5425308401j, 0.4055513835 - 0.3330301262j),
+    2e9: (0.2436061599 - 0.0343443589j, 0.03910982019 - 0.01396330206j,
+          1.637472129 + 5.75654014j, -0.3514542687 - 0.2752425871j),
+}
+
+
+def test_network_matches_the_array_form():
+    frequency = list(CHOSEN_CORE_S)
+    network = half_circuit.s_parameters(chosen_core(), frequency)
+    assert network.nports == 2
+    assert network.port_names == ["rfin", "rfout"]
+    assert np.array_equal(network.f, frequency)
+    assert np.all(network.z0 == 50.0)
+    assert np.array_equal(network.s, half_circuit.solve(chosen_core(), frequency).s)
+    for point, expected in zip(network.s, CHOSEN_CORE_S.values()):
+        assert point.ravel() == pytest.approx(np.array(expected), rel=1e-9)
 
 
 def test_inductor_has_q_of_8_at_both_band_centres():
@@ -211,3 +234,31 @@ def test_elements_with_a_garbled_drive_raise():
 def test_missing_drive_file_raises(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         model_bench.differential_admittance(tmp_path)
+
+
+def test_transistors_of_two_equal_halves_compare_exactly(tmp_path):
+    # two uncoupled copies of the chosen half, p from port 1 to 3 and n from 2 to 4: the
+    # differential two-port from se2gmm is the half again, at twice its reference
+    frequency = np.array([0.9e9, 1.25e9, 2e9])
+    half = half_circuit.s_parameters(chosen_core(), frequency).s
+    four = np.zeros((len(frequency), 4, 4), dtype=complex)
+    for ports in ((0, 2), (1, 3)):
+        four[np.ix_(range(len(frequency)), ports, ports)] = half
+    names = ["frequency"] + [name for name in SPARAM_NAMES for _ in range(2)]
+    rows = [[f] + [part for value in point.ravel() for part in (value.real, value.imag)]
+            for f, point in zip(frequency, four)]
+    lines = [" ".join(names)] + [" ".join(f"{value:.17g}" for value in row) for row in rows]
+    (tmp_path / "whole_sparams.dat").write_text("\n".join(lines) + "\n")
+
+    transistors = model_bench.whole_sparams(tmp_path)
+    assert np.all(transistors.z0 == 100.0)
+    model = model_bench.model_against(transistors, chosen_core())
+    assert np.allclose(transistors.s, model.s, rtol=1e-12, atol=1e-14)
+
+
+def test_model_against_transistors_of_another_reference():
+    # a half circuit standing in for the transistors has 50 ohm ports, not 100 ohm
+    frequency = [1e9, 2e9]
+    transistors = half_circuit.s_parameters(chosen_core(), frequency)
+    with pytest.raises(model_bench.BenchError, match="for a half"):
+        model_bench.model_against(transistors, chosen_core())
