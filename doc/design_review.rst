@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. A second review of the plan followed, also by reading alone, and its cases (C1 to C4 below) were each run once against the first-cut schematic. A third review read the first-cut netlists and benches and ran single benches at single corners (D1 to D13 below) before the core was drawn. Each row names the failing case, its severity, the fix, and the bench, row or test that covers it. Rows of the sign-off configuration are named as they stand in ``signoff/caudal_notch.toml`` and its locked limits.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. A second review of the plan followed, also by reading alone, and its cases (C1 to C4 below) were each run once against the first-cut schematic. A third review read the first-cut netlists and benches and ran single benches at single corners (D1 to D13 below) before the core was drawn. A fourth review ran the specification's six make targets in their order on a fresh clone of the signed-off design with an empty HOME, as a new user would (U1 to U7 below). Each row names the failing case, its severity, the fix, and the bench, row or test that covers it. Rows of the sign-off configuration are named as they stand in ``signoff/caudal_notch.toml`` and its locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,38 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - serious
      - op reads branch currents of the lumped inductors and the core's net voltages, and takes saturation margins from one-finger kit devices driven to the core's terminal voltages. Ron of S and S3 comes from an AC bench with the tank and trap inductors opened.
      - op rows and switch ``ron_s`` and ``ron_s3`` at every corner on the extracted core.
+   * - U1
+     - On a fresh clone ``make sparams``, ``make noise`` and ``make mc`` stopped within two seconds, because no target built the GDS that the benches simulate, and ``make mc`` reported 200 of 200 runs failed.
+     - serious
+     - Every bench target depends on ``build/layout/lna_core_mended.gds``, which is drawn again when a layout script or cell is newer.
+     - the six targets in order on a fresh clone, recorded in ``doc/runs.rst``.
+   * - U2
+     - ``make datasheet`` and ``make touchstone`` failed on a fresh clone for want of a sign-off run.
+     - moderate
+     - Both depend on ``build/signoff/NAME.revision``, which the sign-off run of each configuration writes when it ends with exit 0, and which is made again when missing or older than the sources. The run prints its expected time on 8 cores first and its progress each minute.
+     - the six targets in order on a fresh clone, recorded in ``doc/runs.rst``.
+   * - U3
+     - ``make sparams CORNER=slow TEMP=85 NOTCH=on`` forced notch=1 on every row of the bench, judged notch_off and notch_off_biased with the notch on and exited 2 on a design that signs off. The lossy-inductor stability runs were printed unexplained beside the design's figures.
+     - moderate
+     - A bench target runs one state, with the notch as NOTCH names it and every other deck parameter at its default, prints that run's figures with units, judges no row and exits 0 when every run gave its figures. A run that printed no figures, a row that was not measured and a line it cannot read fail it. The README explains indq and biased.
+     - ``tests/test_targets.py`` (reading signoff sim's output, refusals); ``make sparams CORNER=slow TEMP=85 NOTCH=on`` in ``doc/runs.rst``.
+   * - U4
+     - ``make mc SEED=-1`` started the 200-sample run and emptied the earlier results, ``CORNER=fast TEMP=85`` ran ff at 85 C under the name fast_cold, ``CORNER=slow`` alone became slow_cold without a word, ``TEMP=1e3`` was accepted and ``TEMP=abc`` failed without naming TEMP.
+     - moderate
+     - The Makefile checks CORNER, TEMP, NOTCH and SEED before any target runs (``caudal_notch/targets.py``) and refuses a bad value with a message that names the argument and its allowed values. A TEMP of no sign-off corner runs a corner named by its process, supply and passives (``signoff/temperature/caudal_notch_temperature.toml``). A default that was taken is printed. A TEMP from the environment is ignored, because it often names a folder. ``make help`` lists the targets, their arguments and times.
+     - ``tests/test_targets.py``, through ``make -n`` for the accepted and refused arguments.
+   * - U5
+     - ``doc/runs.rst`` gave the 200-sample mismatch run as made on the schematics (3 sigma of 0.14 dB and 0.68 degrees), while ``make mc`` runs on the extracted core, and its summary printed a sigma with no unit.
+     - minor
+     - ``make mc SEED=3`` was run again on the extracted core and recorded, and the target prints each figure's mean, sigma and 3 sigma with its unit.
+     - ``doc/runs.rst``, mismatch; ``tests/test_targets.py`` for the summary.
+   * - U6
+     - The README, datasheet and failure notes cited three revisions, the datasheet repeated the row "transient tone gain" with different contents, showed raw keys in another corner order and limits without a unit, and left out the Touchstone files. The layout picture's scale bar had no number, and the failure notes held figures and device names of earlier designs as if current.
+     - minor
+     - One sign-off run feeds the README and the datasheet, and both name it. The datasheet is filled into a template from one reader of the run's folders, its tables read in words with units in the configuration's corner order, and it names the Touchstone files and their ports. Each failure note names the revision and run that it describes.
+     - reading of ``README.md``, ``doc/datasheet.md`` and ``doc/failures.rst``; ``tests/test_datasheet.py``.
+   * - U7
+     - The Touchstone files named a path under build/ but no process, supply, temperature, passives, notch state or revision. ``make model`` peaked at 6.0 GB, because the block deck kept every vector of the extracted core for each of its 18 AC analyses. The model's networks did not use scikit-rf.
+     - minor
+     - Each Touchstone header states its corner, notch state, netlist, run and revision. The block deck saves the hold currents alone, and ``make model`` peaks at 0.45 GB. The half circuit's two-port is a scikit-rf network, compared with the transistors' four-port through its mixed-mode conversion.
+     - ``tests/test_datasheet.py`` (Touchstone header), ``tests/test_half_circuit.py``; peak memory of the six targets in ``doc/runs.rst``.

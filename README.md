@@ -82,17 +82,35 @@ The runs made outside CI (inductor search, crossings, 200 mismatch samples, supp
 
 The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout with the kit's set-up (the layout pictures need KLayout's Python module, `$PYTHON_EXE`), Python 3 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest), and `signoff`, the sign-off command of this machine. signoff is required: it runs DRC, LVS and extraction of the drawn core and the benches at every corner, and its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
+The specification's targets run in this order from a fresh clone:
+
 ```
-make layout extract                   # the core in Magic, then DRC, LVS, extraction and its notch row
-make sparams CORNER=slow TEMP=85 NOTCH=on
-make check                            # pytest, the layout, then signoff run on each configuration
+make sparams CORNER=slow TEMP=85 NOTCH=on   # S21, S11, S22, stability
+make noise CORNER=fast TEMP=-20             # NF from .noise
+make mc SEED=3                              # gain and phase imbalance, 200 samples
+make layout extract                         # core in Magic, DRC, LVS, extracted benches
+make model CORNER=typical                   # Python model against transistors
+make datasheet
 ```
 
-The bench targets (sparams, noise, function, enable, op, loop, switch) take `CORNER=typical|slow|fast`, `TEMP`, `NOTCH=on|off`. A slow corner at 27 C or above is slow_hot, below it slow_cold, and fast is fast_cold. Every bench runs on the extracted core once `make layout` has built it. `make model CORNER=typical` runs the model bench at one corner and writes its S21 plot into build/model. `make datasheet` writes doc/datasheet.md and its plots from the last `signoff run` of both configurations, and `make touchstone` writes build/touchstone/caudal_notch_CORNER_notch_on.s4p and _notch_off.s4p from its S-parameter runs. Targets run outside CI: `make mc SEED=3` (200 mismatch samples), `make two-tone`, `make vdd-sweep`, `make crossings`, `make noise-parts`, `make tune` (the inductor search) and `make picture`.
+`make help` lists every target with its arguments and its time on 8 cores, and `make check` runs pytest, the layout and `signoff run` on each configuration, as CI does.
+
+Every bench target simulates the extracted core, and draws it first (5 s) when the GDS is missing or older than a layout script or cell. It runs one bench at one corner with every bench parameter at its deck's default and the notch in the state that NOTCH names (on where NOTCH is not given), prints that run's figures with their units, and exits 0 when every run gave its figures. It judges no row: a figure outside its limit is printed as it is, and the rows are judged at every corner by `signoff run`. Each target keeps signoff's own output in build/sim/BENCH/CORNER/sim.log.
+
+| Argument | Values | Default |
+|---|---|---|
+| CORNER | typical (tt, 1.2 V, typical passives), slow (ss, 1.08 V, wcs), fast (ff, 1.32 V, bcs) | typical |
+| TEMP | a number of degrees C from -20 to 85 | 27 for typical, -20 for slow and fast |
+| NOTCH | on (en high) or off (en low), for the benches whose deck has a notch state | on |
+| SEED | a whole number of 0 or more, for mc | signoff's own draw |
+
+CORNER=slow at -20 and 85 C and CORNER=fast at -20 C are the sign-off corners slow_cold, slow_hot and fast_cold. Any other temperature runs the same process, supply and passives at that temperature, under a corner named by them (ff_1v32_bcs at 85 C for CORNER=fast TEMP=85, from `signoff/temperature/caudal_notch_temperature.toml`). A default that was taken is printed, and a value outside these ranges is refused with a message that names the argument.
+
+`make model` writes its S21 plot into build/model. `make datasheet` writes doc/datasheet.md and its plots from the sign-off run of both configurations, and `make touchstone` writes build/touchstone/caudal_notch_CORNER_notch_on.s4p and _notch_off.s4p from its S-parameter runs, with ports 1 rfin_p, 2 rfin_n, 3 rfout_p and 4 rfout_n, 50 ohm each. Both run the sign-off first (about 20 minutes on 8 cores, with progress each minute) when it is missing or older than the sources, and record the revision it ran on in build/signoff/NAME.revision. Targets run outside CI: `make two-tone`, `make vdd-sweep`, `make crossings`, `make noise-parts`, `make tune` (the inductor search) and `make picture`.
 
 | Bench | What it runs | Prints |
 |---|---|---|
-| sparams | sp from 0.1 to 10 GHz on four single-ended ports, converted to mixed mode | s21_low_db, s21_high_db, notch_db, notch_minimum_ghz, s11_low_db, s11_high_db, s22_low_db, s22_high_db, k_min, k_cm_min, mu_min |
+| sparams | sp from 0.1 to 10 GHz on four single-ended ports, converted to mixed mode; parameters notch, indq and biased | s21_low_db, s21_high_db, notch_db, notch_minimum_ghz, s11_low_db, s11_high_db, s22_low_db, s22_high_db, k_min, k_cm_min, mu_min |
 | noise | .noise over each band from a noiseless 100 ohm differential source into noiseless loads, NF referred to 290 K | nf_low_db, nf_high_db |
 | mc | ac at 2 GHz, one mismatch sample a run | gain_imbalance_db, phase_imbalance_deg |
 | function | power-up, en raised at 0.5 µs, tones at 0.9, 1.25 and 2 GHz at -40 dBm from 0.8 µs | wanted_gain_db, blocker_rejection_db, power_mw |
@@ -103,6 +121,8 @@ The bench targets (sparams, noise, function, enable, op, loop, switch) take `COR
 | noise_parts | one noise point at 2 GHz with every source kept (outside CI) | share of each device group in the output noise |
 | model | a command: the operating point and S-parameters of the whole circuit, the core's admittances between its own nets, a DC sweep of M1's gate, then the model | s21_error_db, f_stop_built_ghz, f_stop_ghz, f_pass1_ghz, f_pass2_ghz, nf_low_db, nf_high_db, iip3_dbm, gain_imbalance_db, phase_imbalance_deg, and the closed forms beside the nodal solve |
 | two_tone | tones at 1.99 and 2.01 GHz from 0.8 µs at `pin_dbm` each (outside CI) | gain_db, im3_low_dbc, im3_high_dbc, iip3_dbm |
+
+The sparams deck has two parameters besides notch that only the stability and notch-off rows set. indq swaps the inductors' loss model: 0 is the design's model with Q = 8 at 0.9 and 2.0 GHz, 1 keeps Q at 8 or more from 2.5 to 10 GHz and 2 keeps Q at 7.2 or more from 0.1 to 0.9 GHz, because less loss damps less and K must hold with either. Their gain and notch figures are not those of the design (S21 over 824 to 960 MHz reads about 5 dB at slow_hot with indq=1). biased=1 holds both outputs at vdd/2 through the ports, as a mixer input would, for the row notch_off_biased. The bench targets run with indq=0 and biased=0.
 
 Every bench feeds vdd and vss through 1 nH bond wires, with its sources and loads on board ground, and takes the reference current from a board source that needs 0.9 V of supply (`benches/board.spice`). The measurement code is `caudal_notch/measure.py`.
 
