@@ -4,9 +4,11 @@ import numpy as np
 import pytest
 import skrf
 
-from caudal_notch import datasheet, touchstone
+from caudal_notch import datasheet, runs, touchstone
 from caudal_notch.datasheet import DatasheetError
-from caudal_notch.touchstone import TouchstoneError
+from caudal_notch.runs import RunError
+from tests import run_folder
+from tests.run_folder import CORNER_DECKS, write_report, write_run
 
 LIMITS = """kind = "models"
 kit = "ihp-sg13g2"
@@ -47,6 +49,11 @@ about = "M1 current"
 """
 
 CONFIGURATION = """include = "signoff/tiny.limits.toml"
+
+[[cell]]
+name = "lna_core"
+layout = "build/layout/{cell}_mended.gds"
+parasitics = "c"
 
 [[spec]]
 name = "stability"
@@ -92,8 +99,8 @@ def write_project(root, values=VALUES, limits=LIMITS):
 
 def load(root, values=VALUES, limits=LIMITS):
     path, run = write_project(root, values, limits)
-    configuration = datasheet.load_configuration(path, root)
-    return configuration, datasheet.read_values(run, configuration)
+    configuration = runs.load_configuration(path, root)
+    return configuration, runs.read_values(run, configuration)
 
 
 def table_lines(configuration, values):
@@ -111,7 +118,7 @@ def single_ended(gains):
     return s
 
 
-def write_sparams(folder, s, frequencies=FREQUENCIES, deck=".param notch=1 indq=0 biased=0\n"):
+def write_sparams(folder, s, frequencies=FREQUENCIES, deck=".param notch=1 indq=0 biased=0\n", corner="typical"):
     folder.mkdir(parents=True)
     names = ["frequency"]
     for name in SPARAM_NAMES:
@@ -124,7 +131,8 @@ def write_sparams(folder, s, frequencies=FREQUENCIES, deck=".param notch=1 indq=
             fields += [f"{s[index, i, j].real:.10e}", f"{s[index, i, j].imag:.10e}"]
         lines.append(" ".join(fields))
     (folder / "sparams.dat").write_text("\n".join(lines) + "\n")
-    (folder / "run.sp").write_text("sparams\n" + deck)
+    (folder / "run.sp").write_text("sparams\n" + CORNER_DECKS[corner] + deck)
+    (folder / "cells.spice").write_text("* lna_core, extracted by Magic\n.subckt lna_core a b\n.ends\n")
 
 
 def test_margins_of_every_kind(tmp_path):
@@ -180,31 +188,31 @@ def test_report_that_disagrees_fails(tmp_path):
 
 
 def test_missing_values_file_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="values.csv"):
+    with pytest.raises(RunError, match="values.csv"):
         load(tmp_path, values=None)
 
 
 def test_row_without_limit_in_values_fails(tmp_path):
     values = VALUES + "gain,typical,10,dB,schematic\n"
-    with pytest.raises(DatasheetError, match=r"values\.csv:12: row gain has no limit"):
+    with pytest.raises(RunError, match=r"values\.csv:12: row gain has no limit"):
         load(tmp_path, values)
 
 
 def test_spec_row_without_limit_fails(tmp_path):
     limits = LIMITS.replace("min = 9\n", "")
-    with pytest.raises(DatasheetError, match=r"tiny\.limits\.toml: row s21_low has no limit"):
+    with pytest.raises(RunError, match=r"tiny\.limits\.toml: row s21_low has no limit"):
         load(tmp_path, limits=limits)
 
 
 def test_garbled_value_fails(tmp_path):
-    with pytest.raises(DatasheetError, match=r"values\.csv:3"):
+    with pytest.raises(RunError, match=r"values\.csv:3"):
         load(tmp_path, VALUES.replace("9.75", "nan"))
 
 
 def test_notch_figures_of_known_gains(tmp_path):
     folder = tmp_path / "spec" / "sparams" / "typical"
     write_sparams(folder, single_ended(GAINS))
-    frequency, sdd = datasheet.differential(folder)
+    frequency, sdd = datasheet.differential(runs.four_port_network(folder / "sparams.dat"))
     figures = datasheet.notch_figures(frequency, datasheet.measure.db20(sdd[:, 1, 0]))
 
     # 20 log10 of 4, 3.5 and 1; the parabola through 2, 1, 2 at equal steps has its vertex at 1.25 GHz
@@ -218,13 +226,16 @@ def test_notch_figures_of_known_gains(tmp_path):
 def test_touchstone_round_trip(tmp_path):
     on = single_ended(GAINS)
     off = single_ended(0.5 * GAINS[::-1])
-    sparams = tmp_path / "run" / "spec" / "sparams"
+    path, run_folder = write_project(tmp_path)
+    sparams = run_folder / "spec" / "sparams"
     write_sparams(sparams / "typical", on)
     write_sparams(sparams / "typical_notch_0", off, deck=".param notch=1 indq=0 biased=0\n.param notch=0\n")
-    write_sparams(sparams / "slow_hot_notch_1", on, deck=".param notch=1\n")
-    write_sparams(sparams / "slow_hot_notch_0", off, deck=".param notch=0\n")
+    write_sparams(sparams / "slow_hot_notch_1", on, deck=".param notch=1\n", corner="slow_hot")
+    write_sparams(sparams / "slow_hot_notch_0", off, deck=".param notch=0\n", corner="slow_hot")
+    write_report(run_folder, "tiny")
+    run = runs.open_run(run_folder, tmp_path, path.relative_to(tmp_path), revision="0123abc")
 
-    written = touchstone.write_touchstone(tmp_path / "run", tmp_path / "out", CORNERS)
+    written = touchstone.write_touchstone(run, tmp_path / "out")
     assert sorted(path.name for path in written) == [
         "caudal_notch_slow_hot_notch_off.s4p", "caudal_notch_slow_hot_notch_on.s4p",
         "caudal_notch_typical_notch_off.s4p", "caudal_notch_typical_notch_on.s4p"]
@@ -242,11 +253,113 @@ def test_touchstone_round_trip(tmp_path):
 def test_plain_folder_with_the_notch_off_fails(tmp_path):
     sparams = tmp_path / "spec" / "sparams"
     write_sparams(sparams / "typical", single_ended(GAINS), deck=".param notch=1\n.param notch=0\n")
-    with pytest.raises(TouchstoneError, match="notch = 0, expected 1"):
-        touchstone.sparams_folder(tmp_path, "typical", "on")
+    with pytest.raises(RunError, match="notch = 0, expected 1"):
+        runs.sparams_folder(tmp_path, "typical", "on")
 
 
 def test_missing_notch_off_run_fails(tmp_path):
     write_sparams(tmp_path / "spec" / "sparams" / "typical", single_ended(GAINS))
-    with pytest.raises(TouchstoneError, match="typical_notch_0"):
-        touchstone.sparams_folder(tmp_path, "typical", "off")
+    with pytest.raises(RunError, match="typical_notch_0"):
+        runs.sparams_folder(tmp_path, "typical", "off")
+
+
+# template
+
+def test_fill_known_answer():
+    text = "figure $gain dB at ${corner}\n\n$note\n\nend, 100 $$\n"
+    filled = datasheet.fill(text, {"gain": "12.5", "corner": "typical", "note": ""})
+    assert filled == "figure 12.5 dB at typical\n\nend, 100 $\n"
+
+
+def test_fill_with_a_missing_figure_fails(tmp_path):
+    with pytest.raises(DatasheetError, match=r"template\.md: no figure for \$corner"):
+        datasheet.fill("$gain at $corner\n", {"gain": "12.5"}, tmp_path / "template.md")
+
+
+def test_fill_with_an_unused_figure_fails():
+    with pytest.raises(DatasheetError, match="figures corner have no place"):
+        datasheet.fill("$gain\n", {"gain": "12.5", "corner": "typical"})
+
+
+def test_template_is_valid():
+    template = datasheet.string.Template(datasheet.TEMPLATE.read_text())
+    assert template.is_valid()
+    assert {"revision", "verdict", "version", "configuration_path", "touchstone_table"} <= \
+        set(template.get_identifiers())
+
+
+# wording
+
+def test_rows_that_share_their_words():
+    def row(name, corners=None, about="tone gain"):
+        return runs.Row(name=name, figure="function.wanted_gain_db", minimum=9, maximum=None, unit="dB",
+                        about=about, source=None, specification=True, corners=corners)
+    rows = [row("function_typical", ["typical"]), row("function"), row("power", ["typical"], "power")]
+    assert [datasheet.row_words(each, rows) for each in rows] == [
+        "tone gain, at typical", "tone gain, at every corner", "power"]
+
+
+def test_unit_from_the_figure_name(tmp_path):
+    limits = LIMITS + '\n[[spec]]\nname = "notch_off"\nfigure = "sparams.notch_db"\nmax = 1\nabout = "notch off"\n'
+    values = VALUES + "notch_off,typical notch=0,-8.5,,schematic\n"
+    configuration, values = load(tmp_path, values, limits)
+    assert datasheet.limit_text(configuration.rows["notch_off"]) == "at most 1 dB"
+    lines = table_lines(configuration, values)
+    assert lines[5] == "| notch off | at most 1 dB | -8.5 |  | 9.5 dB at typical, notch=0 | extracted |"
+    assert lines[6] == "| Rollett K | at least 1 | 1.25 | 1.125 | 0.125 at slow_hot, notch=1 | extracted |"
+
+
+def test_model_table_in_words(tmp_path):
+    configuration, folder = write_run(tmp_path)
+    run = runs.open_run(folder, tmp_path, configuration.relative_to(tmp_path))
+    fields = datasheet.model_fields(run, tmp_path)
+    assert fields["model_table"].splitlines() == [
+        "| Figure | typical |",
+        "|---|---|",
+        "| greatest S21 difference from the extracted transistors over both bands, dB | 0.25 |",
+        "| M1 drain current at the operating point, mA | 6 |"]
+    assert (tmp_path / "datasheet_model_typical.png").is_file()
+
+    (folder / "spec/model/typical/command.log").write_text("s21_error_db = 0.25\nfit_quality = 3\n")
+    with pytest.raises(DatasheetError, match=r"command\.log: no words for fit_quality"):
+        datasheet.model_fields(run, tmp_path)
+
+
+def test_model_figure_against_values_fails(tmp_path):
+    configuration, folder = write_run(tmp_path)
+    (folder / "spec/model/typical/command.log").write_text("s21_error_db = 0.5\n")
+    run = runs.open_run(folder, tmp_path, configuration.relative_to(tmp_path))
+    with pytest.raises(DatasheetError, match="model_s21 at typical: 0.5 from the data file, 0.25 in values.csv"):
+        datasheet.model_fields(run, tmp_path)
+
+
+# touchstone header
+
+def test_touchstone_header(tmp_path):
+    configuration, folder = write_run(tmp_path)
+    run = runs.open_run(folder, tmp_path, configuration.relative_to(tmp_path))
+    written = touchstone.write_touchstone(run, tmp_path / "out")
+    assert [path.name for path in written][:2] == [
+        "caudal_notch_typical_notch_on.s4p", "caudal_notch_typical_notch_off.s4p"]
+
+    path = tmp_path / "out" / "caudal_notch_fast_cold_notch_off.s4p"
+    lines = path.read_text().splitlines()
+    header = lines[:lines.index(next(line for line in lines if line.startswith("#")))]
+    assert header == [
+        "! caudal-notch single-ended S-parameters, caudal_notch_fast_cold_notch_off",
+        "! corner fast_cold: process ff, vdd 1.32 V, temperature -20 C",
+        "! passive corner: res bcs, cap bcs, hbt bcs",
+        "! notch off (en low, notch = 0)",
+        "! ports: 1 rfin_p, 2 rfin_n, 3 rfout_p, 4 rfout_n, 50 ohm reference at every port",
+        "! netlist: lna_core extracted by Magic, capacitance only; lna_bias schematic with wire loads",
+        "! inductors: lumped models with Q = 8 at 0.9 and 2.0 GHz (indq = 0), outside the drawn core",
+        "! run: configuration small (signoff/small.toml), signoff 0.0test, revision 0123abc-dirty, SIGNOFF PASS",
+        f"! from {(folder / 'spec/sparams/fast_cold_notch_0/sparams.dat').as_posix()}",
+    ]
+
+    network = skrf.Network(str(path))
+    assert network.port_names == ["rfin_p", "rfin_n", "rfout_p", "rfout_n"]
+    assert np.allclose(network.s, run_folder.four_port(0.5))
+    assert "passive corner: res bcs, cap bcs, hbt bcs" in network.comments
+    typical = (tmp_path / "out" / "caudal_notch_typical_notch_on.s4p").read_text()
+    assert "! passive corner: res typ, cap typ, hbt typ\n" in typical
