@@ -17,7 +17,7 @@ LAYERS = [
     ((126, 0), 0x7f7f7f, "TopMetal1"),
 ]
 
-# pin names, leader lines and the scale bar go on a layer of their own, which no kit layer uses
+# pin names, leader lines and the scale bar go on a layer that the GDS must not use
 NOTES = (1000, 0)
 TEXT_UM = 9.0
 CHARACTER_UM = TEXT_UM
@@ -142,6 +142,8 @@ def render(source, target, width=800):
     layout.read(source)
     top = layout.top_cell()
     box = top.dbbox()
+    if layout.find_layer(*NOTES) is not None:
+        sys.exit(f"picture: {source} uses layer {NOTES[0]}/{NOTES[1]}, kept for the pin names")
     notes = layout.layer(*NOTES)
     reach = label_pins(top, notes, take_pins(layout, top), box)
     reach += scale_bar(top, notes, box)
