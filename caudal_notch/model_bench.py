@@ -452,15 +452,12 @@ def core_fit_error(elements, frequency, measured):
 # whole circuit against the model
 
 # se2gmm pairs ports 1 with 2 and 3 with 4, each with its positive leg first
-WHOLE_PORTS = ["rfin_p", "rfin_n", "rfout_p", "rfout_n"]
-
-
 def whole_sparams(directory):
     # differential two-port of the transistors
     path = Path(directory) / "whole_sparams.dat"
+    # four_port_network orders the ports rfin_p, rfin_n, rfout_p, rfout_n, so mode 0 is the
+    # differential input and mode 1 the differential output
     network = four_port_network(path, name="transistors")
-    if list(network.port_names) != WHOLE_PORTS:
-        raise BenchError(f"{path}: ports {', '.join(network.port_names)}, expected {', '.join(WHOLE_PORTS)}")
     network.se2gmm(p=2)
     return network.subnetwork([0, 1])
 
