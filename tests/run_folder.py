@@ -19,12 +19,26 @@ def corner_deck(process, vdd, temp, passive="typ"):
     return "\n".join(lines) + "\n"
 
 
-# the corners of the small configurations in test_datasheet and test_runs
-CORNER_DECKS = {
-    "typical": corner_deck("tt", 1.2, 27),
-    "slow_hot": corner_deck("ss", 1.08, 85),
-    "fast_cold": corner_deck("ff", 1.32, -20, "bcs"),
+# the corners of the small configurations in test_datasheet and test_runs:
+# process, supply, temperature and passive corner
+CORNERS = {
+    "typical": ("tt", 1.2, 27, "typ"),
+    "slow_hot": ("ss", 1.08, 85, "typ"),
+    "fast_cold": ("ff", 1.32, -20, "bcs"),
 }
+CORNER_DECKS = {name: corner_deck(*corner) for name, corner in CORNERS.items()}
+
+
+def corner_tables(names):
+    # the [[corner]] tables of a limits file, in the order given
+    tables = []
+    for name in names:
+        process, vdd, temp, passive = CORNERS[name]
+        lines = ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
+        if passive != "typ":
+            lines += [f'{kind} = "{passive}"' for kind in ("res", "cap", "hbt")]
+        tables.append("\n".join(lines) + "\n")
+    return "\n".join(tables)
 
 
 def write_report(folder, name, verdict="PASS", items=(), version="0.0test"):
@@ -36,30 +50,7 @@ def write_report(folder, name, verdict="PASS", items=(), version="0.0test"):
 
 # a small sign-off run of three corners, listed out of alphabetical order
 
-LIMITS = """kind = "models"
-kit = "ihp-sg13g2"
-
-[[corner]]
-name = "typical"
-process = "tt"
-vdd = 1.2
-temp = 27
-
-[[corner]]
-name = "slow_hot"
-process = "ss"
-vdd = 1.08
-temp = 85
-
-[[corner]]
-name = "fast_cold"
-process = "ff"
-vdd = 1.32
-temp = -20
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-
+LIMITS = 'kind = "models"\nkit = "ihp-sg13g2"\n\n' + corner_tables(["typical", "slow_hot", "fast_cold"]) + """
 [[spec]]
 name = "s21_low"
 figure = "sparams.s21_low_db"

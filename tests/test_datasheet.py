@@ -10,21 +10,9 @@ from caudal_notch.runs import RunError
 from tests import run_folder
 from tests.run_folder import CORNER_DECKS, write_report, write_run
 
-LIMITS = """kind = "models"
-kit = "ihp-sg13g2"
+CORNERS = ["typical", "slow_hot"]
 
-[[corner]]
-name = "typical"
-process = "tt"
-vdd = 1.2
-temp = 27
-
-[[corner]]
-name = "slow_hot"
-process = "ss"
-vdd = 1.08
-temp = 85
-
+LIMITS = 'kind = "models"\nkit = "ihp-sg13g2"\n\n' + run_folder.corner_tables(CORNERS) + """
 [[spec]]
 name = "s21_low"
 figure = "sparams.s21_low_db"
@@ -77,8 +65,6 @@ stability,slow_hot notch=1,1.125,,schematic
 """
 
 KINDS = {"sparams": "extracted", "op": "extracted"}
-CORNERS = ["typical", "slow_hot"]
-SPARAM_NAMES = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
 
 # differential S21 of the test data: 4 in the low band, 3.5 in the high band,
 # 2 at 1.0 and 1.5 GHz and 1 at 1.25 GHz
@@ -120,17 +106,7 @@ def single_ended(gains):
 
 def write_sparams(folder, s, frequencies=FREQUENCIES, deck=".param notch=1 indq=0 biased=0\n", corner="typical"):
     folder.mkdir(parents=True)
-    names = ["frequency"]
-    for name in SPARAM_NAMES:
-        names += [name, name]
-    lines = [" ".join(names)]
-    for index, frequency in enumerate(frequencies):
-        fields = [f"{frequency:.10e}"]
-        for name in SPARAM_NAMES:
-            i, j = int(name[2]) - 1, int(name[4]) - 1
-            fields += [f"{s[index, i, j].real:.10e}", f"{s[index, i, j].imag:.10e}"]
-        lines.append(" ".join(fields))
-    (folder / "sparams.dat").write_text("\n".join(lines) + "\n")
+    run_folder.write_four_port(folder / "sparams.dat", s, frequencies)
     (folder / "run.sp").write_text("sparams\n" + CORNER_DECKS[corner] + deck)
     (folder / "cells.spice").write_text("* lna_core, extracted by Magic\n.subckt lna_core a b\n.ends\n")
 
