@@ -1,11 +1,10 @@
 import argparse
 import math
 import re
-import statistics
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 CONFIG = "signoff/caudal_notch.toml"
@@ -29,6 +28,7 @@ UNITS = {"db": "dB", "dbm": "dBm", "dbc": "dBc", "deg": "deg", "ghz": "GHz", "mv
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<rest>.*)$")
 FIGURE = re.compile(rf"^(?P<name>\w+)=(?P<value>{NUMBER})$")
+SPREAD = re.compile(rf"^(?P<name>\w+)=(?P<low>{NUMBER})\.\.(?P<high>{NUMBER})\(sigma (?P<sigma>{NUMBER})\)$")
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): ")
 TRAILER = "Not a sign-off."
 
@@ -165,6 +165,21 @@ def bench_settings(bench, benches, notch="", notch_given=False, fixed=None):
 class Run:
     where: str
     figures: dict
+    spreads: dict = field(default_factory=dict)
+
+
+def run_figures(bench, where, rest):
+    # "name=value, ..." for one run, or "where mismatch: name=low..high(sigma s), ..." over samples
+    if where.endswith(" mismatch"):
+        spreads = [SPREAD.match(part) for part in rest.split(", ")]
+        if not all(spreads):
+            return None
+        return Run(where.removesuffix(" mismatch"), {}, {spread["name"]: (float(spread["low"]), float(spread["high"]), float(spread["sigma"]))
+                               for spread in spreads})
+    pairs = [FIGURE.match(part) for part in rest.split(", ")]
+    if not all(pairs):
+        return None
+    return Run(where, {pair["name"]: float(pair["value"]) for pair in pairs})
 
 
 def parse_output(bench, text):
@@ -183,15 +198,12 @@ def parse_output(bench, text):
             else:
                 failures.append(f"unread row status: {line}")
             continue
-        run = RUN_LINE.match(line)
-        if run and run["bench"] == bench:
-            pairs = [FIGURE.match(part) for part in run["rest"].split(", ")]
-            if all(pairs):
-                runs.append(Run(run["where"], {pair["name"]: float(pair["value"]) for pair in pairs}))
-            else:
-                failures.append(line)
-            continue
-        failures.append(f"unread line: {line}")
+        match = RUN_LINE.match(line)
+        run = match and match["bench"] == bench and run_figures(bench, match["where"], match["rest"])
+        if run:
+            runs.append(run)
+        else:
+            failures.append(f"unread line: {line}")
     return runs, failures, misses
 
 
@@ -203,21 +215,10 @@ def figure_text(name, value):
     return f"{name} = {value:.5g} {unit(name)}".rstrip()
 
 
-def sample_summary(runs):
-    # mean and spread of each figure over mismatch samples, sample standard deviation
-    lines = []
-    names = sorted({name for run in runs for name in run.figures})
-    for name in names:
-        values = [run.figures[name] for run in runs if name in run.figures]
-        if len(values) < 2:
-            raise TargetError(f"{name}: {len(values)} sample, at least 2 are needed for a spread")
-        sigma = statistics.stdev(values)
-        mean = statistics.fmean(values)
-        lines.append(f"{name}: {len(values)} samples, mean {mean:.4g} {unit(name)}, sigma {sigma:.4g} "
-                     f"{unit(name)}, 3 sigma {3 * sigma:.4g} {unit(name)}, "
-                     f"mean - 3 sigma to mean + 3 sigma {mean - 3 * sigma:.4g} to {mean + 3 * sigma:.4g} "
-                     f"{unit(name)}")
-    return lines
+def spread_text(name, samples, spread):
+    low, high, sigma = spread
+    return (f"{name} over {samples} samples: sigma {sigma:.4g} {unit(name)}, 3 sigma {3 * sigma:.4g} {unit(name)}, "
+            f"samples from {low:.5g} to {high:.5g} {unit(name)}")
 
 
 def simulate(arguments):
@@ -253,13 +254,13 @@ def simulate(arguments):
 
     runs, failures, misses = parse_output(arguments.bench, completed.stdout)
     for run in runs:
-        if not arguments.samples:
-            print(f"{arguments.bench} {run.where}:")
-            for name, value in run.figures.items():
-                print(f"  {figure_text(name, value)}")
-    if arguments.samples and runs:
-        for line in sample_summary(runs):
-            print(line)
+        print(f"{arguments.bench} {run.where}:")
+        for name, value in run.figures.items():
+            print(f"  {figure_text(name, value)}")
+        for name, spread in run.spreads.items():
+            print(f"  {spread_text(name, arguments.samples, spread)}")
+    if arguments.samples and not any(run.spreads for run in runs):
+        failures.append(f"no spread over the {arguments.samples} samples was printed")
     for line in completed.stderr.splitlines():
         failures.append(f"stderr: {line}")
     if completed.returncode != 0 and not failures and not misses:

@@ -155,14 +155,28 @@ def test_units_come_from_the_name():
     assert targets.figure_text("k_min", 1.5) == "k_min = 1.5"
 
 
-def test_sample_summary_known_spread():
-    runs = [targets.Run(f"typical sample {index}", {"gain_imbalance_db": value})
-            for index, value in enumerate([1.0, 3.0, 2.0, 4.0])]
-    line, = targets.sample_summary(runs)
-    # sample standard deviation of 1, 2, 3, 4 is 1.29099
-    assert "4 samples, mean 2.5 dB, sigma 1.291 dB, 3 sigma 3.873 dB" in line
-    with pytest.raises(TargetError, match="at least 2"):
-        targets.sample_summary(runs[:1])
+# signoff sim's summary of 200 mismatch samples, as it printed it at typical with seed 3
+SPREAD_OUTPUT = """mc typical notch=1.0 mismatch: gain_imbalance_db=-0.11182..0.06192(sigma 0.0319), phase_imbalance_deg=-0.47628..0.35984(sigma 0.176)
+row gain_imbalance, met on the schematic: -0.1171993 dB (at least -0.3, at most 0.3) at typical notch=1.0, 3sigma of 200 samples; 2 values from -0.1172 to 0.074445
+Not a sign-off. Schematic of lna_bias; runs in build/sim/mc/typical_seed_3/spec
+"""
+
+
+def test_spread_over_samples_with_units():
+    runs, failures, misses = targets.parse_output("mc", SPREAD_OUTPUT)
+    assert failures == [] and misses == []
+    run, = runs
+    assert run.where == "typical notch=1.0" and run.figures == {}
+    assert run.spreads["phase_imbalance_deg"] == (-0.47628, 0.35984, 0.176)
+    assert (targets.spread_text("gain_imbalance_db", 200, run.spreads["gain_imbalance_db"])
+            == "gain_imbalance_db over 200 samples: sigma 0.0319 dB, 3 sigma 0.0957 dB, "
+               "samples from -0.11182 to 0.06192 dB")
+
+
+def test_garbled_spread_fails():
+    line = "mc typical mismatch: gain_imbalance_db=-0.1..0.06(sigma), phase_imbalance_deg=-0.4..0.3(sigma 0.1)\n"
+    runs, failures, _ = targets.parse_output("mc", line)
+    assert runs == [] and failures == [f"unread line: {line.strip()}"]
 
 
 # the make targets, as make reads their arguments

@@ -95,7 +95,7 @@ make datasheet
 
 `make help` lists every target with its arguments and its time on 8 cores, and `make check` runs pytest, the layout and `signoff run` on each configuration, as CI does.
 
-Every bench target simulates the extracted core, and draws it first (5 s) when the GDS is missing or older than a layout script or cell. It runs one bench at one corner with every bench parameter at its deck's default and the notch in the state that NOTCH names (on where NOTCH is not given), prints that run's figures with their units, and exits 0 when every run gave its figures. It judges no row: a figure outside its limit is printed as it is, and the rows are judged at every corner by `signoff run`. Each target keeps signoff's own output in build/sim/BENCH/CORNER/sim.log.
+Every bench target simulates the extracted core, and draws it first (5 s) when the GDS is missing or older than a layout script or cell. It runs one bench at one corner with every bench parameter at its deck's default and the notch in the state that NOTCH names (on where NOTCH is not given), prints that run's figures with their units, and exits 0 when every run gave its figures. It judges no row: a figure outside its limit is printed as it is, and the rows are judged at every corner by `signoff run`. Each target keeps signoff's own output in build/sim/BENCH/CORNER/sim.log. `make mc` prints, for each figure, the sigma and 3 sigma over its samples and the least and greatest sample, all in the figure's unit.
 
 | Argument | Values | Default |
 |---|---|---|
