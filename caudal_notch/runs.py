@@ -323,7 +323,9 @@ def deck_corner(deck):
 
 def check_deck_corner(deck, corner, conditions):
     sections, temperature = deck_corner(deck)
-    expected = {"mos": corner.process, **{name: corner.passive(name) for name in PASSIVES}}
+    # a mismatch sample runs the corner's sections with the kit's mismatch models
+    suffix = "_mismatch" if "sample" in conditions else ""
+    expected = {"mos": corner.process + suffix, **{name: corner.passive(name) + suffix for name in PASSIVES}}
     for kind, section in expected.items():
         if sections.get(kind) != section:
             raise RunError(f"{deck}: {kind} models '{sections.get(kind)}', corner {corner.name} "

@@ -150,9 +150,12 @@ def write_four_port(path, s, frequencies=FREQUENCIES):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_bench_run(folder, corner, parameters="", cells=CELLS):
+def write_bench_run(folder, corner, parameters="", cells=CELLS, sample=False):
+    # signoff runs a mismatch sample on the kit's mismatch models of the corner's sections
+    process, vdd, temp, passive = CORNERS[corner]
+    deck = corner_deck(process + "_mismatch", vdd, temp, passive + "_mismatch") if sample else CORNER_DECKS[corner]
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(f"* run at {corner}\n{CORNER_DECKS[corner]}{parameters}")
+    (folder / "run.sp").write_text(f"* run at {corner}\n{deck}{parameters}")
     (folder / "cells.spice").write_text(cells)
 
 
@@ -184,7 +187,7 @@ def write_run(root):
     # vp twice the size of vn and 2 degrees past opposite it: 6.0206 dB and 2 degrees
     for sample, angle in ((1, 2.0), (2, -2.0)):
         folder = run / "spec" / "mc" / f"typical_sample_{sample}"
-        write_bench_run(folder, "typical")
+        write_bench_run(folder, "typical", sample=True)
         vp = 2 * np.exp(1j * np.radians(angle))
         (folder / "mc.dat").write_text(f"frequency vp vp vn vn\n2e9 {vp.real:.12e} {vp.imag:.12e} -1 0\n")
 

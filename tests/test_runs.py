@@ -160,6 +160,10 @@ CASES = {
         lambda run: run.bench_runs("sparams"), r"typical_indq_1_notch_1/run\.sp: indq = 2\.0, the folder name says 1"),
     "folder of no corner": (lambda run: (run / "spec/sparams/nominal").mkdir(),
                             lambda run: run.bench_runs("sparams"), r"sparams/nominal: names no corner"),
+    "sample without mismatch models": (
+        lambda run: garble(run / "spec/mc/typical_sample_1/run.sp", "mos_tt_mismatch", "mos_tt"),
+        lambda run: run.bench_runs("mc"),
+        r"typical_sample_1/run\.sp: mos models 'tt', corner typical asks for 'tt_mismatch'"),
     "missing noise": (lambda run: remove(run / "spec/noise/typical/noise_high.dat"),
                       lambda run: run.noise("typical"), r"typical/noise_high\.dat: no such file"),
     "garbled noise": (lambda run: garble(run / "spec/noise/typical/noise_low.dat", "inoise_spectrum", "onoise_spectrum"),
