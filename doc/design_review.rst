@@ -170,7 +170,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - U5
      - ``doc/runs.rst`` gave the 200-sample mismatch run as made on the schematics (3 sigma of 0.14 dB and 0.68 degrees), while ``make mc`` runs on the extracted core, and its summary printed a sigma with no unit.
      - minor
-     - ``make mc SEED=3`` was run again on the extracted core and recorded, and the target prints each figure's mean, sigma and 3 sigma with its unit.
+     - ``make mc SEED=3`` was run again on the extracted core and recorded, and the target prints each figure's sigma, 3 sigma and least and greatest sample over the run, with its unit.
      - ``doc/runs.rst``, mismatch; ``tests/test_targets.py`` for the summary.
    * - U6
      - The README, datasheet and failure notes cited three revisions, the datasheet repeated the row "transient tone gain" with different contents, showed raw keys in another corner order and limits without a unit, and left out the Touchstone files. The layout picture's scale bar had no number, and the failure notes held figures and device names of earlier designs as if current.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was built, with its cause and the fix. Its Revision line gives the short revision of the design that showed the failure where the history holds that design, and otherwise the commit the entry came with. Its Run line gives the bench that showed the failure, as far as the history records it. Figures in an entry are of that revision unless they name a later run. A figure of the present design names its run, which is mostly the sign-off run in the README's results (revision 1fca0bc, and a0a7375 with the same figures).
+Each entry is a failure met while the design was built, with its cause and the fix. Its Revision line gives the short revision of the design that showed the failure where the history holds that design, and otherwise the commit the entry came with. Its Run line gives the bench that showed the failure, as far as the history records it. Figures in an entry are of that revision unless they name a later run. A figure of the present design names its run, which is mostly the sign-off run of 1fca0bc or a0a7375. The README's results now come from the sign-off run of 8af6225, which gave the same figures.
 
 Notch too high and high band cut by its skirt
 ---------------------------------------------
@@ -138,3 +138,19 @@ The model's mismatch step checks that each measured capacitor holds at least the
 
 :Revision: a0a7375, the commit the entry came with, which holds the fix. The first check was never committed.
 :Run: ``signoff sim ... model --corner fast_cold`` on the extracted core.
+
+Mismatch target that read no spread
+-----------------------------------
+
+The first run of the six targets on a fresh clone stopped at ``make mc SEED=3`` after 8 min 33 s with "no run printed its figures", although signoff sim had run all 200 samples. The target expected one line of figures for each sample, but signoff sim prints one line for the whole run, with the least and greatest sample and the sigma of each figure. The target now reads that line and prints the sigma, 3 sigma and range with the figure's unit. ``tests/test_targets.py`` holds the line that signoff sim printed in that run.
+
+:Revision: 8354b95.
+:Run: ``make mc SEED=3`` on a fresh clone, extracted core at typical.
+
+Datasheet that refused the mismatch decks
+-----------------------------------------
+
+In the same run ``make datasheet`` stopped after its sign-off run had ended SIGNOFF PASS, because the run reader checks each deck's model sections against its corner and found mos_tt_mismatch where typical asks for tt. signoff runs a mismatch sample on the kit's mismatch sections of the corner (mos, res, cap and hbt). The reader now expects those sections in a sample's deck and still refuses a sample that was run without them.
+
+:Revision: 8354b95.
+:Run: ``make datasheet`` on a fresh clone, on its own sign-off run of ``signoff/caudal_notch.toml``.

@@ -184,7 +184,7 @@ The notch is at least 8.56 dB deep at every crossing. The capacitor corner moves
 Mismatch, 200 samples
 ---------------------
 
-``make mc SEED=3`` runs 200 mismatch samples at typical from seed 3, on the schematics. The 3 sigma gain imbalance about the mean is 0.14 dB and the 3 sigma phase imbalance 0.68 degrees, inside the 0.15 dB and 1.5 degree targets of the budget.
+``make mc SEED=3`` runs 200 mismatch samples at typical from seed 3, on the extracted core. In the run of revision 8af6225 (the six targets below) the sigma of the gain imbalance was 0.0319 dB and that of the phase imbalance 0.176 degrees, so 3 sigma about the mean is 0.096 dB and 0.53 degrees, inside the 0.15 dB and 1.5 degree targets of the budget. The samples spread from -0.112 to 0.062 dB and from -0.476 to 0.360 degrees. The record that stood here before gave 0.14 dB and 0.68 degrees for a run on the schematics of an earlier revision; the target has run on the extracted core since the core was drawn.
 
 Supply sweep at slow_cold
 -------------------------
@@ -308,7 +308,53 @@ Equation 2 takes the cascode node's capacitance as the one that equation 1 assum
 
 ``make two-tone`` runs two tones at 1.99 and 2.01 GHz on the whole circuit at typical, on the extracted core. At -35 and -30 dBm a tone the third-order products lie 56.1 and 44.2 dB below the tones, which puts the intercept at -6.9 and -7.9 dBm; at -20 and -15 dBm the gain has fallen by 1.6 and 4.1 dB and the products no longer follow the third-order slope. The model's 6.5 dBm holds only M1's transconductance nonlinearity (its Taylor coefficients from a DC sweep of the extracted core's gate) inside the input network, so it lies about 14 dB above the transistors; the stretch row reads the model's figure, as the specification states, and the transistors' -7.9 dBm also meets its -15 dBm.
 
-The model's 3 sigma imbalance at 2 GHz, from the kit's mismatch coefficients and the drawn sizes, is 0.233 dB and 1.01 degrees at typical, against 0.12 dB and 0.62 degrees from the 50 mismatch samples of the same run and 0.14 dB and 0.68 degrees from 200 samples (above). The model takes each element of each half as independent and applies a square-law rule to the transconductances (M1 at the shared gate voltage, M2 and M3 at a current set elsewhere). It reads about twice the imbalance of the samples, and the cause was not traced.
+The model's 3 sigma imbalance at 2 GHz, from the kit's mismatch coefficients and the drawn sizes, is 0.233 dB and 1.01 degrees at typical, against 0.12 dB and 0.62 degrees from the 50 mismatch samples of the same run and 0.096 dB and 0.53 degrees from 200 samples on the extracted core (above). The model takes each element of each half as independent and applies a square-law rule to the transconductances (M1 at the shared gate voltage, M2 and M3 at a current set elsewhere). It reads about twice the imbalance of the samples, and the cause was not traced.
+
+The specification's targets on a fresh clone
+--------------------------------------------
+
+The six targets of the specification were run in their order on a fresh clone of revision 8af6225, with an empty HOME and the requirements installed, on a machine with 8 cores and 23 GB of memory, one after the other and with nothing else running. Each was timed by ``/usr/bin/time -v``, whose peak resident memory is that of the largest single process of the target. The memory in use on the whole machine was also read once a second, and its rise over the start of the target is given beside it, since the sign-off runs eight simulations at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Exit
+     - Wall time
+     - Peak memory of one process
+     - Rise of the machine's memory in use
+   * - ``make sparams CORNER=slow TEMP=85 NOTCH=on``
+     - 0
+     - 1 min 2 s, including the drawing of the core
+     - 1.77 GB
+     - 1.77 GB
+   * - ``make noise CORNER=fast TEMP=-20``
+     - 0
+     - 40 s
+     - 0.14 GB
+     - 0.12 GB
+   * - ``make mc SEED=3``
+     - 0
+     - 8 min 23 s
+     - 0.42 GB
+     - 1.69 GB
+   * - ``make layout extract``
+     - 0
+     - 1 min 41 s
+     - 1.77 GB
+     - 6.4 GB
+   * - ``make model CORNER=typical``
+     - 0
+     - 59 s
+     - 0.45 GB
+     - 0.54 GB
+   * - ``make datasheet``
+     - 0
+     - 27 min 47 s, of which the sign-off run of ``signoff/caudal_notch.toml`` takes all but a few seconds
+     - 1.77 GB
+     - 12.8 GB
+
+The figures that the first five printed are those of the sign-off run that ``make datasheet`` then made (S21 of 12.22 and 10.59 dB at slow_hot with the notch on, NF of 2.15 and 3.55 dB at fast_cold, a model error of 0.0913 dB at typical). That run ended SIGNOFF PASS, and it feeds both the README's results and ``doc/datasheet.md``. The model bench's peak of 0.45 GB is that of its block deck, which before saved every vector of the extracted core in each of its AC analyses and peaked at 6.0 GB.
 
 Run times on the extracted core
 -------------------------------

@@ -26,7 +26,7 @@ The n side mirrors the p side. lna_bias feeds the 100 µA reference current stra
 
 ## Results
 
-From `signoff run signoff/caudal_notch.toml` (signoff 1.6c) in `.ci/run` on a clean clone of revision 1fca0bc, which ended SIGNOFF OPEN with only the model row open; the run with the model bench, on the revision that adds it, ended SIGNOFF PASS with the same figures. lna_core is simulated from its extraction (Magic, capacitance only) and lna_bias from its schematic with estimated wire loads; signoff reports such rows as met on the schematic because lna_bias is not drawn. The inductors are lumped models with Q = 8. The worst corner of each row is named; typical is tt, 1.2 V, 27 C. The limits are the specification's.
+From `signoff run signoff/caudal_notch.toml` (signoff 1.6c) on revision 8af6225, the run that `make datasheet` made when the six targets were run in order on a fresh clone (`doc/runs.rst`). It ended SIGNOFF PASS, and `doc/datasheet.md` is generated from the same run. lna_core is simulated from its extraction (Magic, capacitance only) and lna_bias from its schematic with estimated wire loads; signoff reports such rows as met on the schematic because lna_bias is not drawn. The inductors are lumped models with Q = 8. The worst corner of each row is named; typical is tt, 1.2 V, 27 C. The limits are the specification's.
 
 | Figure | Worst | Corner | Typical | Limit |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ The S21 minimum between 1.0 and 1.5 GHz lies at 1.235 GHz at typical, 1.178 GHz 
 | power-up until M1 stays within 2 % | 473 ns | slow_cold | at most 500 ns |
 | Ron of S with both C_b / of S3 | 1.74 / 1.77 ohm | slow_hot | at most 4 ohm |
 
-The drawn core is 516.4 x 561.4 µm (289,910 µm²) and holds 110,567 µm² of MIM in 155 units, 63 % of the 174,800 µm² that rule MIM.gR recommends for a whole chip, against 167,100 µm² in the first cut. `signoff run signoff/lna_core.toml` in the same CI run ended SIGNOFF PASS: DRC clean in the kit's KLayout deck, LVS matched, notch depth at least 8.14 dB at every corner, and the dropped-finger fault caught by LVS. Antenna and density rules are not run. The picture below is made by `make picture` from the built GDS.
+The drawn core is 516.4 x 561.4 µm (289,907 µm²) and holds 110,567 µm² of MIM in 155 units, 63 % of the 174,800 µm² that rule MIM.gR recommends for a whole chip, against 167,100 µm² in the first cut. `signoff run signoff/lna_core.toml`, run by `make layout extract` in the same sequence, ended SIGNOFF PASS: DRC clean in the kit's KLayout deck, LVS matched, notch depth at least 8.14 dB at every corner, and the dropped-finger fault caught by LVS. Antenna and density rules are not run. The picture below is made by `make picture` from the built GDS.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -106,7 +106,7 @@ Every bench target simulates the extracted core, and draws it first (5 s) when t
 
 CORNER=slow at -20 and 85 C and CORNER=fast at -20 C are the sign-off corners slow_cold, slow_hot and fast_cold. Any other temperature runs the same process, supply and passives at that temperature, under a corner named by them (ff_1v32_bcs at 85 C for CORNER=fast TEMP=85, from `signoff/temperature/caudal_notch_temperature.toml`). A default that was taken is printed, and a value outside these ranges is refused with a message that names the argument.
 
-`make model` writes its S21 plot into build/model. `make datasheet` writes doc/datasheet.md and its plots from the sign-off run of both configurations, and `make touchstone` writes build/touchstone/caudal_notch_CORNER_notch_on.s4p and _notch_off.s4p from its S-parameter runs, with ports 1 rfin_p, 2 rfin_n, 3 rfout_p and 4 rfout_n, 50 ohm each. Both run the sign-off first (about 20 minutes on 8 cores, with progress each minute) when it is missing or older than the sources, and record the revision it ran on in build/signoff/NAME.revision. Targets run outside CI: `make two-tone`, `make vdd-sweep`, `make crossings`, `make noise-parts`, `make tune` (the inductor search) and `make picture`.
+`make model` writes its S21 plot into build/model. `make datasheet` writes doc/datasheet.md and its plots from the sign-off run of both configurations, and `make touchstone` writes build/touchstone/caudal_notch_CORNER_notch_on.s4p and _notch_off.s4p from its S-parameter runs, with ports 1 rfin_p, 2 rfin_n, 3 rfout_p and 4 rfout_n, 50 ohm each. Both run the sign-off first (about 28 minutes on 8 cores, with progress each minute) when it is missing or older than the sources, and record the revision it ran on in build/signoff/NAME.revision. Targets run outside CI: `make two-tone`, `make vdd-sweep`, `make crossings`, `make noise-parts`, `make tune` (the inductor search) and `make picture`.
 
 | Bench | What it runs | Prints |
 |---|---|---|
