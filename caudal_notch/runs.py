@@ -2,7 +2,6 @@ import csv
 import json
 import math
 import re
-import tomllib
 from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 import skrf
 
 from caudal_notch import measure
+from caudal_notch.configuration import ConfigurationError, configuration_files
 from caudal_notch.measure import SPARAM_NAMES, MeasureError, read_four_port
 
 PORT_NAMES = ("rfin_p", "rfin_n", "rfout_p", "rfout_n")
@@ -95,32 +95,6 @@ class Configuration:
         raise RunError(f"{self.path}: no corner {name}")
 
 
-def configuration_files(path, root=".", seen=None):
-    # included files come before the one that includes them; paths in a
-    # configuration are relative to the project's root
-    root = Path(root)
-    path = Path(path)
-    seen = set() if seen is None else seen
-    if path.resolve() in seen:
-        raise RunError(f"{path}: included twice")
-    seen.add(path.resolve())
-    if not path.is_file():
-        raise RunError(f"{path}: no such file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise RunError(f"{path}: {error}") from None
-
-    include = data.get("include", [])
-    if isinstance(include, str):
-        include = [include]
-    files = []
-    for name in include:
-        files += configuration_files(root / name, root, seen)
-    files.append((path, data))
-    return files
-
-
 def finite(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise RunError(f"{what} is not a finite number")
@@ -158,7 +132,10 @@ def read_row(spec, source, top):
 
 
 def load_configuration(path, root="."):
-    files = configuration_files(path, root)
+    try:
+        files = configuration_files(path, root)
+    except ConfigurationError as error:
+        raise RunError(str(error)) from None
     top = files[-1][0]
     corners, rows, cells, benches = [], {}, [], {}
     for source, data in files:

@@ -3,9 +3,10 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from caudal_notch.configuration import ConfigurationError, configuration_files
 
 CONFIG = "signoff/caudal_notch.toml"
 TEMPERATURE_CONFIG = "signoff/temperature/caudal_notch_temperature.toml"
@@ -99,26 +100,14 @@ def check_seed(seed):
 
 def configuration(path, root="."):
     # a configuration with its includes, corners and benches in the order signoff reads them
-    root = Path(root)
     corners, benches = {}, {}
-
-    def read(name, seen):
-        file = root / name
-        if file in seen:
-            raise TargetError(f"{file}: included twice")
-        if not file.is_file():
-            raise TargetError(f"{file}: no such file")
-        try:
-            data = tomllib.loads(file.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise TargetError(f"{file}: {error}") from None
-        include = data.get("include", [])
-        for child in [include] if isinstance(include, str) else include:
-            read(child, seen | {file})
+    try:
+        files = configuration_files(Path(root) / path, root)
+    except ConfigurationError as error:
+        raise TargetError(str(error)) from None
+    for _, data in files:
         corners.update((corner["name"], corner) for corner in data.get("corner", []))
         benches.update((bench["name"], bench) for bench in data.get("bench", []))
-
-    read(path, frozenset())
     return corners, benches
 
 
