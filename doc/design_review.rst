@@ -182,3 +182,93 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - minor
      - Each Touchstone header states its corner, notch state, netlist, run and revision. The block deck saves the hold currents alone, and ``make model`` peaks at 0.45 GB. The half circuit's two-port is a scikit-rf network, compared with the transistors' four-port through its mixed-mode conversion.
      - ``tests/test_datasheet.py`` (Touchstone header), ``tests/test_half_circuit.py``; peak memory of the six targets in ``doc/runs.rst``.
+
+Buildable spirals and the notch-off bands
+-----------------------------------------
+
+A fifth review read the signed-off netlists, layout and results against open data on SG13G2 spirals (E1 to E5). The plan that answers it, for a pi inductor model, a bias returned to cs, a second tank switch for the notch-off state and RF tracks on the top metals, was then reviewed by reading alone, by a reviewer who had only the specification and the plan, with hand calculation (F1 to F10). None of these fixes is built yet, but for one trial of the bias recorded in ``doc/failures.rst``, so the covering rows and runs below are the ones that are to show each fix. ``signoff/pending`` lists the open parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - L_D is 24.9 nH. By the model with 12 fF per nH at each terminal it resonates at 1.84 GHz with one end grounded, inside the upper band, and S21 over 1.57 to 2.5 GHz falls to 8.06 dB at typical, below the specification's 9 dB.
+     - serious
+     - A pi inductor model with its own DC resistance and shunt capacitance, every inductor's SRF printed by the search, and a drain load that can be built.
+     - every locked row on the extracted core with the new model; ``make tune``.
+   * - E2
+     - M1's current follows the inductors' loss resistance through the replica's fixed 300 ohm: 7.18 mA and 27.0 mW at 0.3 times that resistance, 4.96 mA at twice it.
+     - serious
+     - The copies of M1 in lna_bias return to cs.
+     - m1_current at every corner and power at typical, each at 0.5 and 0.9 ohm per nH.
+   * - E3
+     - With en low, S21 over 1.57 to 2.5 GHz is 7.66 dB at typical and 5.45 dB at slow_hot. With S open the tank still resonates through S's off capacitance near 2.85 GHz (datasheet, Figure 1).
+     - serious
+     - A second switch joins a_p and a_n while en is low, and the bands hold 9 dB in both notch states.
+     - own rows s21_low_notch_off and s21_high_notch_off at every corner.
+   * - E4
+     - The extraction is capacitance only, so the M1 gate track (Metal4, 2.5 by 161 um, about 2.6 ohm) is in no simulation, against an NF margin of 0.14 dB at slow_hot.
+     - serious
+     - RF tracks on the top metals below 0.5 ohm each, printed by the layout step, and the wiring to the inductors as wire loads in the top schematic.
+     - noise rows at every corner with the loads in.
+   * - E5
+     - The rppd row of R_D and Rf has no end dummies, so Rf_p takes both outer places.
+     - minor
+     - A dummy at each end.
+     - reading of the layout; mc rows.
+   * - F1
+     - A second switch behind 10 pF DC blocks would resonate with L2 at 0.80 GHz, so only 27 % of M1's current would reach M2 at 824 MHz with the notch off.
+     - serious
+     - The second switch joins a_p and a_n with no DC blocks, its channel at the cascode node's DC level, and is sized for that gate drive.
+     - s21_low_notch_off at every corner.
+   * - F2
+     - A parallel drain load can never exceed 1/(1/(omega L_D) - omega C) at 824 MHz. At 15 nH with 0.58 pF that is 101 ohm against 142 ohm today, about 9.3 dB of low-band S21 at best, and a lower node capacitance lowers it further.
+     - serious
+     - The drain load is budgeted before the search, with L_D's shunt capacitance counted as part of the drain tank (near 19 nH with 0.63 pF gives 127 ohm at both band edges), and a second-order load or more transconductance chosen at the start where that budget falls short.
+     - s21_low and s21_high at every corner; the search's run in ``doc/runs.rst``.
+   * - F3
+     - 12 fF per nH gives 45.9 GHz nH with one end grounded, outside the data's 25 to 37 GHz nH; it puts the measured 1.68 nH coil at 27.3 GHz against 20.6 GHz measured.
+     - moderate
+     - The model keeps 12 fF per nH as asked, and the sparams bench is run once at about 40 fF per nH, outside CI.
+     - that run, recorded in ``doc/runs.rst``.
+   * - F4
+     - The drop that a copy at cs does not see is more than Ls alone once the source track and the wiring to the inductors are counted: 0.3 to 1.8 ohm, which could move M1 by about 0.6 mA.
+     - moderate
+     - The source path is drawn at about 0.1 ohm a segment, its drop is budgeted, and m1_current is run with the wire loads in at the top of the DC resistance range.
+     - m1_current at every corner.
+   * - F5
+     - With L2's loss and the switch, 82 % of M1's current reaches M2 at 824 MHz with the second switch closed, not 93 %, and L2 with C_x peaks near 1.5 GHz, not 1.9 to 2.2 GHz.
+     - moderate
+     - The loss is carried in the drain-load budget of F2.
+     - s21_low_notch_off.
+   * - F6
+     - Returning the copies to cs changes the bias loop and its start-up, which the op rows alone do not show.
+     - moderate
+     - The loop and power-up rows run with cs joined through the M1 pair, Ls, L_cm and L_pkg, as the whole-circuit benches already do.
+     - bias_loop_overshoot, bias_loop_settle and bias_startup at every corner; the trial in ``doc/failures.rst`` missed bias_startup.
+   * - F7
+     - Ron of a switch at full gate drive is highest at slow_hot, not slow_cold, and slow_hot is the weakest notch-off corner.
+     - minor
+     - The second switch is sized for 4 ohm at slow_hot.
+     - s21_high_notch_off at slow_hot.
+   * - F8
+     - Q at 0.9 ohm per nH is 5.0 at 0.9 GHz and 6.3 at 2 GHz, and C1 and R_D sit in the drawn core, so a search result needs a new layout.
+     - minor
+     - The figures are corrected, and each search result is drawn, checked and extracted before its rows count.
+     - the next sign-off run of both configurations.
+   * - F9
+     - A track of 0.5 ohm at the nominal sheet resistance reaches 0.66 ohm at 14.5 mohm per square.
+     - minor
+     - Track resistances are printed at the highest sheet resistance, and the wire loads follow the passive corner.
+     - noise at slow_cold and slow_hot.
+   * - F10
+     - Eight more op runs and a larger netlist use up most of CI's margin under 30 minutes.
+     - minor
+     - The enable transients are timed on the new netlist before it lands.
+     - the CI log.

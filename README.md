@@ -66,6 +66,8 @@ The drawn core is 516.4 x 561.4 µm (289,907 µm²) and holds 110,567 µm² of M
 
 ![lna_core layout](doc/lna_core_layout.png)
 
+These results rest on the lumped inductor model with Q = 8 and no shunt capacitance. A review of the signed-off design against open data on SG13G2 spirals found that L_D of 24.9 nH would resonate inside the upper band, that M1's current follows the inductors' DC resistance, that with en low S21 over 1.57 to 2.5 GHz falls to 7.66 dB at typical and 5.45 dB at slow_hot (datasheet, notch on and off), and that the RF tracks' resistance is in no simulation (`doc/design_review.rst`, E1 to E5). None of these is fixed yet, and each stands in `signoff/pending`.
+
 ## Model
 
 `caudal_notch/model.py` implements the equations of "A Selective Feedback LNA Using Notch Filter in 0.18 µm CMOS" (Section II): the tank impedance with its stop and pass frequencies (equations 1 to 3), the input impedance (equation 4), the voltage gain (equation 5) and the noise figure (equation 10, and equation 11 with the factor Rf that its M1 term lacks as printed restored). Equations 1 to 3 map onto the tank as built with L = L1 + L2 and k = L2/(L1 + L2), and a second form adds C_b and the switch. It also gives IIP3 from M1's transconductance nonlinearity inside the input network, and the 3 sigma gain and phase imbalance from the kit's mismatch coefficients (read from the kit's own files) and the drawn device sizes. `caudal_notch/half_circuit.py` solves the differential half circuit by nodal analysis from small-signal elements: M1 to M3, the tank with S closed, the lumped inductors with their Q model, R_D, Rf with C_fb, the DC blocks, the trap and the 50 ohm ports.
