@@ -158,7 +158,7 @@ In the same run ``make datasheet`` stopped after its sign-off run had ended SIGN
 Bias returned to cs that settled too late
 -----------------------------------------
 
-A first trial of the bias that ignores the inductors' DC resistance returned the sources of the replica, the level-shift copy and the mirror copy in lna_bias to cs, in place of their 300 ohm rppd to vss, with the DC resistance of each spiral as a parameter (0.5 or 0.9 ohm per nH) and the bond wires of the benches as wires (1 nH and 0.1 ohm). On the extracted core M1 then moved only from 6.09 to 5.90 mA at typical and from 5.95 to 5.77 mA at slow_cold between the two ends, against 5.98 and 5.06 mA with the old bias. But M1 reached 2 % of its final current only after 520 ns at slow_cold and 501 ns at slow_hot, against the project's 500 ns, and 589 ns at slow_cold at 0.9 ohm per nH. cs rises with M1's own current, by about 20 mV at full current, so the level that vg1 must reach now moves while M1 starts, and the slow mode of the replica loop has further to go. The same run showed that the drop of L_D's DC resistance at 0.9 ohm per nH (134 mV with 24.9 nH) lowers the follower's output enough to leave M4 27.9 mV above saturation at slow_hot. A later release of the start-up comparator (xmnk 0.7 um wide) gave 498 and 500 ns, with no margin, and at 1.0 um the comparator held its pull-ups on at slow_cold and fast_cold (M1 at 7.67 mA). The trial was not landed, and the bias loop is to be made faster, or the copies given the DC level of cs without its start-up transient, before it is.
+A first trial of the bias that ignores the inductors' DC resistance returned the sources of the replica, the level-shift copy and the mirror copy in lna_bias to cs, in place of their 300 ohm rppd to vss, with the DC resistance of each spiral as a parameter (0.5 or 0.9 ohm per nH) and the bond wires of the benches as wires (1 nH and 0.1 ohm). On the extracted core M1 then moved only from 6.09 to 5.90 mA at typical and from 5.95 to 5.77 mA at slow_cold between the two ends, against 5.98 and 5.06 mA with the old bias. But M1 reached 2 % of its final current only after 520 ns at slow_cold and 501 ns at slow_hot, against the project's 500 ns, and 589 ns at slow_cold at 0.9 ohm per nH. cs rises with M1's own current, by about 20 mV at full current, so the level that vg1 must reach now moves while M1 starts, and the slow mode of the replica loop has further to go. The same run showed that the drop of L_D's DC resistance at 0.9 ohm per nH (134 mV with 24.9 nH) lowers the follower's output enough to leave M4 27.9 mV above saturation at slow_hot. A later release of the start-up comparator (xmnk 0.7 um wide) gave 498 and 500 ns, with no margin, and at 1.0 um the comparator held its pull-ups on at slow_cold and fast_cold (M1 at 7.67 mA). Two more variants were run at the same corners. The 0.6 pF across the level-shift resistor (xcff) at 1.2 pF or at 0.07 pF left the power-up time within 1 ns of the trial's. With the level-shift copy back on its own 300 ohm to vss and the replica and mirror copy at cs, power-up took 489 ns at slow_cold, but M1 fell to 5.33 mA at slow_cold at 0.9 ohm per nH, so the tracking needs every copy at cs. The trial was not landed, and the bias loop is to be made faster, or the copies given the DC level of cs without its start-up transient, before it is.
 
 :Revision: 8af6225 with the trial's changes to ``cells/lna_bias.spice``, ``cells/caudal_notch.spice``, ``cells/inductor.spice``, ``benches/board.spice`` and ``benches/op.sp``, never committed.
 :Run: ``signoff sim signoff/caudal_notch.toml op`` at the four corners, extracted core, with rdc at 0.5 and 0.9 ohm per nH.

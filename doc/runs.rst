@@ -310,6 +310,71 @@ Equation 2 takes the cascode node's capacitance as the one that equation 1 assum
 
 The model's 3 sigma imbalance at 2 GHz, from the kit's mismatch coefficients and the drawn sizes, is 0.233 dB and 1.01 degrees at typical, against 0.12 dB and 0.62 degrees from the 50 mismatch samples of the same run and 0.096 dB and 0.53 degrees from 200 samples on the extracted core (above). The model takes each element of each half as independent and applies a square-law rule to the transconductances (M1 at the shared gate voltage, M2 and M3 at a current set elsewhere). It reads about twice the imbalance of the samples, and the cause was not traced.
 
+Pi inductor model, a first look
+-------------------------------
+
+The drain load was tried once with the shunt capacitance that the open SG13G2 spiral data call for (design review, E1 and F2). Each inductor of ``cells/inductor.spice`` was given 12 fF per nH from each terminal to the board's ground, L_D was set in ``cells/caudal_notch.spice``, and nothing else was changed. sparams ran on the extracted core of revision 6b744c1, whose circuit is that of the sign-off run (``signoff sim ... sparams --at indq=0 --at biased=0``); neither change is committed. S21 is the least over each band and the notch depth that of the sparams bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L_D
+     - Corner
+     - S21 low / high, notch on
+     - Notch depth
+     - S11 low
+     - S21 high, notch off
+   * - 24.9 nH
+     - typical
+     - 13.84 / 8.06 dB
+     - 8.53 dB
+     - -10.96 dB
+     - 1.73 dB
+   * - 24.9 nH
+     - slow_hot
+     - 12.76 / 6.26 dB
+     - 3.34 dB
+     - -8.13 dB
+     - -0.22 dB
+   * - 19 nH
+     - typical
+     - 12.09 / 9.63 dB
+     - 10.37 dB
+     - -9.20 dB
+     - 2.94 dB
+   * - 19 nH
+     - slow_hot
+     - 11.46 / 7.79 dB
+     - 5.15 dB
+     - -8.34 dB
+     - 0.97 dB
+   * - 15 nH
+     - typical
+     - 10.32 / 11.09 dB
+     - 11.83 dB
+     - -7.32 dB
+     - 4.03 dB
+   * - 15 nH
+     - slow_hot
+     - 9.78 / 9.23 dB
+     - 7.38 dB
+     - -6.76 dB
+     - 2.04 dB
+   * - 12 nH
+     - typical
+     - 8.53 / 10.94 dB
+     - 11.23 dB
+     - -6.13 dB
+     - 5.10 dB
+   * - 12 nH
+     - slow_hot
+     - 7.92 / 10.72 dB
+     - 7.26 dB
+     - -5.72 dB
+     - 3.09 dB
+
+The 24.9 nH row at typical gives the figures of the design review's E1. A smaller L_D moves gain from the low band to the high band, as the budget of F2 expects, and no value holds both bands at 9 dB and S11 at -7 dB at slow_hot without a retune. With the notch off the shunt capacitance of the tank inductors makes the upper band far worse than without it (7.66 dB at typical in the sign-off run), so the notch-off state must be designed with the pi model in place.
+
 The specification's targets on a fresh clone
 --------------------------------------------
 
