@@ -11,6 +11,7 @@ import skrf
 
 from caudal_notch import measure
 from caudal_notch.configuration import ConfigurationError, configuration_files
+from caudal_notch.decks import param_assignments
 from caudal_notch.measure import SPARAM_NAMES, MeasureError, read_four_port
 
 PORT_NAMES = ("rfin_p", "rfin_n", "rfout_p", "rfout_n")
@@ -265,13 +266,7 @@ def deck_parameters(deck):
     deck = Path(deck)
     if not deck.is_file():
         raise RunError(f"{deck}: no such file")
-    parameters = {}
-    for line in deck.read_text().splitlines():
-        if not line.lower().startswith(".param"):
-            continue
-        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
-            parameters[name.lower()] = value
-    return parameters
+    return dict(param_assignments(deck))
 
 
 def parameter_value(parameters, name, deck):

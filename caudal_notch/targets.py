@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from caudal_notch.configuration import ConfigurationError, configuration_files
+from caudal_notch.decks import param_assignments
 
 CONFIG = "signoff/caudal_notch.toml"
 TEMPERATURE_CONFIG = "signoff/temperature/caudal_notch_temperature.toml"
@@ -125,11 +126,9 @@ def deck_parameters(deck):
     if not deck.is_file():
         raise TargetError(f"{deck}: no such file")
     parameters = {}
-    for line in deck.read_text().splitlines():
-        if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
-                if re.fullmatch(NUMBER, value) and name.lower() not in parameters:
-                    parameters[name.lower()] = value
+    for name, value in param_assignments(deck):
+        if re.fullmatch(NUMBER, value) and name not in parameters:
+            parameters[name] = value
     return parameters
 
 
