@@ -155,10 +155,6 @@ def load_configuration(path, root="."):
                          rows=rows, cells=cells, benches=benches)
 
 
-def configuration_corners(path, root="."):
-    return load_configuration(path, root).corner_names
-
-
 # report, revision and values
 
 def read_report(folder):

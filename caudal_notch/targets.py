@@ -156,7 +156,7 @@ class Run:
     spreads: dict = field(default_factory=dict)
 
 
-def run_figures(bench, where, rest):
+def run_figures(where, rest):
     # "name=value, ..." for one run, or "where mismatch: name=low..high(sigma s), ..." over samples
     if where.endswith(" mismatch"):
         spreads = [SPREAD.match(part) for part in rest.split(", ")]
@@ -187,7 +187,7 @@ def parse_output(bench, text):
                 failures.append(f"unread row status: {line}")
             continue
         match = RUN_LINE.match(line)
-        run = match and match["bench"] == bench and run_figures(bench, match["where"], match["rest"])
+        run = match and match["bench"] == bench and run_figures(match["where"], match["rest"])
         if run:
             runs.append(run)
         else:
