@@ -46,7 +46,7 @@ endif
 SIM := $(PYTHON) -m caudal_notch.targets sim --config $(SIM_CONFIG) --corner $(SIM_CORNER) $(if $(SIM_TEMP),--temp $(SIM_TEMP))
 NOTCH_ARGUMENTS := $(if $(NOTCH),--notch $(NOTCH)) $(if $(filter command line,$(origin NOTCH)),--notch-given)
 
-.PHONY: help $(BENCHES) mc model two-tone noise-parts datasheet touchstone vdd-sweep crossings tune layout extract picture test check
+.PHONY: help $(BENCHES) mc model two-tone noise-parts datasheet touchstone vdd-sweep crossings tune layout extract picture test check venv em spiral-fit
 
 help:
 	@echo "Targets (times on 8 cores, from doc/runs.rst; the first bench run adds 5 s to build the core):"
@@ -62,6 +62,9 @@ help:
 	@echo "  make touchstone                            build/touchstone/*.s4p from the same sign-off run"
 	@echo "  make check                                 pytest, the layout, then signoff run on each configuration (CI), about 30 min"
 	@echo "  make two-tone, vdd-sweep, crossings, noise-parts, tune, picture   runs outside CI, recorded in doc/runs.rst"
+	@echo "  make venv                                  .venv with requirements.txt and the EM tools of requirements-em.txt"
+	@echo "  make em                                    Palace runs of the spiral coils, one at a time on 6 cores, outside CI"
+	@echo "  make spiral-fit                            cells/spiral_fit.spice from the EM runs in build/em"
 	@echo "CORNER slow is slow_cold at -20 C and slow_hot at 85 C, fast is fast_cold at -20 C, typical is 27 C;"
 	@echo "any other TEMP runs the same process, supply and passives at that temperature. SEED is a whole number."
 
@@ -161,3 +164,31 @@ check: test layout $(CONFIGURATIONS:signoff/%.toml=signoff-%)
 
 signoff-%: test layout
 	$(call signoff_run,signoff/$*.toml)
+
+# spiral em runs, outside ci: the kit's inductor2 as w(track)_s(space)_d(diameter)_n(turns), in um
+VENV_PYTHON := .venv/bin/python
+SPIRALS := w16_s2.1_d200_n1 w12_s2.1_d160_n2 w10_s2.1_d100_n3 w6_s2.1_d130_n8
+
+venv: .venv/installed
+
+.venv/installed: requirements.txt requirements-em.txt
+	$(PYTHON) -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt -r requirements-em.txt
+	touch $@
+
+# one coil at a time, since each needs up to 13 GB; the 8-turn coil is meshed at 3 um, because at 2 um it needs over 20 GB
+em: .venv/installed
+	@for spiral in $(SPIRALS); do \
+	  set -- $$(echo $$spiral | sed 's/^w\([^_]*\)_s\([^_]*\)_d\([^_]*\)_n\(.*\)$$/\1 \2 \3 \4/'); \
+	  cellsize=2; [ $$4 -ge 8 ] && cellsize=3; \
+	  start=$$(date +%s); \
+	  $(LAYOUT_PYTHON) em/draw_spiral.py --width $$1 --space $$2 --diameter $$3 --turns $$4 --out build/em/$$spiral/spiral.gds \
+	    || exit 1; \
+	  $(VENV_PYTHON) em/run_spiral.py --cellsize $$cellsize build/em/$$spiral >build/em/$$spiral/run.log 2>&1 \
+	    || { tail -5 build/em/$$spiral/run.log; exit 1; }; \
+	  tail -1 build/em/$$spiral/run.log; \
+	  echo "$$spiral: $$(( $$(date +%s) - start )) s wall"; \
+	done
+
+spiral-fit:
+	$(PYTHON) -m caudal_notch.spiral_fit $(SPIRALS:%=build/em/%) --out cells/spiral_fit.spice

@@ -10,3 +10,25 @@ lcoil p mid {l}
 rseries mid n {rs}
 rshunt p n {rp}
 .ends inductor
+
+* pi model of the kit's inductor2 spirals, each element a law of l fitted to Palace runs;
+* rsheet_scale scales the dc resistance, and the rising metal loss by its square root.
+* indq=1 halves every loss of the spiral and indq=2 keeps three quarters of it.
+.param rsheet_scale=1
+.include spiral_fit.spice
+.subckt spiral p n sub l=1n
+.param share={indq > 1.5 ? 0.75 : indq > 0.5 ? 0.5 : 1}
+.param section={share*sqrt(rsheet_scale)}
+.param lsection={section*spiral_lx_a*pow(l/1e-9, spiral_lx_b)}
+lmain p a {l-lsection}
+rdc a b {rsheet_scale*share*spiral_rdc_a*pow(l/1e-9, spiral_rdc_b)}
+lx b n {lsection} ; current crowding, scaled as a whole with rx so l stays the total
+rx b n {section*spiral_rx_a*pow(l/1e-9, spiral_rx_b)}
+cb p n {spiral_cb_a*pow(l/1e-9, spiral_cb_b)} ; turn to turn and underpass
+cshp p shp {spiral_csh_a*pow(l/1e-9, spiral_csh_b)} ; oxide under the track
+rshp shp sub {spiral_rsh_a*pow(l/1e-9, spiral_rsh_b)/share} ; substrate, a shunt conductance
+csubp shp sub {spiral_csub_a*pow(l/1e-9, spiral_csub_b)}
+cshn n shn {spiral_csh_a*pow(l/1e-9, spiral_csh_b)}
+rshn shn sub {spiral_rsh_a*pow(l/1e-9, spiral_rsh_b)/share}
+csubn shn sub {spiral_csub_a*pow(l/1e-9, spiral_csub_b)}
+.ends spiral

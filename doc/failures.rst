@@ -162,3 +162,11 @@ A first trial of the bias that ignores the inductors' DC resistance returned the
 
 :Revision: 8af6225 with the trial's changes to ``cells/lna_bias.spice``, ``cells/caudal_notch.spice``, ``cells/inductor.spice``, ``benches/board.spice`` and ``benches/op.sp``, never committed.
 :Run: ``signoff sim signoff/caudal_notch.toml op`` at the four corners, extracted core, with rdc at 0.5 and 0.9 ohm per nH.
+
+Spiral shunt branch that missed the EM data
+-------------------------------------------
+
+The first fit of the spiral pi model put a capacitance in series with a resistance from each terminal to the substrate node. The Palace run of the one-turn coil (w 16 um, d 200 um) gave a terminal capacitance, from Y11 + Y12, that falls from 52 fF at 0.05 GHz to 28 fF at 6 GHz, which that branch cannot follow, and the fit left an rms error of 21 % on the shunt admittance. The branch is now the oxide capacitance csh in series with the substrate's resistance rsh and capacitance csub in parallel, and the same run fits within 0.5 %.
+
+:Revision: the commit that adds ``caudal_notch/spiral_fit.py``, which already holds the fix. The first branch was never committed.
+:Run: ``python3 -m caudal_notch.spiral_fit`` on the Palace run of ``w16_s2.1_d200_n1``.

@@ -454,3 +454,62 @@ Timed once each with ``signoff sim`` on 8 cores, other work running beside some 
 The op bench's power-up on the extracted core at slow_cold, with the 4.7 kohm gate feeds and the first start-up, brought M1 to 3.19 mA at 0.3 us, 5.22 mA at 0.5 us, 5.57 mA at 0.6 us and 5.89 mA at 1 us (read from the Ls branch current). The gate of M1 followed vg1 through the feed with a time constant of about 140 ns. With the 2.4 kohm feeds drawn and the repaired bias, the same bench on the extracted core of this revision brings M1 at slow_cold to 5.24 mA at 0.3 us, 5.74 mA at 0.4 us and 5.91 mA at 0.5 us, against 6.00 mA at 1 us, and at slow_hot to 5.84 mA at 0.4 us and 5.99 mA at 0.5 us, against 6.07 mA. M1 stays within 2 % of its final current from 473 ns at slow_cold, 460 ns at slow_hot, 372 ns at typical and 275 ns at fast_cold (op ``startup_ns``). After the first 0.2 us one slow mode of about 90 ns remains, in which vg1 and the gates creep up together, because the gates' charging current is drawn from iref and lowers vg1 by its share over the replica's transconductance. The function and enable benches start their tones at 0.8 us.
 
 Without klu one sparams point took about 2.4 s, so the 4951-point sweep would have taken over three hours. With klu the sweep's S-parameters differed from the default solver's by at most 3e-5 at 21 points checked.
+
+Spiral EM runs
+--------------
+
+The spiral pi model (``spiral`` in ``cells/inductor.spice``) takes its elements from Palace runs of the kit's inductor2. ``make em`` draws each coil with the kit's PCell in KLayout's Python and runs its leads out, on TopMetal1 (TopMetal2 for one turn, where the PCell puts its pins), 52 um to a SUBGND ring that is 20 um wide and 50 um clear of the coil. A port from the ring up to each lead sits where the lead crosses the ring. gds2palace builds the model on its SG13G2_FEM_200um stack-up with surface conductors, order-2 elements, absorbing boundaries and 100 um of air, and Palace solves it on 6 MPI ranks at 16 frequencies from 0.05 to 6 GHz with its adaptive sweep. The point at 0.05 GHz stands in for DC. The conductors are meshed at 2 um, except the 8-turn coil at 3 um, because at 2 um its model (399,066 elements) would have needed more than 20 GB. Wall time is that of the model build and Palace together, and peak memory is the sum of the resident memory of Palace's processes, read once a second.
+
+The four runs below were made on this machine (8 cores, 23 GB), one at a time, with two cores taken by other work. L, Q and the self-resonance are those with port 2 grounded, read from 1/Y11 of the EM run, beside the same figures of the fitted laws (in parentheses). R_dc is the series branch's resistance at 0.05 GHz, leads included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil (w, s, d, turns)
+     - TopMetal2 outline
+     - Wall time
+     - Peak memory
+     - L at 0.9 / 2 GHz
+     - Q at 0.9 / 2 GHz
+     - SRF
+     - R_dc
+   * - 16 um, 2.1 um, 200 um, 1
+     - 232 x 263 um
+     - 11.3 min
+     - 9.8 GB
+     - 0.468 / 0.462 nH (0.466 / 0.456)
+     - 4.61 / 9.04 (4.27 / 8.15)
+     - above 6 GHz (38.4 GHz)
+     - 0.506 ohm (0.532)
+   * - 12 um, 2.1 um, 160 um, 2
+     - 212 x 212 um
+     - 16.2 min
+     - 12.9 GB
+     - 1.273 / 1.264 nH (1.286 / 1.276)
+     - 4.61 / 8.92 (5.01 / 9.81)
+     - above 6 GHz (19.3 GHz)
+     - 1.319 ohm (1.227)
+   * - 10 um, 2.1 um, 100 um, 3
+     - 219 x 219 um
+     - 22.1 min
+     - 14.7 GB
+     - 2.593 / 2.605 nH (2.612 / 2.646)
+     - 5.45 / 10.01 (5.63 / 10.67)
+     - above 6 GHz (11.7 GHz)
+     - 2.185 ohm (2.191)
+   * - 6 um, 2.1 um, 130 um, 8
+     - 256 x 256 um
+     - 20.9 min
+     - 15.5 GB
+     - 16.87 / 28.04 nH (16.66 / 26.47)
+     - 6.44 / 4.66 (6.42 / 4.64)
+     - 2.71 GHz (3.01 GHz)
+     - 9.14 ohm (9.26)
+
+Each run's own pi elements fit its EM admittances within 0.7 % rms on the series branch and 1.0 % on the terminal branches. The series branch of the 8-turn coil resonates near 3.1 GHz, so it is fitted below 0.8 of that frequency. The power laws of l then carry the larger part of the error. Across the four coils they hold L within 1.2 % at 0.9 GHz, Q within 10 % (the 2-turn coil at 2 GHz reads 9.81 against 8.92), and R_dc within 7 %. The 8-turn coil's self-resonance comes out 11 % high (3.01 against 2.71 GHz), and its L at 2 GHz, close to that resonance, 5.6 % low. The self-resonances above 6 GHz are the model's alone, since the runs stop there.
+
+The 3-turn and 8-turn coils repeat the two earlier runs on this kit, which were made with 90 um leads and other meshes. The 3-turn coil's series branch gives 2.62 nH at 0.5 GHz and 2.58 nH at 2.5 GHz against 2.70 and 2.66 nH there, with its shorter leads, and a series resistance of 2.44 and 3.01 ohm against 2.35 and 3.02 ohm. Its Q with one end grounded is 3.36 at 0.5 GHz, 8.12 at 1.5 GHz and 11.56 at 2.5 GHz with a peak near 14.2 at 5 GHz, against 3.6, 8.4, 11.8 and 14 at 4.5 GHz, and its shunt capacitance at 1.5 GHz is 46 fF against 45 fF. The 8-turn coil's series branch gives 15.7 nH at 0.5 GHz and about 16.7 nH at 1 GHz, against 16.0 and 17.1 nH, and 10.4 ohm at 0.5 GHz against 9.0 ohm. Its self-resonance with one end grounded is 2.71 GHz, against about 2.8 GHz.
+
+The table ``cells/spiral_fit.spice`` states the stack-up's sheet resistance, 11.0 mohm/sq for TopMetal2 (30.3 MS/m, 3 um) and 18.0 mohm/sq for TopMetal1 (27.8 MS/m, 2 um). The design's DC resistance rows take TopMetal2 at 7.5 and 14.5 mohm/sq, which is rsheet_scale of 0.682 and 1.318. The laws then give 0.36 and 0.70 ohm for the one-turn coil and 6.3 and 12.2 ohm for the 8-turn coil.
+
+A fifth coil near 4.6 nH (w 8 um, d 140 um, 4 turns) was planned for L1, L2 and Lg and was not run, because each run took two to three times longer than planned. The laws between 2.7 and 15.6 nH rest on the two coils at the ends of that range. The kit's inductor2 ignores a d below a minimum that depends on w and the turns (the 2-turn coil at w 12 um drew the same 160.5 um outline for d from 50 to 100 um), and it puts a one-turn coil's pins on TopMetal2. Neither the spiral model nor these runs are used by the sign-off run yet, because the top and the board still use the lumped ``inductor``.

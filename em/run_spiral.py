@@ -33,7 +33,7 @@ def stackup_sheets(path=STACKUP):
     return sheets
 
 
-def build(run, lead_layer):
+def build(run, lead_layer, cellsize=2.0):
     gds = os.path.join(run, "spiral.gds")
     if not os.path.isfile(gds):
         raise SystemExit(f"run_spiral: {gds} is missing, draw the coil first")
@@ -46,7 +46,7 @@ def build(run, lead_layer):
         "margin": 50.0,
         "air_around": 100.0,
         "fpoint": [f * 1e9 for f in FREQUENCIES_GHZ],
-        "refined_cellsize": 2.0,
+        "refined_cellsize": cellsize,
         "conductor_model": "surface",
         "cells_per_wavelength": 10,
         "meshsize_max": 70.0,
@@ -119,17 +119,18 @@ def solve(model_path, config):
 def main():
     parser = argparse.ArgumentParser(description="build the Palace model of a drawn coil and solve it")
     parser.add_argument("run", help="build/em/NAME, holding spiral.gds and spiral.json")
+    parser.add_argument("--cellsize", type=float, default=2.0, help="mesh size on the conductors, um")
     arguments = parser.parse_args()
 
     with open(os.path.join(arguments.run, "spiral.json")) as file:
         geometry = json.load(file)
     start = time.time()
-    model_path, config = build(arguments.run, geometry["lead_layer"])
+    model_path, config = build(arguments.run, geometry["lead_layer"], arguments.cellsize)
     meshed = time.time()
     result, peak = solve(model_path, config)
     done = time.time()
 
-    geometry.update(mesh_seconds=round(meshed - start, 1), solve_seconds=round(done - meshed, 1), ranks=RANKS,
+    geometry.update(cellsize_um=arguments.cellsize, mesh_seconds=round(meshed - start, 1), solve_seconds=round(done - meshed, 1), ranks=RANKS,
                     peak_memory_gb=round(peak / 1e9, 2),
                     date=time.strftime("%Y-%m-%d"), stackup=stackup_sheets(), frequencies_ghz=list(FREQUENCIES_GHZ))
     with open(os.path.join(arguments.run, "spiral.json"), "w") as file:

@@ -1,0 +1,115 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+TABLE = Path(__file__).resolve().parent.parent / "cells" / "spiral_fit.spice"
+
+# each element of the pi model is a * (l / 1 nH) ** b, with a in SI units
+LAWS = {
+    "rdc": "DC resistance of the series branch",
+    "lx": "inductance of the frequency-rising loss section, part of l",
+    "rx": "resistance across lx",
+    "cb": "capacitance bridging the series branch",
+    "csh": "oxide capacitance under each terminal's half of the coil",
+    "rsh": "substrate resistance from csh to sub",
+    "csub": "substrate capacitance across rsh",
+}
+
+# share of every fitted loss for indq = 0, 1 and 2
+LOSS_SHARE = {0: 1.0, 1: 0.5, 2: 0.75}
+
+PARAM = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+class SpiralTableError(ValueError):
+    pass
+
+
+def read_table(path=TABLE):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiralTableError(f"{path}: no spiral table, run make spiral-fit")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = PARAM.match(line)
+        if not match:
+            raise SpiralTableError(f"{path}:{number}: not a .param line: {line!r}")
+        text = match.group(1)
+        pairs = ASSIGNMENT.findall(text)
+        if not pairs or re.sub(r"\s+", "", text) != "".join(f"{name}={value}" for name, value in pairs):
+            raise SpiralTableError(f"{path}:{number}: garbled .param line: {line!r}")
+        for name, value in pairs:
+            try:
+                number_value = float(value)
+            except ValueError:
+                raise SpiralTableError(f"{path}:{number}: {name} is not a number: {value!r}") from None
+            if not math.isfinite(number_value):
+                raise SpiralTableError(f"{path}:{number}: {name} is not finite")
+            values[name.lower()] = number_value
+
+    table = {}
+    for name in LAWS:
+        try:
+            coefficient, exponent = values[f"spiral_{name}_a"], values[f"spiral_{name}_b"]
+        except KeyError:
+            raise SpiralTableError(f"{path}: the law of {name} is missing") from None
+        if coefficient <= 0:
+            raise SpiralTableError(f"{path}: spiral_{name}_a must be positive, not {coefficient}")
+        table[name] = (coefficient, exponent)
+    return table
+
+
+def elements(inductance, table=None, rsheet_scale=1.0, indq=0):
+    if table is None:
+        table = read_table()
+    if inductance <= 0 or rsheet_scale <= 0:
+        raise ValueError("inductance and rsheet_scale must be positive")
+    if indq not in LOSS_SHARE:
+        raise ValueError(f"indq must be 0, 1 or 2, not {indq}")
+    law = {name: coefficient * (inductance / 1e-9) ** exponent for name, (coefficient, exponent) in table.items()}
+    share = LOSS_SHARE[indq]
+
+    # the loss section scales as a whole, so its loss follows at every frequency and l stays the total;
+    # the substrate is a shunt conductance, so less loss is a larger rsh
+    section = share * math.sqrt(rsheet_scale)
+    lx = law["lx"] * section
+    if lx >= inductance:
+        raise ValueError(f"the loss section ({lx:.3g} H) takes all of l ({inductance:.3g} H)")
+    return {
+        "l0": inductance - lx,
+        "rdc": law["rdc"] * rsheet_scale * share,
+        "lx": lx,
+        "rx": law["rx"] * section,
+        "cb": law["cb"],
+        "csh": law["csh"],
+        "rsh": law["rsh"] / share,
+        "csub": law["csub"],
+    }
+
+
+def series_impedance(values, omega):
+    omega = np.asarray(omega, dtype=float)
+    section = 1j * omega * values["lx"] * values["rx"] / (values["rx"] + 1j * omega * values["lx"])
+    return values["rdc"] + 1j * omega * values["l0"] + section
+
+
+def shunt_admittance(values, omega):
+    omega = np.asarray(omega, dtype=float)
+    substrate = values["rsh"] / (1 + 1j * omega * values["rsh"] * values["csub"])
+    return 1 / (1 / (1j * omega * values["csh"]) + substrate)
+
+
+def admittance(values, omega):
+    omega = np.asarray(omega, dtype=float)
+    branch = 1 / series_impedance(values, omega) + 1j * omega * values["cb"]
+    shunt = shunt_admittance(values, omega)
+    matrix = np.empty(omega.shape + (2, 2), dtype=complex)
+    matrix[..., 0, 0] = matrix[..., 1, 1] = branch + shunt
+    matrix[..., 0, 1] = matrix[..., 1, 0] = -branch
+    return matrix

@@ -1,0 +1,163 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from caudal_notch import spiral, spiral_fit
+from caudal_notch.spiral import SpiralTableError
+from caudal_notch.spiral_fit import SpiralFitError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+FREQUENCIES_GHZ = (0.05, 0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.75, 2.0, 2.25, 2.5, 3.0, 4.0, 5.0, 6.0)
+
+# a 4 nH coil with every loss and capacitance of the pi model
+KNOWN = {"l": 4.0e-9, "rdc": 3.1, "lx": 0.45e-9, "rx": 14.0, "cb": 35e-15, "csh": 60e-15, "rsh": 900.0, "csub": 80e-15}
+
+
+def known_values():
+    values = {name: KNOWN[name] for name in spiral.LAWS}
+    values["l0"] = KNOWN["l"] - KNOWN["lx"]
+    return values
+
+
+def write_palace_csv(path, frequency_ghz, s):
+    names = ["f (GHz)"]
+    for column in (1, 2):
+        for row in (1, 2):
+            names += [f"|S[{row}][{column}]| (dB)", f"arg(S[{row}][{column}]) (deg.)"]
+    lines = [",".join(f"{name:>27}" for name in names)]
+    for index, frequency in enumerate(frequency_ghz):
+        values = [frequency]
+        for column in (1, 2):
+            for row in (1, 2):
+                value = s[index, row - 1, column - 1]
+                values += [20 * np.log10(abs(value)), np.degrees(np.angle(value))]
+        lines.append(",".join(f"{value:+27.12e}" for value in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def known_csv(path):
+    omega = 2 * np.pi * np.array(FREQUENCIES_GHZ) * 1e9
+    write_palace_csv(path, FREQUENCIES_GHZ, spiral_fit.y_to_s(spiral.admittance(known_values(), omega)))
+
+
+def test_fit_recovers_known_elements(tmp_path):
+    known_csv(tmp_path / "port-S.csv")
+    frequency, s = spiral_fit.read_sparameters(tmp_path / "port-S.csv")
+    fitted, series_error, shunt_error = spiral_fit.fit_run(frequency, spiral_fit.s_to_y(s))
+    for name, value in KNOWN.items():
+        assert fitted[name] == pytest.approx(value, rel=2e-3), name
+    assert series_error < 1e-6 and shunt_error < 1e-6
+
+
+def test_figures_of_known_coil():
+    # one end grounded, the lossless coil with its shunt c alone resonates at 1/(2 pi sqrt(l c))
+    values = {"l0": 4e-9, "rdc": 0.0, "lx": 1e-15, "rx": 1e6, "cb": 0.0, "csh": 100e-15, "rsh": 1e-6, "csub": 1e-12}
+    frequency = np.linspace(0.1e9, 12e9, 20000)
+    result = spiral_fit.figures(frequency, spiral.admittance(values, 2 * np.pi * frequency))
+    assert result["srf"] == pytest.approx(1 / (2 * np.pi * np.sqrt(4e-9 * 100e-15)), rel=1e-4)
+
+    lossy = dict(values, rdc=2.0, csh=1e-18)
+    result = spiral_fit.figures(frequency, spiral.admittance(lossy, 2 * np.pi * frequency))
+    assert result["q_0.9"] == pytest.approx(2 * np.pi * 0.9e9 * 4e-9 / 2.0, rel=1e-3)
+    assert result["l_2"] == pytest.approx(4e-9, rel=1e-3)
+
+
+def test_laws_recover_power_laws():
+    runs = [{name: 2.0 * (inductance / 1e-9) ** 0.5 for name in spiral.LAWS} | {"l": inductance}
+            for inductance in (0.5e-9, 3e-9, 16e-9)]
+    runs[1]["cb"] = 2.0 * 3 ** 0.5
+    for coefficient, exponent in spiral_fit.fit_laws(runs).values():
+        assert coefficient == pytest.approx(2.0, rel=1e-9)
+        assert exponent == pytest.approx(0.5, rel=1e-9)
+
+
+def test_missing_csv_raises(tmp_path):
+    with pytest.raises(SpiralFitError, match="no S-parameters"):
+        spiral_fit.read_sparameters(tmp_path / "port-S.csv")
+
+
+@pytest.mark.parametrize("damage", ["column", "number", "short row", "empty"])
+def test_garbled_csv_raises(tmp_path, damage):
+    path = tmp_path / "port-S.csv"
+    known_csv(path)
+    lines = path.read_text().splitlines()
+    if damage == "column":
+        lines[0] = lines[0].replace("|S[2][1]| (dB)", "|S[2][1]| (lin)")
+    elif damage == "number":
+        lines[3] = lines[3].replace("e+00", "e+0x", 1)
+    elif damage == "short row":
+        lines[4] = lines[4].rsplit(",", 1)[0]
+    else:
+        lines = []
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SpiralFitError):
+        spiral_fit.read_sparameters(path)
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(SpiralTableError, match="no spiral table"):
+        spiral.read_table(tmp_path / "spiral_fit.spice")
+
+
+@pytest.mark.parametrize("damage", ["law", "number", "line"])
+def test_garbled_table_raises(tmp_path, damage):
+    text = spiral.TABLE.read_text()
+    if damage == "law":
+        text = "\n".join(line for line in text.splitlines() if "spiral_rx_a" not in line)
+    elif damage == "number":
+        text = text.replace("spiral_cb_a=", "spiral_cb_a=x", 1)
+    else:
+        text += "spiral_csh_a=1\n"
+    path = tmp_path / "spiral_fit.spice"
+    path.write_text(text)
+    with pytest.raises(SpiralTableError):
+        spiral.read_table(path)
+
+
+def test_loss_settings_scale_the_elements():
+    table = spiral.read_table()
+    fitted = spiral.elements(4e-9, table)
+    half = spiral.elements(4e-9, table, indq=1)
+    thick = spiral.elements(4e-9, table, rsheet_scale=14.5 / 11.0)
+    assert half["rdc"] == pytest.approx(fitted["rdc"] / 2)
+    assert half["rsh"] == pytest.approx(fitted["rsh"] * 2)
+    assert half["rx"] == pytest.approx(fitted["rx"] / 2)
+    assert half["cb"] == fitted["cb"] and half["csh"] == fitted["csh"] and half["csub"] == fitted["csub"]
+    assert thick["rdc"] == pytest.approx(fitted["rdc"] * 14.5 / 11.0)
+    assert thick["rx"] == pytest.approx(fitted["rx"] * np.sqrt(14.5 / 11.0))
+    assert thick["rsh"] == fitted["rsh"]
+    for values in (fitted, half, thick):
+        assert values["l0"] + values["lx"] == pytest.approx(4e-9)
+
+
+def read_currents(path, coils):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 3 * 4 * coils:
+        raise AssertionError(f"{path}: expected {4 * coils} complex currents, found {data.shape}")
+    frequency = data[:, 0]
+    current = data[:, 1::3] + 1j * data[:, 2::3]
+    return frequency, current
+
+
+@pytest.mark.parametrize("run, indq, rsheet_scale", [("fitted", 0, 1.0), ("half", 1, 1.32), ("quarter", 2, 0.68)])
+def test_twin_against_ngspice(tmp_path, run, indq, rsheet_scale):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "spiral_twin.sp"
+    deck.write_text((CASES / "spiral_twin.sp").read_text().replace("../../cells/", f"{ROOT}/cells/"))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    frequency, current = read_currents(tmp_path / f"spiral_twin_{run}.txt", coils=3)
+    table = spiral.read_table()
+    for coil, inductance in enumerate((0.5e-9, 4.5e-9, 16e-9)):
+        # a source's current flows into its plus node, so the admittance is its negative
+        a, b = current[:, 4 * coil:4 * coil + 2], current[:, 4 * coil + 2:4 * coil + 4]
+        simulated = -np.stack([np.stack([a[:, 0], b[:, 0]], -1), np.stack([a[:, 1], b[:, 1]], -1)], -2)
+        twin = spiral.admittance(spiral.elements(inductance, table, rsheet_scale, indq), 2 * np.pi * frequency)
+        error = np.abs(simulated - twin) / np.abs(twin)
+        assert error.max() < 0.01, f"{inductance * 1e9:g} nH: {error.max():.3g}"

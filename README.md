@@ -82,7 +82,7 @@ The runs made outside CI (inductor search, crossings, 200 mismatch samples, supp
 
 ## Use
 
-The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout with the kit's set-up (the layout pictures need KLayout's Python module, `$PYTHON_EXE`), Python 3 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest), and `signoff`, the sign-off command of this machine. signoff is required: it runs DRC, LVS and extraction of the drawn core and the benches at every corner, and its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout with the kit's set-up (the layout pictures need KLayout's Python module, `$PYTHON_EXE`), Python 3 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest), and `signoff`, the sign-off command of this machine. The spiral EM runs, outside CI, use palace-solver, gmsh and gds2palace from `requirements-em.txt` in the project's own `.venv` (`make venv`). gds2palace is GPL-3.0 and is run as a tool, never copied into the project. signoff is required: it runs DRC, LVS and extraction of the drawn core and the benches at every corner, and its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 The specification's targets run in this order from a fresh clone:
 
@@ -108,7 +108,7 @@ Every bench target simulates the extracted core, and draws it first (5 s) when t
 
 CORNER=slow at -20 and 85 C and CORNER=fast at -20 C are the sign-off corners slow_cold, slow_hot and fast_cold. Any other temperature runs the same process, supply and passives at that temperature, under a corner named by them (ff_1v32_bcs at 85 C for CORNER=fast TEMP=85, from `signoff/temperature/caudal_notch_temperature.toml`). A default that was taken is printed, and a value outside these ranges is refused with a message that names the argument.
 
-`make model` writes its S21 plot into build/model. `make datasheet` writes doc/datasheet.md and its plots from the sign-off run of both configurations, and `make touchstone` writes build/touchstone/caudal_notch_CORNER_notch_on.s4p and _notch_off.s4p from its S-parameter runs, with ports 1 rfin_p, 2 rfin_n, 3 rfout_p and 4 rfout_n, 50 ohm each. Both run the sign-off first (about 28 minutes on 8 cores, with progress each minute) when it is missing or older than the sources, and record the revision it ran on in build/signoff/NAME.revision. Targets run outside CI: `make two-tone`, `make vdd-sweep`, `make crossings`, `make noise-parts`, `make tune` (the inductor search) and `make picture`.
+`make model` writes its S21 plot into build/model. `make datasheet` writes doc/datasheet.md and its plots from the sign-off run of both configurations, and `make touchstone` writes build/touchstone/caudal_notch_CORNER_notch_on.s4p and _notch_off.s4p from its S-parameter runs, with ports 1 rfin_p, 2 rfin_n, 3 rfout_p and 4 rfout_n, 50 ohm each. Both run the sign-off first (about 28 minutes on 8 cores, with progress each minute) when it is missing or older than the sources, and record the revision it ran on in build/signoff/NAME.revision. Targets run outside CI: `make two-tone`, `make vdd-sweep`, `make crossings`, `make noise-parts`, `make tune` (the inductor search), `make picture`, and `make em` with `make spiral-fit` (the Palace runs of the spirals and the fit of their pi model, `doc/runs.rst`).
 
 | Bench | What it runs | Prints |
 |---|---|---|
@@ -143,10 +143,11 @@ Every bench feeds vdd and vss through 1 nH bond wires, with its sources and load
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a block: input_stage, notch_tank, output_buffer, lna_core, lna_bias, inductor and the top, caudal_notch |
+| cells | one SPICE subcircuit a block: input_stage, notch_tank, output_buffer, lna_core, lna_bias, inductor (the lumped model and the spiral pi model, with its generated table spiral_fit.spice) and the top, caudal_notch |
 | layout | the Magic scripts of the core (lna_input, lna_tank, lna_output and the assembly lna_core), the GDS mending step and the picture script |
+| em | the spiral drawing (KLayout Python, the kit's inductor2) and the Palace model and run (gds2palace) |
 | benches | the ngspice decks |
-| caudal_notch | measurement code, the model with its half-circuit solve and bench, the datasheet and Touchstone writers, the noise breakdown and the inductor search |
+| caudal_notch | measurement code, the model with its half-circuit solve and bench, the datasheet and Touchstone writers, the noise breakdown, the inductor search, and the spiral pi model's fit and its Python twin |
 | signoff | the sign-off configurations of the whole circuit and of the drawn core, the locked limits, the crossing corners and the pending list |
 | tests | pytest tests, their own inputs in tests/cases and the planted faults in tests/faults |
 | doc | the datasheet (generated), design review, design failures and runs made outside CI |
