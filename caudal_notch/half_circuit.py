@@ -28,7 +28,7 @@ ELEMENTS = {
     "gm1": "transconductance of M1",
     "gmb1": "body transconductance of M1",
     "gds1": "output conductance of M1",
-    "c_gs1": "Cgs1 + Cex, M1's gate-source capacitance with the MIM across it",
+    "c_gs1": "gate-source capacitance of M1 with the wiring between g and s",
     "c_gd1": "gate-drain capacitance of M1",
     "c_ds1": "drain-source capacitance of M1",
     "c_m1": "transcapacitance of M1, Cdg - Cgd, in series with gm1",
@@ -324,7 +324,7 @@ REDUCED_ELEMENTS = ("gm1", "c_gs1", "l_s", "l_g")
 
 
 def input_impedance_reduced(elements, frequency):
-    # M1 with Cgs1 + Cex, lossless Ls and Lg, its drain at AC ground, and no feedback, Cgd or loss,
+    # M1 with Cgs1, lossless Ls and Lg, its drain at AC ground, and no feedback, Cgd or loss,
     # whose input impedance is exactly equation 4 of "A Selective Feedback LNA Using Notch Filter
     # in 0.18 um CMOS" (Section II.1.b)
     check_elements(elements, REDUCED_ELEMENTS)

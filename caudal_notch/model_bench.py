@@ -480,14 +480,13 @@ def s21_error_db(frequency, s21_model, s21_transistors, bands=(LOW_BAND, HIGH_BA
 # drawn sizes
 
 DRAWN_DEVICES = {
-    "m1": ("input_stage", ("xm1a", "xm1b", "xm1c", "xm1d")),
+    "m1": ("input_stage", ("xm1a", "xm1b", "xm1c", "xm1d", "xm1e", "xm1f", "xm1g", "xm1h")),
     "m2": ("input_stage", ("xm2a", "xm2b")),
     "m3": ("output_buffer", ("xm3a", "xm3b")),
     "m4": ("output_buffer", ("xm4a", "xm4b")),
     "r_d": ("input_stage", ("xrd",)),
     "r_g": ("input_stage", ("xrg",)),
     "r_f": ("output_buffer", ("xrf",)),
-    "c_ex": ("input_stage", ("xcex",)),
     "c_x": ("input_stage", ("xcx",)),
     "c_1": ("notch_tank", ("xc1p",)),
     "c_b": ("notch_tank", ("xcbp",)),
@@ -564,7 +563,7 @@ def call(function, quantities):
 
 def paper_quantities(elements, frequency):
     e = elements
-    # Cgs1 and Cex are one measured capacitance between g and s, so their sum goes in as Cgs1
+    # the core has no Cex, so the measured capacitance between g and s goes in as Cgs1
     return {
         "omega": 2 * np.pi * np.asarray(frequency, dtype=float),
         "L1": e["l_1"], "L2": e["l_2"], "C1": e["c_1"], "C_b": e["c_b"], "Ron": e["r_on"],

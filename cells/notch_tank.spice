@@ -13,6 +13,15 @@ xs4 mp sg mn vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=
 xrmp mp vss vss rppd w=0.5u l=9u ; 4.7 kohm holds the channel at 0 v, so the gate drive is the whole supply
 xrmn mn vss vss rppd w=0.5u l=9u
 
+* notch-off switch, a_p to a_n with no dc blocks
+xs2a ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u ; joins a_p and a_n while the notch is off, so each cascode node sees only l2 and the tank's open branch hangs off a differential ground. Its channel sits at the cascode node's dc level.
+xs2b ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
+xs2c ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
+xs2d ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
+xs2e ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
+xs2f ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
+xrsg2 enb sg2 vss rppd w=0.5u l=9u ; 4.7 kohm gate feed from the inverted enable
+
 * enable buffer
 xinv1n enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xinv1p enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

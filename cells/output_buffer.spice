@@ -6,7 +6,7 @@ xm4a o vsink vss vss sg13_lv_nmos w=60u l=0.26u ng=12 ad=11.4p as=12.9p pd=64.6u
 xm4b o vsink vss vss sg13_lv_nmos w=60u l=0.26u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u
 
 * selective feedback
-xrf o f vss rppd w=4u l=7.66u ; 510 ohm, sets the match with lg, ls and cex, 31 um2 for matching
+xrf o f vss rppd w=4u l=7.66u ; 510 ohm, sets the match with lg, ls and cgs1, 31 um2 for matching
 xcfb f g cap_cmim w=50u l=50u ; 3.75 pf, 51 ohm at 824 mhz against rf, so the loop phase turns little
 
 * output trap, dc blocked on both sides

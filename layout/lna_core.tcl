@@ -16,22 +16,26 @@ set core_damp_unit 30
 set core_damp_count 3
 
 namespace eval lna_core {
-    # floorplan in um: input bottom, input to tank gap, channel beside the tank,
-    # pin overhang past the output blocks
+    # floorplan in um: input bottom, input to tank gap, channel width, pin
+    # overhang past the output blocks, and the channel's least distance from the
+    # input's side pins (the tank's edge bounds it too)
     variable band 112.0
     variable gap 2.0
     variable channel 30.0
     variable margin 3.0
+    variable clearance 9.4
 
-    # channel columns of the p half, left and right x
-    variable vss_column {-100.0 -96.0}
-    variable a_column {-108.0 -104.0}
-    variable b_column {-114.0 -110.0}
-    variable x_column {-119.0 -116.0}
-    variable d_column {-126.0 -122.0}
-    variable o_column {-130.0 -128.0}
-    variable enb_column {-129.0 -127.0}
-    variable vdd_column {-130.0 -124.0}
+    # channel columns of the p half, left and right x from the channel's inner edge
+    variable columns {
+        vss_column {2.4 6.4}
+        a_column {-5.6 -1.6}
+        b_column {-11.6 -7.6}
+        x_column {-16.6 -13.6}
+        d_column {-23.6 -19.6}
+        o_column {-27.6 -25.6}
+        enb_column {-26.6 -24.6}
+        vdd_column {-27.6 -21.6}
+    }
 
     # magic refuses an exact copy on top of another, so every mim starts in its own spot
     variable spot 0
@@ -109,8 +113,7 @@ proc lna_core::mim {name unit count x y} {
 
 # o from the follower output down the channel to the input's rf end, on
 # metal3; side -1 draws the p half, 1 the n half
-proc lna_core::route_o {side out_pin in_pin} {
-    variable o_column
+proc lna_core::route_o {side o_column out_pin in_pin} {
     lassign $out_pin out_x1 out_y1 out_x2 out_y2
     lassign $in_pin in_x1 in_y1 in_x2 in_y2
     lassign $o_column left right
@@ -129,8 +132,7 @@ proc lna_core::route_o {side out_pin in_pin} {
 proc draw_lna_core {} {
     global core_cin_unit core_cin_count core_dec_unit core_dec_count
     global core_damp_unit core_damp_count
-    foreach name {band gap channel margin vss_column a_column b_column x_column
-                  d_column o_column enb_column vdd_column} {
+    foreach name {band gap channel margin clearance} {
         upvar #0 lna_core::$name $name
     }
     set saved_units [units]
@@ -182,7 +184,12 @@ proc draw_lna_core {} {
     set y_tank [expr {$band + $input_height + $gap}]
     # the output sits just above the d row, so s, g and d leave under it
     set y_output [expr {$band + ceil([lindex $input_pin(d_p) 3] + 2.9)}]
-    set x_output [expr {-$tank_half - $channel}]
+    set inner_edge [expr {max($tank_half, $input_half + $clearance)}]
+    foreach {name offsets} $lna_core::columns {
+        lassign $offsets left right
+        set $name [list [expr {$left - $inner_edge}] [expr {$right - $inner_edge}]]
+    }
+    set x_output [expr {-$inner_edge - $channel}]
     set x_outer [expr {$x_output - $output_width}]
     set edge [expr {$x_outer - $margin}]
     set top [expr {$y_output + $output_height}]
@@ -275,8 +282,8 @@ proc draw_lna_core {} {
     lna_core::pair via3 [expr {$d_left + 0.2}] [expr {$y1 + 0.1}] [expr {$d_right - 0.2}] [expr {$y2 - 0.1}]
 
     # o, kept apart so the two halves can be crossed in one place
-    lna_core::route_o -1 $pin(out_o) $pin(o_p)
-    lna_core::route_o 1 $pin(out_o) $pin(o_p)
+    lna_core::route_o -1 $o_column $pin(out_o) $pin(o_p)
+    lna_core::route_o 1 $o_column $pin(out_o) $pin(o_p)
 
     # x up the channel to the top edge
     lassign $pin(x_p) x1 y1 x2 y2
@@ -355,6 +362,7 @@ proc draw_lna_core {} {
     lna_core::stack_pair $left $bar_bottom $right $bar_top 4 6
     lna_core::pair metal6 $left $bar_bottom $right [expr {$y_tank + 5.0}]
     lna_core::stack_pair $left $y_tank $right [expr {$y_tank + 5.0}] 4 6
+    lna_core::pair metal4 $left $y_tank [expr {max($right, -$tank_half + 1.0)}] [expr {$y_tank + 5.0}]
     lna_core::stack_pair [expr {$x_output - 4.6}] [expr {$y_output + 0.2}] [expr {$x_output - 0.4}] [expr {$y_output + 4.8}] 4 5
     lna_core::pair metal5 [expr {$x_output - 4.6}] $y_output $right [expr {$y_output + 5.0}]
     lna_core::pair via5 [expr {$left + 0.45}] [expr {$y_output + 0.45}] [expr {$right - 0.45}] [expr {$y_output + 4.55}]
@@ -373,7 +381,7 @@ proc draw_lna_core {} {
     lna_core::rect metal3 [expr {$res_x - 8.0}] [expr {$res_y - 1.1}] $res_right [expr {$res_y + 0.55}]
     lna_core::rect metal4 [expr {$res_x - 12.0}] [expr {$res_y - 1.1}] [expr {$res_x - 4.0}] [expr {$res_y + 0.55}]
     lna_core::rect via3 [expr {$res_x - 7.8}] [expr {$res_y - 1.0}] [expr {$res_x - 4.2}] [expr {$res_y + 0.45}]
-    lna_core::rect metal4 [expr {$res_x - 8.0}] [expr {$res_y - 1.1}] [expr {$res_x - 4.0}] [expr {$bar_bottom + 1.0}]
+    lna_core::rect metal4 [expr {$res_x - 8.0}] [expr {$res_y - 1.1}] [expr {$res_x - 4.0}] $bar_top
     box values [format %.3f [expr {$res_x - 12.0}]] [format %.3f [expr {$res_y - 2.0}]] \
         [format %.3f [expr {$res_x - 10.0}]] [format %.3f [expr {$res_y + 6.0}]]
     sg13g2::subconn_draw
@@ -427,7 +435,7 @@ proc lna_core::mim_area {} {
         2 $core_cin_unit $core_cin_count 2 $core_dec_unit $core_dec_count \
         1 $core_damp_unit $core_damp_count \
         2 $lna_input::cx_unit $lna_input::cx_count 2 $lna_input::cfb_unit $lna_input::cfb_count \
-        2 $lna_input::cex_unit 1 2 $lna_input::cvcas_unit 1 \
+        2 $lna_input::cvcas_unit 1 \
         2 $tank_c1_unit $tank_c1_count 2 $tank_cb_unit $tank_cb_count \
         2 $lna_output_cout_unit $lna_output_cout_count 2 $lna_output_trap_unit $lna_output_trap_count \
         2 $lna_output_dc_unit $lna_output_dc_count]

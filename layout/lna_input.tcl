@@ -1,15 +1,20 @@
 namespace eval lna_input {
-    # mim unit sides in um and units per side of each array
-    variable cx_unit 19.65
+    # c_x side in um as the schematic gives it, drawn as cx_count x cx_count units
+    variable cx_side 37.1
     variable cx_count 2
+    variable cx_unit [expr {$cx_side / $cx_count}]
+
+    # mim unit sides in um and units per side of each array
     variable cfb_unit 25
     variable cfb_count 2
-    variable cex_unit 21.7
     variable cvcas_unit 30
 
-    # m1 (nf 30) and m2 (nf 25) share eight columns, ordered p n n p p n n p
-    variable pitch 17.0
-    variable inner 9.3
+    # m1 and m2 share eight columns, ordered p n n p p n n p, with 1.4 um between
+    # m1 plates and 3 um at the centre line for the vcas feed
+    variable m1_fingers 60
+    variable m2_fingers 25
+    variable pitch 32.3
+    variable inner 16.95
     variable nets {p n n p p n n p}
 }
 
@@ -54,7 +59,7 @@ proc lna_input::pin {name layer x1 y1 x2 y2 {label_box {}}} {
 }
 
 proc lna_input::draw {} {
-    foreach name {cx_unit cx_count cfb_unit cfb_count cex_unit cvcas_unit pitch inner nets} {
+    foreach name {cx_unit cx_count cfb_unit cfb_count cvcas_unit m1_fingers m2_fingers pitch inner nets} {
         variable $name
     }
     set old_units [units]
@@ -72,16 +77,19 @@ proc lna_input::draw {} {
     set cx_h [expr {$cx_w + 0.6}]
     set cfb_w [expr {$cfb_count * ($cfb_unit + 1.8) - 0.6}]
     set cfb_h [expr {$cfb_w + 0.6}]
-    set cex_w [expr {$cex_unit + 1.2}]
-    set row_end [expr {$inner + 3 * $pitch + 7.8}]
-    set half [expr {max($row_end + 6.0, 5.0 + $cfb_w + 6.5 + $cex_w, 5.0 + $cvcas_w + 1.2 + $cx_w) + 5.5}]
+
+    # half widths of the m1 and m2 devices, 0.51 um a finger
+    set m1_half [expr {0.255 * $m1_fingers + 0.15}]
+    set m2_half [expr {0.255 * $m2_fingers + 0.15}]
+    set row_end [expr {$inner + 3 * $pitch + $m1_half}]
+    set half [expr {max($row_end + 6.0, 5.0 + $cfb_w + 4.5, 5.0 + $cvcas_w + 1.2 + $cx_w) + 5.5}]
     set half [expr {ceil($half * 2.0) / 2.0}]
 
     # vertical plan, bottom up
     set y_lower 3.0
     set y_upper_bar [expr {$y_lower + max($cx_h, $cvcas_w) + 4.5}]
     set y_upper [expr {$y_upper_bar + 2.0}]
-    set y_upper_top [expr {$y_upper + max($cfb_h, $cex_w)}]
+    set y_upper_top [expr {$y_upper + $cfb_h}]
     set y_s [expr {$y_upper_top + 3.0}]
     set track(s_lo) [list $y_s [expr {$y_s + 6.0}]]
     set track(s_up) [list [expr {$y_s + 6.8}] [expr {$y_s + 12.8}]]
@@ -114,21 +122,21 @@ proc lna_input::draw {} {
             lappend centres [expr {$inner + ($k - 4) * $pitch}]
         }
     }
-    set m2_end [expr {$inner + 3 * $pitch + 6.525}]
+    set m2_end [expr {$inner + 3 * $pitch + $m2_half}]
 
     # m1 row, gate contacts below
     for {set k 0} {$k < 8} {incr k} {
         set centre [lindex $centres $k]
-        box [expr {$centre - 7.8}] [expr {$y_m1 - 2.775}] [expr {$centre - 7.8}] [expr {$y_m1 - 2.775}]
-        magic::gencell sg13g2::sg13_lv_nmos m1_[expr {$k + 1}] w 5 l 0.13 nf 30 \
+        box [expr {$centre - $m1_half}] [expr {$y_m1 - 2.775}] [expr {$centre - $m1_half}] [expr {$y_m1 - 2.775}]
+        magic::gencell sg13g2::sg13_lv_nmos m1_[expr {$k + 1}] w 5 l 0.13 nf $m1_fingers \
             topc 0 botc 1 conn_gates 1 viadrn +45 viasrc -45
     }
 
     # m2 row, gate contacts above
     for {set k 0} {$k < 8} {incr k} {
         set centre [lindex $centres $k]
-        box [expr {$centre - 6.525}] [expr {$y_m2 - 2.775}] [expr {$centre - 6.525}] [expr {$y_m2 - 2.775}]
-        magic::gencell sg13g2::sg13_lv_nmos m2_[expr {$k + 1}] w 5 l 0.13 nf 25 \
+        box [expr {$centre - $m2_half}] [expr {$y_m2 - 2.775}] [expr {$centre - $m2_half}] [expr {$y_m2 - 2.775}]
+        magic::gencell sg13g2::sg13_lv_nmos m2_[expr {$k + 1}] w 5 l 0.13 nf $m2_fingers \
             topc 1 botc 0 conn_gates 1 viadrn +45 viasrc -45
     }
 
@@ -169,8 +177,8 @@ proc lna_input::draw {} {
 
         # m1 sources on even strips, drains on odd ones. The partial via1 keeps
         # each metal2 strip to its own half, away from the other terminal.
-        for {set i 0} {$i <= 30} {incr i} {
-            set strip [expr {$centre - 7.65 + 0.51 * $i}]
+        for {set i 0} {$i <= $m1_fingers} {incr i} {
+            set strip [expr {$centre - $m1_half + 0.15 + 0.51 * $i}]
             if {$i % 2 == 0} {
                 rect via2 [expr {$strip - 0.1}] [expr {$y_m1 - 2.1}] [expr {$strip + 0.1}] [expr {$y_m1 - 0.35}]
             } else {
@@ -179,8 +187,8 @@ proc lna_input::draw {} {
         }
 
         # m2 sources on even strips, drains on odd ones
-        for {set i 0} {$i <= 25} {incr i} {
-            set strip [expr {$centre - 6.375 + 0.51 * $i}]
+        for {set i 0} {$i <= $m2_fingers} {incr i} {
+            set strip [expr {$centre - $m2_half + 0.15 + 0.51 * $i}]
             if {$i % 2 == 0} {
                 rect via2 [expr {$strip - 0.1}] [expr {$y_m2 - 2.3}] [expr {$strip + 0.1}] [expr {$y_m2 - 0.5}]
             } else {
@@ -189,30 +197,30 @@ proc lna_input::draw {} {
         }
 
         # m1 gate bar, riser at the outer end
-        rect m2 [expr {$centre - 7.495}] [expr {$y_m1 - 3.3}] [expr {$centre + 7.495}] [expr {$y_m1 - 2.48}]
-        set g_riser [expr {$centre + $out * 7.2}]
+        rect m2 [expr {$centre - $m1_half + 0.305}] [expr {$y_m1 - 3.3}] [expr {$centre + $m1_half - 0.305}] [expr {$y_m1 - 2.48}]
+        set g_riser [expr {$centre + $out * ($m1_half - 0.6)}]
         rect via2 [expr {$g_riser - 0.25}] [expr {$y_m1 - 3.2}] [expr {$g_riser + 0.25}] [expr {$y_m1 - 2.6}]
         rect m3 [expr {$g_riser - 0.6}] [lindex $track(g_lo) 0] [expr {$g_riser + 0.6}] [expr {$y_m1 - 2.55}]
         lassign $track($lane(g,$net)) lo hi
         rect via3 [expr {$g_riser - 0.45}] [expr {$lo + 0.2}] [expr {$g_riser + 0.45}] [expr {$hi - 0.2}]
 
         # source plate
-        rect m3 [expr {$centre - 7.8}] [expr {$y_m1 - 2.25}] [expr {$centre + 7.8}] [expr {$y_m1 - 0.3}]
+        rect m3 [expr {$centre - $m1_half}] [expr {$y_m1 - 2.25}] [expr {$centre + $m1_half}] [expr {$y_m1 - 0.3}]
         if {$out < 0} {
-            set s_left [expr {$centre - 5.9}]
-            set s_right [expr {$centre + 5.0}]
+            set s_left [expr {$centre - $m1_half + 1.9}]
+            set s_right [expr {$centre + $m1_half - 2.8}]
         } else {
-            set s_left [expr {$centre - 5.0}]
-            set s_right [expr {$centre + 5.9}]
+            set s_left [expr {$centre - $m1_half + 2.8}]
+            set s_right [expr {$centre + $m1_half - 1.9}]
         }
         rect m3 $s_left $y_s $s_right [expr {$y_m1 - 2.25}]
         lassign $track($lane(s,$net)) lo hi
         rect via3 [expr {$s_left + 0.2}] [expr {$lo + 0.2}] [expr {$s_right - 0.2}] [expr {$hi - 0.2}]
 
         # x plate, m1 drains straight up to m2 sources
-        rect m3 [expr {$centre - 7.8}] [expr {$y_m1 + 0.3}] [expr {$centre + 7.8}] [expr {$y_m2 - 0.45}]
+        rect m3 [expr {$centre - $m1_half}] [expr {$y_m1 + 0.3}] [expr {$centre + $m1_half}] [expr {$y_m2 - 0.45}]
         lassign $track($lane(x,$net)) lo hi
-        rect via3 [expr {$centre - 7.5}] [expr {$lo + 0.2}] [expr {$centre + 7.5}] [expr {$hi - 0.2}]
+        rect via3 [expr {$centre - $m1_half + 0.3}] [expr {$lo + 0.2}] [expr {$centre + $m1_half - 0.3}] [expr {$hi - 0.2}]
 
         # d plate over the vcas bar
         rect m3 [expr {$centre - 6.55}] [expr {$y_m2 + 0.15}] [expr {$centre + 6.55}] [lindex $track(d_up) 1]
@@ -221,13 +229,13 @@ proc lna_input::draw {} {
     }
 
     # vcas bar over every m2 gate, fed up the centre line
-    set vcas_end [expr {[lindex $centres 7] + 6.22}]
+    set vcas_end [expr {[lindex $centres 7] + $m2_half - 0.305}]
     rect m2 [expr {-$vcas_end}] [expr {$y_m2 + 2.48}] $vcas_end [expr {$y_m2 + 3.3}]
     rect m3 -0.5 0.0 0.5 [expr {$y_m2 + 3.25}]
     rect via2 -0.35 [expr {$y_m2 + 2.6}] 0.35 [expr {$y_m2 + 3.2}]
 
     # tracks, p from the left edge and n from the right, of equal length
-    set p_end [expr {[lindex $centres 7] + 7.8}]
+    set p_end [expr {[lindex $centres 7] + $m1_half}]
     foreach name {s g x d} {
         lassign $track($lane($name,p)) lo hi
         rect m4 [expr {-$half}] $lo $p_end $hi
@@ -261,8 +269,11 @@ proc lna_input::draw {} {
             rect m3 [expr {$xc - 1.2}] [expr {$y_pad_top - 0.3}] [expr {$xc + 1.2}] [expr {$y_vdd + 4.5}]
             rect via3 [expr {$xc - 1.0}] [expr {$y_vdd + 0.3}] [expr {$xc + 1.0}] [expr {$y_vdd + 4.5}]
             if {$net eq "p"} {
-                # lands on the d plate of column 4 or 5
+                # lands on the d plate of the nearest centre column
                 rect m3 [expr {$xc - 1.2}] [expr {$y_m2 + 12.0}] [expr {$xc + 1.2}] [expr {$y_pad_bottom + 0.3}]
+                set column [lindex $centres [expr {$xc < 0 ? 3 : 4}]]
+                lassign [lsort -real [list $xc $column]] land_left land_right
+                rect m3 $land_left [expr {$y_m2 + 12.0}] $land_right [lindex $track(d_up) 1]
             } else {
                 # jogs over the d plates into the centre gap
                 set side [expr {$xc < 0 ? -1 : 1}]
@@ -311,8 +322,6 @@ proc lna_input::draw {} {
         magic::gencell sg13g2::cap_cmim cx_$tag w $cx_unit l $cx_unit nx $cx_count ny $cx_count
         box [expr {$side * 400}] 0 [expr {$side * 400}] 0
         magic::gencell sg13g2::cap_cmim cfb_$tag w $cfb_unit l $cfb_unit nx $cfb_count ny $cfb_count
-        box [expr {$side * 500}] 0 [expr {$side * 500}] 0
-        magic::gencell sg13g2::cap_cmim cex_$tag w $cex_unit l $cex_unit
     }
 
     # lower bank: c_vcas inside, c_x outside, bottom plates on the vss strap
@@ -337,7 +346,7 @@ proc lna_input::draw {} {
     top_stack 0 [expr {$cvcas_top - 2.0}] m3
     rect m6 [expr {-3.0 - $cvcas_w}] [expr {$cvcas_top - 2.85}] [expr {3.0 + $cvcas_w}] [expr {$cvcas_top - 1.15}]
 
-    # upper bank: c_fb inside, c_ex outside, the g riser between them
+    # upper bank: c_fb, with the g riser outside it
     foreach side {-1 1} tag {p n} {
         set cfb_left [expr {$side < 0 ? -5.0 - $cfb_w : 5.0}]
         place cfb_$tag $cfb_left $y_upper
@@ -360,23 +369,6 @@ proc lna_input::draw {} {
         rect m5 $g_left $y_upper_bar $g_right [lindex $track(g_up) 1]
         lassign $track($lane(g,$tag)) lo hi
         rect via4 [expr {$g_left + 0.2}] [expr {$lo + 0.2}] [expr {$g_right - 0.2}] [expr {$hi - 0.2}]
-
-        # c_ex bottom plate up to the s tracks, top plate over to the g riser
-        set cex_left [expr {$side < 0 ? $g_left - 2.0 - $cex_w : $g_right + 2.0}]
-        set cex_centre [expr {$cex_left + $cex_w / 2.0}]
-        set cex_bottom [expr {$y_upper_top - $cex_w}]
-        place cex_$tag $cex_left $cex_bottom
-        rect m5 [expr {$cex_centre - 3.0}] [expr {$y_upper_top - 0.5}] [expr {$cex_centre + 3.0}] [lindex $track(s_up) 1]
-        lassign $track($lane(s,$tag)) lo hi
-        rect via4 [expr {$cex_centre - 2.8}] [expr {$lo + 0.2}] [expr {$cex_centre + 2.8}] [expr {$hi - 0.2}]
-        rect m6 [expr {$cex_centre - 2.0}] [expr {$cex_bottom - 3.5}] [expr {$cex_centre + 2.0}] [expr {$cex_bottom + 1.5}]
-        if {$side < 0} {
-            rect m6 [expr {$cex_centre - 2.0}] [expr {$cex_bottom - 3.5}] $g_right [expr {$cex_bottom - 1.8}]
-        } else {
-            rect m6 $g_left [expr {$cex_bottom - 3.5}] [expr {$cex_centre + 2.0}] [expr {$cex_bottom - 1.8}]
-        }
-        set g_centre [expr {($g_left + $g_right) / 2.0}]
-        rect via5 [expr {$g_centre - 0.31}] [expr {$cex_bottom - 2.96}] [expr {$g_centre + 0.31}] [expr {$cex_bottom - 2.34}]
     }
 
     # r_g in the centre channel, g end up to the g tracks

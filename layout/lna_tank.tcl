@@ -4,6 +4,9 @@ set tank_c1_count 3
 set tank_cb_unit 27.2
 set tank_cb_count 3
 
+# notch-off switch s2, total width in um, drawn as devices of 25 fingers of 5 um
+set tank_s2_width 750
+
 # metal5 side of a generated array, with its 0.6 um surround and gaps
 proc tank_array_side {unit count} {
     return [expr {$count * ($unit + 1.8) - 0.6}]
@@ -67,15 +70,19 @@ proc tank_pin {name x1 y1 x2 y2} {
 }
 
 proc draw_lna_tank {} {
-    global tank_c1_unit tank_c1_count tank_cb_unit tank_cb_count
+    global tank_c1_unit tank_c1_count tank_cb_unit tank_cb_count tank_s2_width
     set saved_units [units]
     units microns
     load lna_tank
 
     # start empty, since load may find an earlier copy in memory or on disk,
     # and gencell would then edit that copy's instances in place
-    foreach name {xc1p xc1n xcbp xcbn xs1 xs2 xs3 xs4 xrmp xrmn xrsg
-                  xinv1n xinv1p xinv2n xinv2p} {
+    set s2_names {}
+    for {set index 0} {$index < round($tank_s2_width / 125.0)} {incr index} {
+        lappend s2_names xs2[string index abcdefghijklmnopqrstuvwxyz $index]
+    }
+    foreach name [list xc1p xc1n xcbp xcbn xs1 xs2 xs3 xs4 xrmp xrmn xrsg xrsg2 \
+                      xinv1n xinv1p xinv2n xinv2p {*}$s2_names] {
         select clear
         catch {select cell $name}
         delete
@@ -97,12 +104,13 @@ proc draw_lna_tank {} {
     set cb_bottom 10.0
     set cb_top [expr {$cb_bottom + $cb_side}]
     set gap_row 6.0
-    set c1_left $cb_left
-    set c1_right [expr {$c1_left + $c1_side}]
+    # c1 stands clear of the s2 spines, whose metal5 is a and not b
+    set c1_right [expr {-$spine_outer - 1.0}]
+    set c1_left [expr {$c1_right - $c1_side}]
     set c1_bottom [expr {$cb_top + $gap_row}]
     set c1_top [expr {$c1_bottom + $c1_side}]
     set column 5.0
-    set edge_left [expr {$cb_left - 1.0 - $column}]
+    set edge_left [expr {min($cb_left, $c1_left) - 1.0 - $column}]
     set edge_right [expr {-$edge_left}]
     set column_right [expr {$edge_left + $column}]
     set vdd_bottom [expr {$c1_top + 1.05}]
@@ -196,21 +204,61 @@ proc draw_lna_tank {} {
     # the gate contacts' metal1 pads stand 0.08 um apart (M1.b), so join them too
     tank_pair metal1 -2.825 $stack_bottom -2.615 $stack_top
 
+    # notch-off switch s2 between the c1 arrays, built as s: a_p comb from the
+    # left spine, a_n comb from the right, gate join below the stack
+    set s2_bottom [expr {$c1_bottom + 1.0}]
+    set s2_top [expr {$s2_bottom + [llength $s2_names] * ($device_height + $device_gap) - $device_gap}]
+    set index 0
+    foreach name $s2_names {
+        set bottom [expr {$s2_bottom + $index * ($device_height + $device_gap)}]
+        box 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_nmos $name w 5 l 0.13 nf 25
+        tank_place $name 0 [expr {$bottom + $device_height / 2.0}] centre 90
+        for {set stripe 0} {$stripe <= 25} {incr stripe} {
+            set y [expr {$bottom + 0.15 + 0.51 * $stripe}]
+            if {$stripe % 2 == 0} {
+                tank_paint via2 -2.32 [expr {$y - 0.1}] -0.2 [expr {$y + 0.1}]
+                tank_paint metal3 [expr {-$spine_inner}] [expr {$y - 0.13}] -0.15 [expr {$y + 0.13}]
+            } else {
+                tank_paint via2 0.2 [expr {$y - 0.1}] 2.32 [expr {$y + 0.1}]
+                tank_paint metal3 0.15 [expr {$y - 0.13}] $spine_inner [expr {$y + 0.13}]
+            }
+        }
+        incr index
+    }
+
+    # s2 spines up to the c1 top plates
+    tank_stack_pair {metal3 metal4 metal5} {via3 via4} [expr {-$spine_outer}] $s2_bottom \
+        [expr {-$spine_inner}] $s2_top
+    tank_pair metal6 [expr {$c1_right - 2.0}] $s2_bottom [expr {-$spine_inner}] $s2_top
+    tank_pair via5 [expr {-$spine_outer + 0.5}] [expr {$s2_bottom + 0.5}] \
+        [expr {-$spine_inner - 0.5}] [expr {$s2_top - 0.5}]
+
+    # s2 gate bars and the sg2 join
+    set join2_bottom [expr {$s2_bottom - 2.4}]
+    set join2_top [expr {$join2_bottom + 0.9}]
+    tank_pair metal2 -2.865 $join2_bottom -2.575 $s2_top
+    tank_paint metal2 -5.0 $join2_bottom 2.865 $join2_top
+    tank_pair metal1 -2.825 $s2_bottom -2.615 $s2_top
+
     # substrate taps beside the stack, down to the buffer's tap row
     set tap_bottom 9.0
     foreach x {-3.8 3.3} {
         tank_box $x $stack_bottom [expr {$x + 0.5}] $stack_top
         sg13g2::subconn_draw
         tank_paint metal1 $x $tap_bottom [expr {$x + 0.5}] $stack_bottom
+        tank_box $x $s2_bottom [expr {$x + 0.5}] $s2_top
+        sg13g2::subconn_draw
+        tank_paint metal1 $x $stack_top [expr {$x + 0.5}] $s2_bottom
     }
     tank_box -4.0 $tap_bottom 4.0 [expr {$tap_bottom + 1.0}]
     sg13g2::subconn_draw
 
-    # returns rmp, rmn and the gate resistor rsg, in one row under the switch
+    # returns rmp, rmn and the gate resistors rsg and rsg2, in one row under the switch
     set resistor_y [expr {$join_bottom - 2.0 - 4.93}]
     set pad_top [expr {$resistor_y + 4.78}]
     set pad_bottom [expr {$resistor_y - 4.78}]
-    foreach {name x} {xrmp -7.75 xrmn 7.75 xrsg 2.255} {
+    foreach {name x} {xrmp -7.75 xrmn 7.75 xrsg 2.255 xrsg2 -2.255} {
         box 0 0 0 0
         magic::gencell sg13g2::rppd $name w 0.5 l 9 bar 0 guard 0
         tank_place $name $x $resistor_y
@@ -228,6 +276,12 @@ proc draw_lna_tank {} {
     }
     tank_pair metal3 [expr {-$spine_outer}] [expr {$pad_top - 0.3}] [expr {-$spine_inner}] $stack_bottom
     tank_paint metal2 2.075 $pad_top 2.435 $join_top
+
+    # sg2 up beside the s stack on metal4 to the s2 join
+    tank_paint metal2 -5.0 [expr {$pad_top - 0.25}] -2.075 [expr {$pad_top + 0.25}]
+    tank_stack {metal2 metal3 metal4} {via2 via3} -5.0 [expr {$pad_top - 0.5}] -4.0 [expr {$pad_top + 0.5}]
+    tank_paint metal4 -5.0 $pad_top -4.0 $join2_top
+    tank_stack {metal2 metal3 metal4} {via2 via3} -5.0 $join2_bottom -4.0 $join2_top
 
     # enable buffer, inv1 (en to enb) left and inv2 (enb to enbuf) right of the centre line.
     # A bounding box ends 0.37 um past the channel on its gate contact side.
@@ -264,6 +318,7 @@ proc draw_lna_tank {} {
     tank_paint metal3 -2.5 6.1 -2.0 [expr {$n_y - 0.9}]
     tank_paint via2 -2.45 6.3 -2.05 7.7
     tank_paint metal2 2.155 [expr {$p_y + 1.8}] 2.355 [expr {$pad_bottom + 0.25}]
+    tank_paint metal2 -2.355 [expr {$p_y + 1.8}] -2.155 [expr {$pad_bottom + 0.25}]
 
     # sources to the tap row and to the n-well tap
     set ntap_bottom 21.3
