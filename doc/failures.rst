@@ -162,3 +162,11 @@ A first trial of the bias that ignores the inductors' DC resistance returned the
 
 :Revision: 8af6225 with the trial's changes to ``cells/lna_bias.spice``, ``cells/caudal_notch.spice``, ``cells/inductor.spice``, ``benches/board.spice`` and ``benches/op.sp``, never committed.
 :Run: ``signoff sim signoff/caudal_notch.toml op`` at the four corners, extracted core, with rdc at 0.5 and 0.9 ohm per nH.
+
+Layout traps met while redrawing the core for the doubled input pair
+--------------------------------------------------------------------
+
+Two failures cost a DRC and LVS run when M1 went to 1200 µm a side and S2 was added. The kit's KLayout deck asks 0.6 µm (M3.f) beside a Metal3 line wider than 5 µm with a parallel run of more than 10 µm, not the usual 0.21 µm. An M1 source drop that had been drawn on the wrong side of its column came 0.4 µm from the r_g feed and failed it. The drop now keeps its 0.7 µm from the gate riser and 2.8 µm on its inner side, as before. The wider input block also ended the vss bar 48 µm short of the damping resistor's Metal4 return, which until then had met the bar only at its edge. LVS then reported the rsil as reaching vss only through its own substrate tap. The return now runs up to the input's vss strap.
+
+:Revision: b300d96, which holds both fixes. The failing drafts were never committed.
+:Run: ``signoff run signoff/lna_core.toml --only drc,lvs`` on the drawn core.

@@ -2,7 +2,7 @@
 
 caudal-notch is a differential selective-feedback low-noise amplifier on IHP SG13G2 at 1.2 V. One front end covers 824 to 960 MHz and 1.57 to 2.5 GHz, and a switchable notch at 1.25 GHz rejects blockers between the bands. The technique is that of "A Selective Feedback LNA Using Notch Filter in 0.18 µm CMOS" (Seo et al., Journal of the Institute of Electronics Engineers of Korea, 2009, Section II), carried to sg13_lv devices at 1.2 V and a differential signal path.
 
-Each side is a cascoded, inductively degenerated common-source stage (M1, M2) with an R_D ∥ L_D load and a source follower (M3, sink M4). The feedback resistor Rf returns from the follower to the gate of M1 and sets the 50 ohm match together with Lg, Cex and Ls. A double-peak, single-notch tank joins the two cascode nodes, with its enable switch S at the differential virtual ground. A second trap L3 ∥ C3 in series with each output deepens the notch outside the loop, and S3 shorts it when the notch is off. Inductors are lumped models with Q = 8, outside the core.
+Each side is a cascoded, inductively degenerated common-source stage (M1, M2) with an R_D ∥ L_D load and a source follower (M3, sink M4). The feedback resistor Rf returns from the follower to the gate of M1 and sets the 50 ohm match together with Lg and Ls. A double-peak, single-notch tank joins the two cascode nodes, with its enable switch S at the differential virtual ground. While the notch is off, a second switch S2 joins a_p and a_n, so each cascode node sees only L2. A second trap L3 ∥ C3 in series with each output deepens the notch outside the loop, and S3 shorts it when the notch is off. Inductors are lumped models with Q = 8, outside the core.
 
 ```
    vdd ─────────────────┬──────────────────┐
@@ -12,14 +12,15 @@ Each side is a cascoded, inductively degenerated common-source stage (M1, M2) wi
                         │ x_p ── tank      │              └──── S3 ───┘
  rfin_p ─ C_in ─ Lg ─┬─ M1                 M4 ◄── vsink
                      │  │ s_p              │
-                     ├ Cex ┤              vss
-                     │     Ls
-                     │     │ cs ─ L_cm ─ L_pkg ─ vss
+                     │  Ls                vss
+                     │  │ cs ─ L_cm ─ L_pkg ─ vss
                      ├── R_G ◄── vg1
                      └── C_fb ─── Rf ─── o_p
 
  x_p ─ L2 ─ a_p ─┬─ L1 ─┬─ b_p ─ C_b ─ S ─ C_b ─ b_n ─┬─ L1 ─┬─ a_n ─ L2 ─ x_n
-                 └─ C1 ─┘                │ en          └─ C1 ─┘
+             │   └─ C1 ─┘                │ en          └─ C1 ─┘  │
+             └──────────────────────── S2 ───────────────────────┘
+                                        │ enb
 ```
 
 The n side mirrors the p side. lna_bias feeds the 100 µA reference current straight into a replica of M1 under an M2 replica and a diode-connected copy of M1, which sinks the current of a level shift to vg1, so M1 runs at 120 times the replica's 50 µA with no current mirror in between. A cascoded copy of the replica stack feeds a PMOS mirror that sets vcas through an M2-type diode and vsink through a diode of the M4 type. A start-up comparator senses the mirror's current and, until it passes about half of its final value, pulls vcas and vg1 up.
