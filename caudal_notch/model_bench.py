@@ -23,7 +23,7 @@ INNER_NODES = ("m", "o", "f", "sg3")
 HALF_NODES = PORT_NODES + INNER_NODES
 COMMON_NETS = ("vg1", "vcas", "vsink", "en", "vdd", "vss")
 CORE_PORTS = ("rfin_p rfin_n in_p in_n g_p g_n s_p s_n d_p d_n x_p x_n a_p a_n b_p b_n "
-              "t1_p t2_p t1_n t2_n rfout_p rfout_n vg1 vcas vsink en vdd vss").split()
+              "t1_p t2_p t1_n t2_n rfout_p rfout_n vg1 vcas vsink en vdd vss cs").split()
 
 # inner nets as Magic names them after extraction, and as the schematic does
 EXTRACTED_INNER = {"m": "xtank_m{side}", "o": "o_{side}", "f": "xout{side}_f", "sg3": "xout{side}_sg"}

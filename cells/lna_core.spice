@@ -3,7 +3,7 @@
 .include output_buffer.spice
 
 .subckt lna_core rfin_p rfin_n in_p in_n g_p g_n s_p s_n d_p d_n x_p x_n a_p a_n b_p b_n
-+ t1_p t2_p t1_n t2_n rfout_p rfout_n vg1 vcas vsink en vdd vss
++ t1_p t2_p t1_n t2_n rfout_p rfout_n vg1 vcas vsink en vdd vss cs
 * input dc blocks
 xcinp rfin_p in_p cap_cmim w=78u l=78u ; 9.1 pf, 21 ohm at 824 mhz, which lg absorbs in the match
 xcinn rfin_n in_n cap_cmim w=78u l=78u
@@ -19,4 +19,7 @@ xcdec1 vdd vss cap_cmim w=75u l=75u ; 8.4 pf each, with the damped branch 29 pf 
 xcdec2 vdd vss cap_cmim w=75u l=75u
 xcdamp vdd damp cap_cmim w=90u l=90u ; 12 pf, with rdamp damps the bond wires against the decoupling
 xrdamp damp vss vss rsil w=10u l=3u ; about 3 ohm with its contacts, near the bond wires' 6 ohm at 1 ghz
+
+* common-mode damping
+xrcm cs vss vss rsil w=2u l=7.35u ; 30 ohm with its contacts, damps the common mode through the vss bond and carries almost no dc, since the ground bond of cs is 0.15 ohm
 .ends lna_core

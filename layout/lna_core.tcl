@@ -164,7 +164,7 @@ proc draw_lna_core {} {
 
     # start empty
     load lna_core
-    foreach name {xinput xtank xoutp xoutn xcinp xcinn xcdec1 xcdec2 xcdamp xrdamp} {
+    foreach name {xinput xtank xoutp xoutn xcinp xcinn xcdec1 xcdec2 xcdamp xrdamp xrcm} {
         select clear
         catch {select cell $name}
         delete
@@ -389,6 +389,33 @@ proc draw_lna_core {} {
     lna_core::rect metal3 $res_x [expr {$res_y + 3.15}] $res_right [expr {$res_y + 8.0}]
     lna_core::stack [expr {$res_x + 1.0}] [expr {$res_y + 4.0}] [expr {$res_right - 1.0}] [expr {$res_y + 8.0}] 3 5
     lna_core::rect metal5 [expr {$res_x + 1.0}] [expr {$res_y + 4.0}] [expr {[lindex $damp 0] + 1.0}] [expr {$res_y + 8.0}]
+
+    # common-mode resistor under the p input dc block, vss end on the vss bar, cs out to the left edge
+    set cm_length 7.35
+    set cm_x [expr {$edge + 44.2}]
+    set cm_y [expr {$bar_top + 3.0}]
+    set cm_right [expr {$cm_x + 2.0}]
+    set cm_top [expr {$cm_y + $cm_length + 0.7}]
+    box values 2000 0 2000 0
+    magic::gencell sg13g2::rsil xrcm w 2 l $cm_length bar 0 res_diff_spacing 0.75 end_spacing 0.75 guard 0
+    select cell xrcm
+    move to [format %.3f $cm_x] [format %.3f $cm_y]
+    select clear
+    lna_core::rect via2 [expr {$cm_x + 0.2}] [expr {$cm_y + 0.005}] [expr {$cm_right - 0.2}] [expr {$cm_y + 0.295}]
+    lna_core::rect via2 [expr {$cm_x + 0.2}] [expr {$cm_top - 0.295}] [expr {$cm_right - 0.2}] [expr {$cm_top - 0.005}]
+
+    lna_core::rect metal3 $cm_x [expr {$bar_top - 7.0}] $cm_right [expr {$cm_y + 0.55}]
+    lna_core::rect via3 [expr {$cm_x + 0.2}] [expr {$bar_top - 6.8}] [expr {$cm_right - 0.2}] [expr {$bar_top - 0.2}]
+    lna_core::rect metal4 [expr {$cm_x - 12.0}] [expr {$bar_top - 7.0}] [expr {$bar_left + 1.0}] $bar_top
+    box values [format %.3f [expr {$cm_x - 12.0}]] [format %.3f [expr {$bar_top - 7.0}]] \
+        [format %.3f [expr {$cm_x - 10.0}]] [format %.3f [expr {$bar_top + 1.0}]]
+    sg13g2::subconn_draw
+    lna_core::stack [expr {$cm_x - 12.0}] [expr {$bar_top - 7.0}] [expr {$cm_x - 10.0}] [expr {$bar_top - 4.0}] 1 4
+
+    lna_core::rect metal3 $cm_x [expr {$cm_top - 0.55}] $cm_right [expr {$cm_top + 7.0}]
+    lna_core::rect via3 [expr {$cm_x + 0.2}] [expr {$cm_top + 1.2}] [expr {$cm_right - 0.2}] [expr {$cm_top + 6.8}]
+    lna_core::rect metal4 $edge [expr {$cm_top + 1.0}] $cm_right [expr {$cm_top + 7.0}]
+    lna_core::pin cs metal4 $edge [expr {$cm_top + 1.0}] [expr {$edge + 4.0}] [expr {$cm_top + 7.0}]
 
     # vdd: pins under the damping array, topmetal2 over the band and up both channels
     lna_core::stack_pair -44.0 0 -8.0 8.0 4 6
