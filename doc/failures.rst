@@ -1,5 +1,5 @@
 Design failures
-===============
+========
 
 Each entry is a failure met while the design was built, with its cause and the fix. Its Revision line gives the short revision of the design that showed the failure where the history holds that design, and otherwise the commit the entry came with. Its Run line gives the bench that showed the failure, as far as the history records it. Figures in an entry are of that revision unless they name a later run. A figure of the present design names its run, which is mostly the sign-off run of 1fca0bc or a0a7375. The README's results now come from the sign-off run of 8af6225, which gave the same figures.
 
@@ -170,3 +170,11 @@ The first fit of the spiral pi model put a capacitance in series with a resistan
 
 :Revision: the commit that adds ``caudal_notch/spiral_fit.py``, which already holds the fix. The first branch was never committed.
 :Run: ``python3 -m caudal_notch.spiral_fit`` on the Palace run of ``w16_s2.1_d200_n1``.
+
+Layout traps met while redrawing the core for the doubled input pair
+--------------------------------------------------------------------
+
+Two failures cost a DRC and LVS run when M1 went to 1200 µm a side and S2 was added. The kit's KLayout deck asks 0.6 µm (M3.f) beside a Metal3 line wider than 5 µm with a parallel run of more than 10 µm, not the usual 0.21 µm. An M1 source drop that had been drawn on the wrong side of its column came 0.4 µm from the r_g feed and failed it. The drop now keeps its 0.7 µm from the gate riser and 2.8 µm on its inner side, as before. The wider input block also ended the vss bar 48 µm short of the damping resistor's Metal4 return, which until then had met the bar only at its edge. LVS then reported the rsil as reaching vss only through its own substrate tap. The return now runs up to the input's vss strap.
+
+:Revision: b300d96, which holds both fixes. The failing drafts were never committed.
+:Run: ``signoff run signoff/lna_core.toml --only drc,lvs`` on the drawn core.
