@@ -90,13 +90,13 @@ noise-parts: $(CORE_GDS)
 
 # the op bench over the supply range at slow_cold, run outside ci
 vdd-sweep: $(CORE_GDS)
-	signoff sim $(CONFIG) op --corner slow_cold --at vdd=1.0,1.08,1.2,1.32 --out build/sim/vdd_sweep
+	signoff sim $(CONFIG) op --corner slow_cold --at vdd=1.0,1.08,1.2,1.32 --at rsheet_scale=1 --out build/sim/vdd_sweep
 
 # the shortest benches at the crossings of the specification's ranges, run outside ci
 CROSSINGS := ss_cold_bcs,ff_hot_wcs,ff_hot_low,tt_bcs,tt_wcs
 crossings: $(CORE_GDS)
-	-signoff sim signoff/crossings/caudal_notch_crossings.toml op switch --corner $(CROSSINGS) --out build/signoff/crossings/op
-	-signoff sim signoff/crossings/caudal_notch_crossings.toml sparams --corner $(CROSSINGS) --at notch=1 --at indq=0 --at biased=0 --out build/signoff/crossings/sparams
+	-signoff sim signoff/crossings/caudal_notch_crossings.toml op switch --corner $(CROSSINGS) --at rsheet_scale=1 --out build/signoff/crossings/op
+	-signoff sim signoff/crossings/caudal_notch_crossings.toml sparams --corner $(CROSSINGS) --at notch=1 --at indq=0 --at biased=0 --at coarse=0 --at rsheet_scale=1 --at bond=0 --at bondl=1 --out build/signoff/crossings/sparams
 
 # the inductor search over the four corners, run outside ci; it prints the .param line for cells/caudal_notch.spice
 tune: $(CORE_GDS)

@@ -15,9 +15,9 @@ rlp rfout_p 0 50
 rln rfout_n 0 50
 
 .control
-save l.xboard.xdut.xlsp.lcoil#branch
+save l.xboard.xdut.xlsp.lmain#branch
 tran 1n 1.6u 0 2n
-let id = 1000 * l.xboard.xdut.xlsp.lcoil#branch
+let id = 1000 * l.xboard.xdut.xlsp.lmain#branch
 meas tran before find id at=0.99u
 meas tran after avg id from=1.5u to=1.6u
 meas tran peak max id from=1u to=1.6u

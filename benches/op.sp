@@ -56,7 +56,7 @@ foreach d $biasp
   save @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[vds] @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[vdss] @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[ids]
 end
 save @n.xboard.xdut.xbias.xmpk.nsg13_lv_pmos[ids]
-save l.xboard.xdut.xlsp.lcoil#branch l.xboard.xdut.xlsn.lcoil#branch @r.xboard.xdut.xlsp.rshunt[i] @r.xboard.xdut.xlsn.rshunt[i]
+save l.xboard.xdut.xlsp.lmain#branch l.xboard.xdut.xlsn.lmain#branch
 save i(vsupply) xboard.xdut.vg1 xboard.xdut.vcas xboard.xdut.x_p xboard.xdut.xcore.o_p
 
 tran 1n 1u
@@ -99,11 +99,11 @@ let headroom_mv = 1000 * headroom
 echo "headroom_mv = $&headroom_mv"
 
 * branch currents from the source inductors and the supply
-let id_m1p = l.xboard.xdut.xlsp.lcoil#branch[last] + @r.xboard.xdut.xlsp.rshunt[i][last]
-let id_m1n = l.xboard.xdut.xlsn.lcoil#branch[last] + @r.xboard.xdut.xlsn.rshunt[i][last]
+let id_m1p = l.xboard.xdut.xlsp.lmain#branch[last]
+let id_m1n = l.xboard.xdut.xlsn.lmain#branch[last]
 let id_m1_ma = 1000 * id_m1p
 * power-up: the last time the current of m1 enters a band of 2 % about its final value, from the start of the supply ramp
-let id_m1_t = l.xboard.xdut.xlsp.lcoil#branch + @r.xboard.xdut.xlsp.rshunt[i]
+let id_m1_t = l.xboard.xdut.xlsp.lmain#branch
 let band_error = abs(id_m1_t - id_m1p) - 0.02 * id_m1p
 meas tran settled when band_error=0 cross=last
 let startup_ns = 1e9 * settled

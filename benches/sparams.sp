@@ -4,7 +4,7 @@ caudal_notch s-parameters, four single-ended ports
 
 * klu solves the extracted core several times faster than the default sparse solver
 .option klu
-.param notch=1 indq=0 biased=0
+.param notch=1 indq=0 biased=0 coarse=0
 
 vsupply supply 0 {vdd}
 ven en 0 {notch*vdd}
@@ -16,8 +16,16 @@ v2 p2 0 dc 0 ac 0 portnum 2 z0 50
 v3 p3 0 dc {biased*vdd/2} ac 0 portnum 3 z0 50
 v4 p4 0 dc {biased*vdd/2} ac 0 portnum 4 z0 50
 
+* coarse=1 sweeps in 20 mhz steps, for runs whose rows read only the stability factors
+rcoarse coarse 0 {1 + coarse}
+
 .control
-sp lin 4951 0.1e9 10e9 0
+let coarse = @rcoarse[resistance]
+if coarse > 1.5
+  sp lin 496 0.1e9 10e9 0
+else
+  sp lin 4951 0.1e9 10e9 0
+end
 set wr_singlescale
 set wr_vecnames
 wrdata sparams.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4

@@ -22,6 +22,7 @@ RESISTORS = [
     ({"vdd", "d"}, "r_d"),
     ({"o", "xout_f"}, "rf"),
     ({"vg1", "g"}, "r_g"),
+    ({"cs", "vss"}, "common-mode damping"),
 ]
 # kit mos noise sources, by the part of the device they come from
 SOURCES = {
@@ -29,7 +30,7 @@ SOURCES = {
     "rbulk": "substrate", "rjund": "substrate", "rjuns": "substrate", "rwell": "substrate",
     "flicker": "flicker",
 }
-INDUCTORS = {"xlg": "lg", "xls": "ls", "xlcm": "lcm", "xlpkg": "lpkg", "xld": "l_d",
+INDUCTORS = {"xlg": "lg", "xls": "ls", "xld": "l_d",
              "xl1": "tank inductors", "xl2": "tank inductors", "xl3": "trap inductor l3"}
 
 
@@ -87,7 +88,7 @@ def group(parts, classes):
         if match:
             shares[classes.get(match.group(1), "other resistors")] += value
             continue
-        match = re.match(r"r\.xboard\.xdut\.(xl\w+?)[pn]?\.r(series|shunt)$", name)
+        match = re.match(r"r\.xboard\.xdut\.(xl\w+?)[pn]?\.r(dc|x|shp|shn)$", name)
         if match:
             key = next((label for prefix, label in INDUCTORS.items() if match.group(1).startswith(prefix)), "other")
             shares[key] += value
@@ -99,6 +100,8 @@ def group(parts, classes):
             continue
         if re.match(r"r\.xboard\.xl(vdd|vss)\.r(series|shunt)$", name):
             shares["bond wires"] += value
+        elif re.match(r"r\.xboard\.rbond", name):
+            shares["ground bond"] += value
     total = sum(shares.values())
     if total <= 0:
         raise MeasureError("the grouped contributions add up to nothing")

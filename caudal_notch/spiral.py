@@ -17,6 +17,9 @@ LAWS = {
     "csub": "substrate capacitance across rsh",
 }
 
+# TopMetal2's sheet resistance at both ends of its spread, ohm per square
+SHEET_ENDS = (7.5e-3, 14.5e-3)
+
 # share of every fitted loss for indq = 0, 1 and 2
 LOSS_SHARE = {0: 1.0, 1: 0.5, 2: 0.75}
 
@@ -28,7 +31,7 @@ class SpiralTableError(ValueError):
     pass
 
 
-def read_table(path=TABLE):
+def read_parameters(path=TABLE):
     path = Path(path)
     if not path.is_file():
         raise SpiralTableError(f"{path}: no spiral table, run make spiral-fit")
@@ -52,7 +55,11 @@ def read_table(path=TABLE):
             if not math.isfinite(number_value):
                 raise SpiralTableError(f"{path}:{number}: {name} is not finite")
             values[name.lower()] = number_value
+    return values
 
+
+def read_table(path=TABLE):
+    values = read_parameters(path)
     table = {}
     for name in LAWS:
         try:
@@ -63,6 +70,14 @@ def read_table(path=TABLE):
             raise SpiralTableError(f"{path}: spiral_{name}_a must be positive, not {coefficient}")
         table[name] = (coefficient, exponent)
     return table
+
+
+def sheet_resistance_ends(path=TABLE):
+    # rsheet_scale at both ends of TopMetal2's spread, against the EM stack-up's sheet resistance
+    values = read_parameters(path)
+    if "spiral_rsheet_em" not in values or values["spiral_rsheet_em"] <= 0:
+        raise SpiralTableError(f"{path}: no positive spiral_rsheet_em")
+    return tuple(round(end / values["spiral_rsheet_em"], 3) for end in SHEET_ENDS)
 
 
 def elements(inductance, table=None, rsheet_scale=1.0, indq=0):

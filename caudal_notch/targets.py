@@ -99,16 +99,27 @@ def check_seed(seed):
 
 # configuration
 
+# keys of a row's at that are corner settings, not deck parameters
+CORNER_KEYS = ("temp", "vdd")
+
 def configuration(path, root="."):
-    # a configuration with its includes, corners and benches in the order signoff reads them
-    corners, benches = {}, {}
+    # a configuration with its includes, corners and benches in the order signoff reads them;
+    # each bench also lists the parameters that its rows set
+    corners, benches, rows = {}, {}, []
     try:
         files = configuration_files(Path(root) / path, root)
     except ConfigurationError as error:
         raise TargetError(str(error)) from None
     for _, data in files:
         corners.update((corner["name"], corner) for corner in data.get("corner", []))
-        benches.update((bench["name"], bench) for bench in data.get("bench", []))
+        benches.update((bench["name"], dict(bench)) for bench in data.get("bench", []))
+        rows.extend(data.get("spec", []))
+    for row in rows:
+        bench = benches.get(row.get("figure", "").split(".")[0])
+        if bench is not None:
+            names = [name for name in row.get("at", {}) if name not in CORNER_KEYS]
+            bench.setdefault("row_parameters", []).extend(name for name in names
+                                                           if name not in bench["row_parameters"])
     return corners, benches
 
 
@@ -132,12 +143,48 @@ def deck_parameters(deck):
     return parameters
 
 
+def included_files(deck, root=".", seen=None):
+    # the deck and every file it includes, each include taken from the including file's folder
+    # or else from the project's root
+    deck = Path(deck)
+    seen = [] if seen is None else seen
+    if deck.resolve() in seen:
+        return seen
+    seen.append(deck.resolve())
+    for line in deck.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            for candidate in (deck.parent / fields[1], Path(root) / fields[1]):
+                if candidate.is_file():
+                    included_files(candidate, root, seen)
+                    break
+    return seen
+
+
+def included_defaults(deck, names, root="."):
+    # defaults of parameters that rows set outside the deck's own .param lines
+    defaults = {}
+    for path in included_files(deck, root):
+        for name, value in param_assignments(path):
+            if name in names and re.fullmatch(NUMBER, value):
+                if name in defaults and float(defaults[name]) != float(value):
+                    raise TargetError(f"{deck}: {name} has the defaults {defaults[name]} and {value} in its includes")
+                defaults.setdefault(name, value)
+    missing = [name for name in names if name not in defaults]
+    if missing:
+        raise TargetError(f"{deck}: no default for {', '.join(missing)}, which rows of the configuration set")
+    return defaults
+
+
 def bench_settings(bench, benches, notch="", notch_given=False, fixed=None):
     # every parameter of the bench at its deck's default, the notch at the state asked for
     if bench not in benches:
         raise TargetError(f"no bench {bench} in the configuration")
     deck = benches[bench].get("deck")
     parameters = deck_parameters(deck) if deck else {}
+    wanted = [name for name in benches[bench].get("row_parameters", []) if name not in parameters]
+    if deck and wanted:
+        parameters.update(included_defaults(deck, wanted))
     if "notch" in parameters:
         parameters["notch"] = str(NOTCH_STATES[notch or "on"])
     elif notch_given:

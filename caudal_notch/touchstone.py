@@ -26,7 +26,7 @@ def header(run, corner_name, state, folder):
         f"notch {state} (en {level}, notch = {NOTCH_STATES[state]})",
         f"ports: {ports}, {REFERENCE_OHMS:g} ohm reference at every port",
         f"netlist: {netlist_words(netlists)}",
-        "inductors: lumped models with Q = 8 at 0.9 and 2.0 GHz (indq = 0), outside the drawn core",
+        "spirals: pi models fitted to EM runs of the kit's inductor2 (cells/spiral_fit.spice, indq = 0, rsheet_scale = 1), outside the drawn core; input pair's ground bond 3 nH, 0.15 ohm",
         f"run: configuration {run.configuration.name} ({run.configuration_path}), "
         f"signoff {run.version}, revision {run.revision}, SIGNOFF {run.verdict}",
         f"from {(folder / 'sparams.dat').as_posix()}",

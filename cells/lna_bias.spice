@@ -2,19 +2,19 @@
 * replica of m1 under an m2 replica, fed by iref itself
 * iref splits evenly between the replica and its copy, so no mirror sits between iref and m1
 xm2r iref vcas replica_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; one m2 finger, near the density of m2
-xm1r replica_drain vg1 replica_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 1/120 of m1 at 50 ua
-xrs replica_source vss vss rppd w=2u l=2.3u ; 300 ohm puts m1 at 6 ma at typical, below the 390 ohm that scales the source resistance of m1
-xm1s vg1 vg1 shift_source vss sg13_lv_nmos w=3.9u l=0.13u ng=1 ad=1.3p as=1.3p pd=8.6u ps=8.6u ; a diode copy sinks the level-shift current; its vds is vg1, so it stays saturated at every corner, and 3.9 um offsets its higher vds
-xrss shift_source vss vss rppd w=2u l=2.3u
+xm1r replica_drain vg1 replica_source vss sg13_lv_nmos w=15u l=0.13u ng=3 ad=3.4p as=5.1p pd=21.4u ps=32u ; three 5 um fingers at 50 ua, 1/80 of m1's width, so m1 runs near 120 times its current with the source resistors below
+xrs replica_source vss vss rppd w=2u l=2.8u ; about 365 ohm puts m1 at 6 ma at typical; m1's own source sees only ls and the ground bond, below 1 ohm
+xm1s vg1 vg1 shift_source vss sg13_lv_nmos w=11.7u l=0.13u ng=3 ad=2.6p as=3.9p pd=17.2u ps=25.8u ; a diode copy sinks the level-shift current; its vds is vg1, so it stays saturated at every corner, and 3.9 um fingers offset its higher vds
+xrss shift_source vss vss rppd w=2u l=2.8u
 xrls iref vg1 vss rppd w=1u l=9u ; 2.4 kohm, a 120 mv shift that keeps xm2r saturated at low vg1
 xcff iref vg1 cap_cmim w=20u l=20u ; 0.6 pf across xrls for the replica loop
 
 * current for the pmos mirror, a cascoded copy of the replica stack, so it does not move with the pmos diode's voltage
 xm2n mirror_drain vcas mirror_mid vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
-xmn mirror_mid vg1 mirror_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 50 ua, the replica's current
-xrn mirror_source vss vss rppd w=2u l=2.3u
+xmn mirror_mid vg1 mirror_source vss sg13_lv_nmos w=15u l=0.13u ng=3 ad=3.4p as=5.1p pd=21.4u ps=32u ; 50 ua, the replica's current
+xrn mirror_source vss vss rppd w=2u l=2.8u
 xmp0 mirror_drain mirror_drain vdd vdd sg13_lv_pmos w=180u l=0.5u ng=36 ad=34p as=36p pd=207u ps=218u ; 1.4 ua per 5 um finger, so xmpc keeps its margin at 1.08 v, short for a fast mirror
-xmp4 vsink mirror_drain vdd vdd sg13_lv_pmos w=560u l=0.5u ng=112 ad=106p as=108p pd=627u ps=638u ; about 165 ua at typical, 3.8 ma in m4
+xmp4 vsink mirror_drain vdd vdd sg13_lv_pmos w=530u l=0.5u ng=106 ad=100p as=102p pd=594u ps=604u ; about 155 ua at typical, 3.6 ma in m4
 xmpc vcas mirror_drain vdd vdd sg13_lv_pmos w=320u l=0.5u ng=64 ad=61p as=62p pd=363u ps=373u ; about 90 ua in the vcas leg
 
 * cascode bias

@@ -328,7 +328,7 @@ def test_touchstone_header(tmp_path):
         "! notch off (en low, notch = 0)",
         "! ports: 1 rfin_p, 2 rfin_n, 3 rfout_p, 4 rfout_n, 50 ohm reference at every port",
         "! netlist: lna_core extracted by Magic, capacitance only; lna_bias schematic with wire loads",
-        "! inductors: lumped models with Q = 8 at 0.9 and 2.0 GHz (indq = 0), outside the drawn core",
+        "! spirals: pi models fitted to EM runs of the kit's inductor2 (cells/spiral_fit.spice, indq = 0, rsheet_scale = 1), outside the drawn core; input pair's ground bond 3 nH, 0.15 ohm",
         "! run: configuration small (signoff/small.toml), signoff 0.0test, revision 0123abc-dirty, SIGNOFF PASS",
         f"! from {(folder / 'spec/sparams/fast_cold_notch_0/sparams.dat').as_posix()}",
     ]

@@ -31,8 +31,8 @@ def test_shares_of_known_contributions(tmp_path):
         ("n.xboard.xdut.xcore.x2.nr1_body thermal noise", 1.0),
         ("n.xboard.xdut.xcore.x3.nr1_body thermal noise", 0.5),
         ("n.xboard.xdut.xcore.x3.nr1_end 1 resistance thermal noise", 0.5),
-        ("r.xboard.xdut.xlgp.rseries", 0.0),
-        ("r.xboard.xdut.xlgn.rshunt", 0.0),
+        ("r.xboard.xdut.xlgp.rdc", 0.0),
+        ("r.xboard.xdut.xlgn.rshp", 0.0),
     ])
     shares = noise_parts.group(noise_parts.read_parts(tmp_path / "parts.dat"),
                                noise_parts.classify_core(tmp_path / "cells.spice"))

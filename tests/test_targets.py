@@ -115,9 +115,39 @@ def test_missing_deck_and_bench_fail(tmp_path):
 
 def test_the_project_benches():
     _, benches = targets.configuration(targets.CONFIG, ROOT)
-    assert targets.bench_settings("sparams", benches, "off") == {"notch": "0", "indq": "0", "biased": "0"}
-    assert targets.bench_settings("op", benches) == {}
+    # the parameters that rows set outside the deck come at their defaults in the board and the spirals
+    assert targets.bench_settings("sparams", benches, "off") == {
+        "notch": "0", "indq": "0", "biased": "0", "coarse": "0", "rsheet_scale": "1", "bond": "0", "bondl": "1"}
+    assert targets.bench_settings("op", benches) == {"rsheet_scale": "1"}
+    assert targets.bench_settings("enable", benches) == {}
     assert "ss_1v08_wcs" in targets.configuration(targets.TEMPERATURE_CONFIG, ROOT)[0]
+
+
+def test_a_row_parameter_without_a_default_is_refused(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench\n.include missing.spice\n.param notch=1\n")
+    benches = {"bench": {"deck": str(deck), "row_parameters": ["notch", "bondl"]}}
+    with pytest.raises(TargetError, match="no default for bondl"):
+        targets.bench_settings("bench", benches)
+
+
+def test_row_parameters_come_from_nested_includes(tmp_path):
+    (tmp_path / "inner.spice").write_text(".param bondl=1.5 depth=3\n")
+    (tmp_path / "outer.spice").write_text(".include inner.spice\n.param width=2\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench\n.include outer.spice\n.param notch=1\n")
+    benches = {"bench": {"deck": str(deck), "row_parameters": ["bondl", "depth"]}}
+    assert targets.bench_settings("bench", benches) == {"notch": "1", "bondl": "1.5", "depth": "3"}
+
+
+def test_row_parameters_with_two_defaults_are_refused(tmp_path):
+    (tmp_path / "inner.spice").write_text(".param bondl=1\n")
+    (tmp_path / "outer.spice").write_text(".include inner.spice\n.param bondl=2\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench\n.include outer.spice\n")
+    benches = {"bench": {"deck": str(deck), "row_parameters": ["bondl"]}}
+    with pytest.raises(TargetError, match="bondl has the defaults 2 and 1"):
+        targets.bench_settings("bench", benches)
 
 
 # what signoff sim prints
