@@ -1,21 +1,24 @@
+import functools
 import math
 from dataclasses import dataclass
 
 import numpy as np
 import skrf
 
+from caudal_notch import spiral
+
 # every element of the differential half circuit, in SI units; nets named as the core's ports,
 # with the core's inner nets m (channel of S), o (follower output), f (between Rf and C_fb)
 # and sg3 (gate of S3)
 ELEMENTS = {
-    # ports and lumped inductors
+    # ports and spirals
     "z0": "port impedance of one half, 50 ohm of the 100 ohm differential port",
-    "l_g": "gate inductor Lg from in to g",
-    "l_s": "degeneration inductor Ls from s to the common source node",
-    "l_d": "drain inductor L_D from d to vdd",
-    "l_1": "tank inductor L1 from a to b",
-    "l_2": "tank inductor L2 from the cascode node x to a",
-    "l_3": "trap inductor L3 from t1 to t2",
+    "l_g": "gate spiral Lg from in to g",
+    "l_s": "degeneration spiral Ls from s to the common source node",
+    "l_d": "drain spiral L_D from d to vdd",
+    "l_1": "tank spiral L1 from a to b",
+    "l_2": "tank spiral L2 from the cascode node x to a",
+    "l_3": "trap spiral L3 from t1 to t2",
 
     # input
     "c_in": "input DC block C_in from rfin to in",
@@ -83,12 +86,6 @@ ELEMENTS = {
 NODES = ("rfin", "in", "g", "s", "x", "d", "a", "b", "t1", "t2", "rfout", "m", "o", "f", "sg3")
 PORTS = ("rfin", "rfout")
 
-# the lumped inductor of cells/inductor.spice with indq = 0: Q of 8 at both band centres
-Q = 8.0
-Q_OMEGA_1 = 2 * math.pi * 0.9e9
-Q_OMEGA_2 = 2 * math.pi * 2.0e9
-
-
 class ElementError(ValueError):
     pass
 
@@ -108,10 +105,14 @@ def check_elements(elements, names=tuple(ELEMENTS)):
             raise ElementError(f"{name} is not finite: {value}")
 
 
+@functools.lru_cache(maxsize=None)
+def spiral_elements(inductance):
+    return spiral.elements(inductance)
+
+
 def inductor_admittance(inductance, omega):
-    series = inductance * Q_OMEGA_1 * Q_OMEGA_2 / (Q * (Q_OMEGA_1 + Q_OMEGA_2))
-    shunt = Q * inductance * (Q_OMEGA_1 + Q_OMEGA_2)
-    return 1 / (1j * omega * inductance + series) + 1 / shunt
+    # the pi model of cells/inductor.spice with its substrate node at AC ground, as a 2 x 2 matrix
+    return spiral.admittance(spiral_elements(inductance), omega)
 
 
 def resistor_admittance(resistance, omega):
@@ -149,7 +150,10 @@ class Network:
         self.admittance(a, b, np.full_like(self.omega, conductance, dtype=complex))
 
     def inductor(self, a, b, inductance):
-        self.admittance(a, b, inductor_admittance(inductance, self.omega))
+        y = inductor_admittance(inductance, self.omega)
+        self.admittance(a, b, -y[:, 0, 1])
+        self.admittance(a, "ground", y[:, 0, 0] + y[:, 0, 1])
+        self.admittance(b, "ground", y[:, 1, 1] + y[:, 1, 0])
 
     def lossless_inductor(self, a, b, inductance):
         self.admittance(a, b, 1 / (1j * self.omega * inductance))
@@ -238,7 +242,7 @@ def board_network(elements, omega):
     e = elements
     n = core_network(elements, omega)
 
-    # lumped inductors; the common source node and vdd are AC ground in the differential mode
+    # spirals; the common source node and vdd are AC ground in the differential mode
     n.inductor("in", "g", e["l_g"])
     n.inductor("s", "ground", e["l_s"])
     n.inductor("d", "ground", e["l_d"])

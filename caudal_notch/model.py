@@ -76,54 +76,64 @@ def f_pass(L=None, C=None, k=None, L1=None, L2=None, C1=None):
 # tank as built
 
 # S sits between the two halves, so each half sees C_b in series with half of Ron to the
-# differential virtual ground
-def tank_impedance_built(omega, L1, L2, C1, C_b, Ron, Cx=0.0):
+# differential virtual ground; C_a is the capacitance at a, which S2 off adds to
+def tank_impedance_built(omega, L1, L2, C1, C_b, Ron, Cx=0.0, C_a=0.0):
     """Impedance from x of one half's tank as drawn, with the node capacitance Cx across it."""
     s = 1j * np.asarray(omega, dtype=float)
-    z = s * L2 + s * L1 / (1 + s * s * L1 * C1) + 1 / (s * C_b) + Ron / 2
+    rest = s * L1 / (1 + s * s * L1 * C1) + 1 / (s * C_b) + Ron / 2
+    z = s * L2 + 1 / (1 / rest + s * C_a)
     return z if Cx == 0 else 1 / (1 / z + s * Cx)
 
 
-def tank_reactance(omega, L1, L2, C1, C_b):
-    return omega * L2 + omega * L1 / (1 - omega ** 2 * L1 * C1) - 1 / (omega * C_b)
+def tank_reactance(omega, L1, L2, C1, C_b, C_a=0.0):
+    rest = omega * L1 / (1 - omega ** 2 * L1 * C1) - 1 / (omega * C_b)
+    return omega * L2 + rest / (1 - omega * C_a * rest)
 
 
-def upper_root(function, low):
-    high = 2 * low
-    while function(high) <= 0:
-        high *= 2
-        if high > 1e6 * low:
-            raise ModelError("no root found above the tank's parallel resonance")
-    return brentq(function, low, high, xtol=1e-12 * low, rtol=1e-14)
+def first_crossing(function, low, high=None, rising=True, points=4000):
+    # a reactance rises between its poles, so a zero is where it turns from negative to positive
+    # and a pole where it falls from positive to negative; its inverse falls between its zeros
+    high = high or 1e3 * low
+    grid = np.geomspace(low, high, points)
+    values = np.array([function(w) for w in grid])
+    if rising:
+        found = np.nonzero((values[:-1] < 0) & (values[1:] > 0))[0]
+    else:
+        found = np.nonzero((values[:-1] > 0) & (values[1:] < 0))[0]
+    if not len(found):
+        raise ModelError(f"no {'zero' if rising else 'root'} found from {low:.4g} to {high:.4g} rad/s")
+    index = found[0]
+    return brentq(function, grid[index], grid[index + 1], xtol=1e-12 * low, rtol=1e-14)
 
 
-def f_stop_built(L1, L2, C1, C_b):
+def f_stop_built(L1, L2, C1, C_b, C_a=0.0):
     """Stop frequency in Hz of the tank as drawn, where its reactance crosses zero above 1/sqrt(L1 C1)."""
-    # the reactance rises from minus infinity just above the parallel resonance of L1 and C1, and its
+    # the reactance rises from below zero just above the parallel resonance of L1 and C1, and its
     # zero there is the notch; C_b adds a second zero below that resonance, which is not returned
     resonance = 1 / math.sqrt(L1 * C1)
-    omega = upper_root(lambda w: tank_reactance(w, L1, L2, C1, C_b), resonance * (1 + 1e-9))
+    omega = first_crossing(lambda w: tank_reactance(w, L1, L2, C1, C_b, C_a), resonance * (1 + 1e-9))
     return omega / (2 * math.pi)
 
 
-def f_pass_built(L1, L2, C1, C_b, Cx):
+def f_pass_built(L1, L2, C1, C_b, Cx, C_a=0.0):
     """Lower and upper pass frequencies in Hz, where the tank resonates with the node capacitance Cx."""
     if not Cx > 0:
         raise ModelError("the pass frequencies of the built tank need a node capacitance Cx above zero")
     resonance = 1 / math.sqrt(L1 * C1)
 
     def reactance(w):
-        return tank_reactance(w, L1, L2, C1, C_b)
+        return tank_reactance(w, L1, L2, C1, C_b, C_a)
 
+    # the admittance w Cx - 1/X falls through zero where X = 1/(w Cx), between each zero of X and the
+    # pole above it
     def node(w):
-        return w * Cx * reactance(w) - 1
+        return 1 / reactance(w) - w * Cx
 
-    # the lower peak lies between the low zero of the reactance (from C_b) and the parallel resonance
     floor = resonance * 1e-6
-    low = floor if reactance(floor) > 0 else brentq(reactance, floor, resonance * (1 - 1e-9), rtol=1e-14)
-    lower = brentq(node, low * (1 + 1e-12), resonance * (1 - 1e-9), rtol=1e-14)
-    stop = upper_root(reactance, resonance * (1 + 1e-9))
-    upper = upper_root(node, stop * (1 + 1e-12))
+    low = floor if reactance(floor) > 0 else first_crossing(reactance, floor, resonance * (1 - 1e-9))
+    lower = first_crossing(node, low * (1 + 1e-12), resonance * (1 - 1e-9), rising=False)
+    stop = first_crossing(reactance, resonance * (1 + 1e-9))
+    upper = first_crossing(node, stop * (1 + 1e-12), rising=False)
     return lower / (2 * math.pi), upper / (2 * math.pi)
 
 

@@ -570,7 +570,7 @@ def paper_quantities(elements, frequency):
         "gm1": e["gm1"], "gm2": e["gm2"], "gm3": e["gm3"], "Cgs1": e["c_gs1"], "Cex": 0.0,
         "Cgs3": e["c_gs3"], "Ls": e["l_s"], "Lg": e["l_g"], "LD": e["l_d"], "Rf": e["r_f"],
         "Cfb": e["c_fb"], "RD": e["r_d"], "RB": 1 / e["g_o"], "ro1": 1 / e["gds1"], "ro2": 1 / e["gds2"],
-        "Cx": e["c_x"], "Rs": e["z0"], "Gamma": GAMMA,
+        "Cx": e["c_x"], "C_a": e["c_a_ground"], "Rs": e["z0"], "Gamma": GAMMA,
     }
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from caudal_notch import half_circuit, model_bench
+from caudal_notch import half_circuit, model_bench, spiral
 from caudal_notch.half_circuit import ELEMENTS, ElementError
 from caudal_notch.measure import SPARAM_NAMES, MeasureError
 
@@ -12,6 +12,25 @@ def reduced_elements():
     # gm1 Ls / (Cgs1 + Cex) = 50 mS * 1 nH / 1 pF = 50 ohm, and Ls + Lg = 10 nH resonates
     # with 1 pF at 1e10 rad/s
     return {"gm1": 0.05, "c_gs1": 1e-12, "l_s": 1e-9, "l_g": 9e-9}
+
+
+def ideal_inductor_admittance(inductance, omega):
+    y = 1 / (1j * np.asarray(omega) * inductance)
+    return np.stack([np.stack([y, -y], axis=-1), np.stack([-y, y], axis=-1)], axis=-2)
+
+
+def lumped_q8_admittance(inductance, omega):
+    # the lumped inductor that CHOSEN_CORE_S was computed with: Q of 8 at 0.9 and 2 GHz from a series
+    # and a shunt loss, and no capacitance
+    w1, w2 = 2 * math.pi * 0.9e9, 2 * math.pi * 2.0e9
+    y = (1 / (1j * np.asarray(omega) * inductance + inductance * w1 * w2 / (8 * (w1 + w2)))
+         + 1 / (8 * inductance * (w1 + w2)))
+    return np.stack([np.stack([y, -y], axis=-1), np.stack([-y, y], axis=-1)], axis=-2)
+
+
+@pytest.fixture
+def ideal_inductors(monkeypatch):
+    monkeypatch.setattr(half_circuit, "inductor_admittance", ideal_inductor_admittance)
 
 
 def divider_elements():
@@ -51,7 +70,7 @@ def test_reduced_input_impedance_real_part_follows_gm1():
     assert impedance[0] == pytest.approx(100.0 + 150.0j, rel=1e-9)
 
 
-def test_divider_through_the_whole_solve():
+def test_divider_through_the_whole_solve(ideal_inductors):
     # 100 ohm between two 50 ohm ports: S21 = 100 / (100 + 100) = 0.5 and
     # S11 = (150 - 50) / (150 + 50) = 0.5
     s = half_circuit.s_parameters(divider_elements(), [1e9, 2e9]).s
@@ -62,14 +81,14 @@ def test_divider_through_the_whole_solve():
         assert point[1, 1] == pytest.approx(0.5, abs=1e-5)
 
 
-def test_divider_follows_the_port_impedance():
+def test_divider_follows_the_port_impedance(ideal_inductors):
     # 100 ohm between two 25 ohm ports: S21 = 50 / (50 + 100) = 1/3
     elements = dict(divider_elements(), z0=25.0)
     s = half_circuit.s_parameters(elements, 1e9).s
     assert s[0, 1, 0] == pytest.approx(1 / 3, abs=1e-5)
 
 
-def test_injection_through_the_divider():
+def test_injection_through_the_divider(ideal_inductors):
     # 1 A into rfin out of rfout: by symmetry v(rfin) = -v(rfout) = v, and 1 = v/50 + 2v/100,
     # so v = 25 V; into rfin from ground it sees 50 ohm || (100 + 50 ohm) = 37.5 ohm
     voltages = half_circuit.injection(divider_elements(), 1e9, into="rfin", out_of="rfout")
@@ -80,7 +99,8 @@ def test_injection_through_the_divider():
     assert voltages["rfout"][0] == pytest.approx(12.5, abs=1e-3)
 
 
-# s11, s12, s21 and s22 of chosen_core() from the nodal solve's array form, before it became a network
+# s11, s12, s21 and s22 of chosen_core() from the nodal solve's array form, before it became a network,
+# with the lumped Q-8 inductors of that time
 CHOSEN_CORE_S = {
     0.9e9: (0.1584917748 - 0.1622693957j, 0.03334200296 + 0.002305527447j,
             -4.512804083 + 1.31154625j, -0.3123117935 - 0.3835863857j),
@@ -91,7 +111,8 @@ CHOSEN_CORE_S = {
 }
 
 
-def test_network_matches_the_array_form():
+def test_network_matches_the_array_form(monkeypatch):
+    monkeypatch.setattr(half_circuit, "inductor_admittance", lumped_q8_admittance)
     frequency = list(CHOSEN_CORE_S)
     network = half_circuit.s_parameters(chosen_core(), frequency)
     assert network.nports == 2
@@ -103,15 +124,14 @@ def test_network_matches_the_array_form():
         assert point.ravel() == pytest.approx(np.array(expected), rel=1e-9)
 
 
-def test_inductor_has_q_of_8_at_both_band_centres():
-    # to first order in 1 / Q^2 the series and shunt losses give Q = 8 (w1 + w2) w / (w1 w2 + w^2),
-    # which is 8 at w1 and at w2 (w in units of 2 pi GHz, w1 = 0.9, w2 = 2)
-    for frequency in (0.9e9, 2.0e9):
-        impedance = 1 / half_circuit.inductor_admittance(5e-9, 2 * math.pi * frequency)
-        assert impedance.imag / impedance.real == pytest.approx(8.0, rel=0.01)
-    impedance = 1 / half_circuit.inductor_admittance(5e-9, 2 * math.pi * 0.45e9)
-    # at 0.45 GHz: 8 * 2.9 * 0.45 / (1.8 + 0.2025) = 5.21
-    assert impedance.imag / impedance.real == pytest.approx(5.21, rel=0.01)
+def test_spiral_stamp_is_the_twin_admittance():
+    # a lone spiral between two nodes leaves exactly the twin's matrix, with the shunts to ground
+    omega = 2 * math.pi * np.array([0.9e9, 2.0e9])
+    network = half_circuit.Network(("a", "b"), omega)
+    network.inductor("a", "b", 5e-9)
+    expected = spiral.admittance(spiral.elements(5e-9), omega)
+    assert network.matrix == pytest.approx(expected, rel=1e-12)
+    assert abs(network.matrix[0, 0, 0] + network.matrix[0, 0, 1]) > 0
 
 
 def test_missing_element_raises():

@@ -77,6 +77,21 @@ def test_built_stop_with_dc_block():
     assert model.tank_impedance_built(omega, 2e-9, 1e-9, 4e-12, 8e-12, Ron=3.0) == pytest.approx(1.5, abs=1e-6)
 
 
+def test_built_stop_with_capacitance_at_a():
+    # with C_b a short, the zero of w L2 + X1 / (1 - w C_a X1), X1 = w L1 / (1 - w^2 L1 C1), is at
+    # w^2 = (L1 + L2) / (L1 L2 (C1 + C_a)); 2 nH, 1 nH, 4 pF and 1 pF give w^2 = 3e20
+    expected = math.sqrt(3e20) / (2 * math.pi)
+    assert expected == pytest.approx(2.7566445e9, rel=1e-7)
+    assert model.f_stop_built(2e-9, 1e-9, 4e-12, C_b=1.0, C_a=1e-12) == pytest.approx(expected, rel=1e-9)
+    assert model.f_stop_built(2e-9, 1e-9, 4e-12, C_b=1.0) == pytest.approx(
+        math.sqrt(3e-9 / (2e-18 * 4e-12)) / (2 * math.pi), rel=1e-9)
+
+    # the same zero in the impedance as drawn, with the node capacitance left out
+    omega = two_pi(expected)
+    impedance = model.tank_impedance_built(omega, 2e-9, 1e-9, 4e-12, 1.0, Ron=0.0, C_a=1e-12)
+    assert abs(impedance) < 1e-6
+
+
 def test_tank_values_must_be_given_once():
     with pytest.raises(ModelError):
         model.f_stop(L=1e-9, C=1e-12, L1=1e-9, L2=1e-9, C1=1e-12)
