@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import shlex
@@ -14,7 +15,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from caudal_notch import measure, runs
+from caudal_notch import measure, model_bench, runs, spiral, spiral_fit
 from caudal_notch.measure import HIGH_BAND, LOW_BAND, NOTCH_FREQUENCY, MeasureError
 from caudal_notch.runs import PORT_NAMES, REFERENCE_OHMS, RunError
 
@@ -40,6 +41,7 @@ PORTS = {
     "iref": ("input", "100 µA reference current into the IP"),
     "vdd": ("supply", "1.08 to 1.32 V"),
     "vss": ("ground", "ground and substrate"),
+    "cs": ("ground", "sources of the input pair, to be bonded to board ground on a pad of its own"),
 }
 
 # what the model bench prints, in the order of the model table
@@ -432,6 +434,8 @@ def description_fields(run, root):
         ["reference current into iref", "", "100", "", "µA"],
         ["RF source and load, differential", "", "100", "", "ohm"],
         ["en low / high", "0", "", "vdd", "V"],
+        ["ground bond of cs, inductance", "2.55", "3", "3.45", "nH"],
+        ["ground bond of cs, resistance", "", "0.15", "", "ohm"],
     ])
     corner_table = table(["Corner", "MOS", "vdd", "Temperature", "Resistors, capacitors, HBT"], [
         [corner.name, corner.process, f"{number(corner.vdd)} V", f"{number(corner.temp)} °C",
@@ -577,6 +581,32 @@ def model_fields(run, out):
     return {"model_table": block(table(["Figure", *corners], lines)), "model_plots": block(plots).rstrip("\n")}
 
 
+SPIRAL_NAMES = {"l_g": "Lg", "l_s": "Ls", "l_d": "L_D", "l_1": "L1", "l_2": "L2", "l_3": "L3"}
+
+
+def spiral_fields(root):
+    path = root / "cells/spiral_fit.spice"
+    try:
+        laws = spiral.read_table(path)
+        ends = spiral.sheet_resistance_ends(path)
+    except spiral.SpiralTableError as error:
+        raise DatasheetError(str(error)) from None
+    values = model_bench.lumped_inductors(root / "cells/caudal_notch.spice")
+    lines = []
+    lowest_q = math.inf
+    for name, label in SPIRAL_NAMES.items():
+        inductance = values[name]
+        figures = spiral_fit.model_figures(spiral.elements(inductance, laws))
+        resistance = [spiral.elements(inductance, laws, rsheet_scale=scale)["rdc"] for scale in (ends[0], 1.0, ends[1])]
+        lowest_q = min(lowest_q, figures["q_0.9"])
+        lines.append([label, number(inductance * 1e9), number(figures["l_0.9"] * 1e9), number(figures["q_0.9"]),
+                      number(figures["q_2"]), number(figures["srf"] / 1e9) if figures["srf"] else "above 100",
+                      " / ".join(number(value) for value in resistance)])
+    header = ["Spiral", "L, nH", "L at 0.9 GHz, nH", "Q at 0.9 GHz", "Q at 2 GHz", "SRF, GHz",
+              "DC resistance at 7.5 / 11 / 14.5 mohm per square, ohm"]
+    return {"spiral_table": block(table(header, lines)), "spiral_lowest_q": number(lowest_q)}
+
+
 def layout_fields(run, core_folder, layout_log, picture, out):
     cell = runs.drawn_cell(run.configuration)
     layout_key = cell["layout"].format(cell=cell["name"])
@@ -645,6 +675,7 @@ def build(run, out, command, root=".", core_folder=None, layout_log=None, templa
         **mismatch_fields(run),
         **model_fields(run, out),
         **layout_fields(run, core_folder, layout_log, picture, out),
+        **spiral_fields(root),
     }
     document = out / "datasheet.md"
     document.write_text(fill(template.read_text(), fields, template))

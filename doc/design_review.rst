@@ -186,7 +186,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 Buildable spirals and the notch-off bands
 -----------------------------------------
 
-A fifth review read the signed-off netlists, layout and results against open data on SG13G2 spirals (E1 to E5). The plan that answers it, for a pi inductor model, a bias returned to cs, a second tank switch for the notch-off state and RF tracks on the top metals, was then reviewed by reading alone, by a reviewer who had only the specification and the plan, with hand calculation (F1 to F10). None of these fixes is built yet, but for one trial of the bias recorded in ``doc/failures.rst``, so the covering rows and runs below are the ones that are to show each fix. ``signoff/pending`` lists the open parts.
+A fifth review read the signed-off netlists, layout and results against open data on SG13G2 spirals (E1 to E5). The plan that answers it, for a pi inductor model, a bias returned to cs, a second tank switch for the notch-off state and RF tracks on the top metals, was then reviewed by reading alone, by a reviewer who had only the specification and the plan, with hand calculation (F1 to F10). The spiral model, S2 and the drain load are built (next section). The bias was not returned to cs, after one trial recorded in ``doc/failures.rst``, and G3 below replaced that fix, so F4 and F6 no longer apply. E4, E5 and F9 are not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -200,18 +200,18 @@ A fifth review read the signed-off netlists, layout and results against open dat
    * - E1
      - L_D is 24.9 nH. By the model with 12 fF per nH at each terminal it resonates at 1.84 GHz with one end grounded, inside the upper band, and S21 over 1.57 to 2.5 GHz falls to 8.06 dB at typical, below the specification's 9 dB.
      - serious
-     - A pi inductor model with its own DC resistance and shunt capacitance, every inductor's SRF printed by the search, and a drain load that can be built.
-     - every locked row on the extracted core with the new model; ``make tune``.
+     - Every spiral is a pi model with its own DC resistance, bridging and shunt capacitance and losses, fitted to Palace runs of the kit's inductor2 (``make em``, ``make spiral-fit``). L_D is 17.5 nH, where its fitted self-resonance with one end grounded is 2.75 GHz, and the search weighs every spiral's self-resonance.
+     - every locked row on the extracted core with the fitted model; the EM runs and ``make tune`` in ``doc/runs.rst``.
    * - E2
      - M1's current follows the inductors' loss resistance through the replica's fixed 300 ohm: 7.18 mA and 27.0 mW at 0.3 times that resistance, 4.96 mA at twice it.
      - serious
-     - The copies of M1 in lna_bias return to cs.
-     - m1_current at every corner and power at typical, each at 0.5 and 0.9 ohm per nH.
+     - M1's sources return through Ls and a ground bond of their own (G3), below 1 ohm, and the replica's source resistor is recentred for it. The spirals' DC resistance is a bench parameter (rsheet_scale) that scales it by TopMetal2's 7.5 and 14.5 mohm per square over the EM stack-up's 11 mohm per square.
+     - m1_current_sheet_ends and headroom_sheet_ends at every corner, power_sheet_ends at typical.
    * - E3
      - With en low, S21 over 1.57 to 2.5 GHz is 7.66 dB at typical and 5.45 dB at slow_hot. With S open the tank still resonates through S's off capacitance near 2.85 GHz (datasheet, Figure 1).
      - serious
-     - A second switch joins a_p and a_n while en is low, and the bands hold 9 dB in both notch states.
-     - own rows s21_low_notch_off and s21_high_notch_off at every corner.
+     - A second switch S2 (750 µm) joins a_p and a_n while en is low, with no DC blocks, and the bands hold 9 dB in both notch states.
+     - own rows s21_low_notch_off and s21_high_notch_off at every corner on the extracted core.
    * - E4
      - The extraction is capacitance only, so the M1 gate track (Metal4, 2.5 by 161 um, about 2.6 ohm) is in no simulation, against an NF margin of 0.14 dB at slow_hot.
      - serious
@@ -272,3 +272,60 @@ A fifth review read the signed-off netlists, layout and results against open dat
      - minor
      - The enable transients are timed on the new netlist before it lands.
      - the CI log.
+
+The fitted spirals, the doubled input pair and the ground bond
+---------------------------------------------------------------
+
+A sixth review worked the plan above through by hand and then checked its two main claims on the extracted core (G1 to G3). It found that a retuned R_D ∥ L_D load alone cannot close slow_hot, so the input pair was given more transconductance at the same current. The plan for the spirals, the input pair, the drain load, S2 and the ground bond was then reviewed once more by a reviewer who had only the specification and that plan, by hand calculation and small decks of kit devices (H1 to H5). The fixes below are built, and their rows ran in the sign-off run that the README names.
+
+The drain load was budgeted before the search, with L_D's own capacitance from the fitted spiral model counted in the drain node. The model bench measured 0.49 pF from d to ground in the core at typical. The fitted coil adds about 0.21 pF of its own near 17 nH (its bridging capacitance and the shunt branch at 1.5 GHz), growing with its inductance, so an even split of the load between 824 MHz and 2.5 GHz needs L_D near 17.6 nH, where the lossless node reaches about 136 ohm at both edges. The search set 17.5 nH, where the coil's self-resonance with one end grounded is 2.75 GHz, 10 % above the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A parallel R_D ∥ L_D load gives at most 1/(C_d (w2 - w1)) at both band edges, 151 to 164 ohm lossless and about 104 and 132 ohm with a Q of 8. On the extracted core at slow_hot with L_D at 15 nH and nothing else changed, S21 was 9.78 and 9.23 dB, S11 over 824 to 960 MHz -6.76 dB, notch depth 7.38 dB and S21 over 1.57 to 2.5 GHz with the notch off 2.04 dB.
+     - serious
+     - M1 is 1200 µm a side at the same 6 mA, Cex is gone and its place taken by M1's own gate capacitance, Ls and the tank are retuned, and C_x's MIM is 0.25 pF smaller. The replica and its copies in lna_bias are widened with it.
+     - s21_low, s21_high, s11_low, s11_high and notch at every corner on the extracted core; ``make tune`` in ``doc/runs.rst``.
+   * - G2
+     - With real spirals NF over 1.57 to 2.5 GHz reached 4.98 dB at slow_hot, and 5.54 dB at 0.9 ohm per nH.
+     - serious
+     - G1's transconductance, with no cut of Rf.
+     - nf_low and nf_high at every corner, and nf_low_sheet_high and nf_high_sheet_high at 14.5 mohm per square at slow_hot and fast_cold.
+   * - G3
+     - With the bias copies at cs a positive loop around the gate feed stretched power-up to 520 ns at slow_cold, and the source track and wiring that the copies do not see still moved M1 by about 0.45 mA per ohm.
+     - serious
+     - L_cm and the 1 nH package ground are replaced by a ground bond of the input pair's own (3 nH, 0.15 ohm) to a port cs, so the shared source resistance is small and fixed. The copies stay on rppd to vss, recentred for the new source resistance, and the start-up is unchanged. A 30 ohm rsil from cs to the IP's vss damps the common mode that the low-loss bond leaves (``doc/failures.rst``).
+     - m1_current, headroom and bias_startup at every corner, m1_current_sheet_ends and headroom_sheet_ends at both ends of TopMetal2's sheet resistance; stability_cm_package_ground and stability_cm_bond_spread with the bond as a wire and as the specification's lumped package ground, 15 % either side of 3 nH.
+   * - H1
+     - The plan held NF to 5 dB only at the nominal sheet resistance. From the plan's own figures the high band's NF at slow_hot with the spirals at 0.9 ohm per nH would be about 5.46 dB.
+     - serious
+     - Noise, S21 and notch depth are rows at 14.5 mohm per square at slow_hot and fast_cold, the corners of least and most gain, and the search weighs slow_hot at both ends of the sheet resistance.
+     - nf_low_sheet_high, nf_high_sheet_high, s21_low_sheet_high, s21_high_sheet_high and notch_sheet_high; ``make tune``.
+   * - H2
+     - The drain-load budget of the plan took 0.2 pF for L_D's own capacitance, the low end of the open data, and its impedances did not add up: with 0.63 pF and 17.5 nH the node is 129 ohm at 824 MHz and 160 ohm at 2.5 GHz, not about 151 ohm at both.
+     - moderate
+     - The budget above takes the coil's capacitance from the EM-fitted law, which grows with L_D, and L_D is set by the search.
+     - s21_low and s21_high at every corner.
+   * - H3
+     - A Q-8 model of the ground bond with series resistance adds about 2.9 ohm a side and would pull M1 15 to 20 % below its current in the stability runs.
+     - moderate
+     - The bond's lumped Q-8 form is a resistor across the inductance, so it carries no DC. M1's current rows run with the bond as a wire.
+     - stability_cm_package_ground; m1_current.
+   * - H4
+     - M1's drain capacitance grows by 0.37 pF with its width, against the 0.25 pF taken off the C_x MIM.
+     - minor
+     - None. The 0.12 pF left at x moves the L2 and C_x resonance of the notch-off state by about 2 %, and the notch-off rows are met.
+     - s21_low_notch_off and s21_high_notch_off at every corner.
+   * - H5
+     - L_D's DC resistance drops up to about 0.1 V at 6 mA and lowers the follower's output, which is M4's headroom.
+     - minor
+     - The headroom row runs at both ends of the sheet resistance.
+     - headroom_sheet_ends at every corner.

@@ -163,6 +163,14 @@ A first trial of the bias that ignores the inductors' DC resistance returned the
 :Revision: 8af6225 with the trial's changes to ``cells/lna_bias.spice``, ``cells/caudal_notch.spice``, ``cells/inductor.spice``, ``benches/board.spice`` and ``benches/op.sp``, never committed.
 :Run: ``signoff sim signoff/caudal_notch.toml op`` at the four corners, extracted core, with rdc at 0.5 and 0.9 ohm per nH.
 
+Layout traps met while redrawing the core for the doubled input pair
+--------------------------------------------------------------------
+
+Two failures cost a DRC and LVS run when M1 went to 1200 µm a side and S2 was added. The kit's KLayout deck asks 0.6 µm (M3.f) beside a Metal3 line wider than 5 µm with a parallel run of more than 10 µm, not the usual 0.21 µm. An M1 source drop that had been drawn on the wrong side of its column came 0.4 µm from the r_g feed and failed it. The drop now keeps its 0.7 µm from the gate riser and 2.8 µm on its inner side, as before. The wider input block also ended the vss bar 48 µm short of the damping resistor's Metal4 return, which until then had met the bar only at its edge. LVS then reported the rsil as reaching vss only through its own substrate tap. The return now runs up to the input's vss strap.
+
+:Revision: b300d96, which holds both fixes. The failing drafts were never committed.
+:Run: ``signoff run signoff/lna_core.toml --only drc,lvs`` on the drawn core.
+
 Spiral shunt branch that missed the EM data
 -------------------------------------------
 
@@ -171,10 +179,26 @@ The first fit of the spiral pi model put a capacitance in series with a resistan
 :Revision: the commit that adds ``caudal_notch/spiral_fit.py``, which already holds the fix. The first branch was never committed.
 :Run: ``python3 -m caudal_notch.spiral_fit`` on the Palace run of ``w16_s2.1_d200_n1``.
 
-Layout traps met while redrawing the core for the doubled input pair
---------------------------------------------------------------------
+Common mode unstable on a low-loss ground bond
+----------------------------------------------
 
-Two failures cost a DRC and LVS run when M1 went to 1200 µm a side and S2 was added. The kit's KLayout deck asks 0.6 µm (M3.f) beside a Metal3 line wider than 5 µm with a parallel run of more than 10 µm, not the usual 0.21 µm. An M1 source drop that had been drawn on the wrong side of its column came 0.4 µm from the r_g feed and failed it. The drop now keeps its 0.7 µm from the gate riser and 2.8 µm on its inner side, as before. The wider input block also ended the vss bar 48 µm short of the damping resistor's Metal4 return, which until then had met the bar only at its edge. LVS then reported the rsil as reaching vss only through its own substrate tap. The return now runs up to the input's vss strap.
+With M1 at 1200 µm and the input pair's sources taken off chip on a ground bond of their own (3 nH, 0.15 ohm), the common-mode Rollett K of the extracted core fell to 0.48 to 0.70 near 1.5 to 1.7 GHz at typical, slow_cold and fast_cold, with the notch on and off. The specification's lumped package ground with a Q of 8 (as a resistor across the bond, so that it carries no DC) gave 0.59 to 0.79. The spiral L_cm and the lumped package ground that it replaced had given the common mode about 1.5 ohm of series loss, and the doubled M1 has more common-mode gain. A resistor from cs to the IP's own vss, which reaches the board through its own bond, damps that mode and carries almost none of the 12 mA, because the ground bond is 0.15 ohm. With an ideal resistor the least common-mode K was 0.92 at 10 ohm and 1.19 to 1.20 at 20 and at 40 ohm, where it is set by the top of the sweep at 10 GHz. The core now holds a 30 ohm rsil (xrcm) from a new port cs to vss.
 
-:Revision: b300d96, which holds both fixes. The failing drafts were never committed.
-:Run: ``signoff run signoff/lna_core.toml --only drc,lvs`` on the drawn core.
+:Revision: the redrawn core with S2 and the doubled M1, before xrcm, with the EM-fitted spirals not yet in place (an interim pi model) and L1 3.9 nH, L2 3.1 nH.
+:Run: ``signoff sim`` of the sparams bench at typical, slow_cold, slow_hot and fast_cold on the extracted core, with and without an ideal resistor from cs to vss.
+
+M1 above its current with the doubled replica
+---------------------------------------------
+
+Doubling the replica and the copies of M1 in lna_bias along with M1 (two fingers of 5 µm each at 50 µA) ran M1 at 7.23 mA at typical with the replica's 300 ohm source resistor, and 6.93 mA with it cut to 180 ohm, the value that scales M1's new source resistance. The replica's source resistor moves M1 by only about 0.3 mA per 100 ohm, so it cannot bring M1 down to 6 mA alone. The replica, the level-shift copy and the mirror copy now have three fingers (15 µm, and 11.7 µm for the level-shift copy) with about 365 ohm each (rppd, 2 by 2.8 µm), which puts M1 at 6.0 to 6.3 mA at typical over the sheet resistance, and the sink mirror (xmp4) is 530 µm in place of 560 µm, which takes the follower from 3.77 to about 3.6 mA and keeps the supply power near 24 mW.
+
+:Revision: the redrawn core with the interim and then the EM-fitted pi model, before the replica was widened.
+:Run: ``signoff sim`` of the op bench at the four corners on the extracted core, with rsheet_scale at 0.682 and 1.318.
+
+Model's stop frequency above its row with S2 in the tank
+--------------------------------------------------------
+
+After S2 was added, the model's stop frequency of the tank as built came out at 1.381 GHz at typical, above the model_f_stop row's 1.375 GHz, while the transistors' S21 minimum lay near 1.27 GHz. The built tank of the model held L1, L2, C1, C_b and Ron but not the capacitance from a to ground, which the model bench measured at 1.05 pF a side with S2 drawn across the tank. The model's built tank now takes the measured capacitance from a to ground as well.
+
+:Revision: the redrawn core with the EM-fitted spirals, L1 3.9 nH and L2 3.1 nH.
+:Run: ``signoff sim`` of the model bench at typical on the extracted core.

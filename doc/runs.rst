@@ -6,11 +6,47 @@ These runs are longer or wider than the sign-off run. Each names its command and
 Inductor search
 ---------------
 
-``make tune`` runs ``caudal_notch/tune.py``. It varies L_g, L_s, L_D, L1, L2 and L3 by Nelder-Mead and, for each trial, runs sparams and noise at the four corners with the notch on. Its objective is the least margin, over the four corners, of S21 above 11 dB, notch depth above 8 dB, S11 below -9 dB and NF below 4.2 dB at typical and 4.8 dB elsewhere, taken as a soft minimum with a 0.2 dB width. L_D is bounded at 25 nH and the others at 0.3 to 8 nH.
+``make tune`` runs ``caudal_notch/tune.py``. It varies Lg, Ls, L_D, L1, L2 and L3 by Nelder-Mead and, for each trial, runs sparams with the notch on and off and noise with it on at the four corners, and sparams and noise at slow_hot with the spirals' DC resistance at both ends of TopMetal2's sheet resistance (rsheet_scale 0.682 and 1.318). Its objective is the least margin of S21 above 10.5 dB with the notch on and 9 dB with it off, notch depth above 8 dB, S11 below -9 dB and NF below 4.6 dB, the same aims less 0.3 dB at the two ends of the sheet resistance, and each varied spiral's self-resonance with one end grounded at least 10 % above 2.5 GHz, from the fitted model. The margins are taken as a soft minimum with a 0.2 dB width. ``--schematic`` runs the core's schematic, ``--without-noise`` and ``--without-ends`` leave those runs out.
 
-Two runs set the present values. The first ran on the schematics, with wire loads, after C_b, C_fb and the decoupling were cut. It started from the first cut's inductors and made 120 trials. The best trial set L_g 4.74 nH, L_s 0.573 nH, L_D 24.9 nH, L1 3.77 nH, L2 4.3 nH and L3 1.37 nH. Its least margin was -0.07 dB, on S21 over 1.57 to 2.5 GHz at fast_cold (10.93 dB). The next were S11 over 824 to 960 MHz at slow_hot (0.00 dB), NF over 1.57 to 2.5 GHz at slow_hot (0.06 dB) and notch depth at slow_cold (0.18 dB). The search trades notch depth at the slow corners against S21 at the top of the high band at fast_cold, so the S21 minimum between 1.0 and 1.5 GHz sat at 1.30 GHz at typical: the slow corners move it down further than fast_cold moves it up.
+The values in ``cells/caudal_notch.spice`` come from the redrawn core (M1 at 1200 µm, S2, the damping resistor from cs) and the EM-fitted spirals. A first search on the schematic was dropped after one trial, because without the drawn core's capacitance the tank sat well above its extracted frequency and the notch depth at fast_cold was 0.2 dB. ``python3 -m caudal_notch.tune --without-noise --without-ends --evaluations 30`` then ran on the extracted core with sparams alone, from Lg 4.85 nH, Ls 0.55 nH, L_D 17 nH, L1 3.9 nH, L2 3.1 nH and L3 1.45 nH. Each trial took about 3 minutes on 8 cores. It was stopped after 9 trials. The start was the best of them but one: its least margin was -0.67 dB, on S11 over 824 to 960 MHz at slow_hot (-8.33 dB). Raising L_D to 18.26 nH brought S11 within the aim and left L_D's self-resonance 0.31 dB short of its aim (2.60 against 2.75 GHz), and a longer L2 or L3 took notch depth at slow_cold to 6.2 and 6.3 dB. L_D was set to 17.5 nH, where its fitted self-resonance is 2.75 GHz, and that point was run once with every part of the objective (sparams, noise and both ends of the sheet resistance) on the extracted core:
 
-On the extracted core with those values the least margin fell to -1.42 dB, on notch depth at slow_hot (6.58 dB), because the drawn tank and cascode nodes carry more capacitance than the estimated wire loads and the minimum moved to 1.17 GHz at both slow corners. The second run, ``python3 -m caudal_notch.tune --vary l_1 l_2 l_3 --without-noise --evaluations 30``, varied only the tank and trap inductors on the extracted core, with sparams alone, since the noise figures barely depend on them. Its best trial set L1 4.03 nH, L2 3.98 nH and L3 1.38 nH, which are now in ``cells/caudal_notch.spice`` with L_g, L_s and L_D from the first run. Its least margins were S21 over 1.57 to 2.5 GHz at slow_hot (-0.53 dB, 10.47 dB) and at fast_cold (-0.35 dB), then notch depth at slow_hot (0.07 dB) and slow_cold (0.25 dB). Each trial took about two minutes on 8 cores.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Where
+     - Aim
+   * - S21, notch on
+     - 10.15 dB
+     - 1.57 to 2.5 GHz, fast_cold
+     - 10.5 dB
+   * - S21, notch off
+     - 9.48 dB
+     - 824 to 960 MHz, slow_hot
+     - 9 dB
+   * - notch depth
+     - 8.09 dB
+     - fast_cold
+     - 8 dB
+   * - S11, greatest
+     - -8.39 dB
+     - 824 to 960 MHz, slow_hot
+     - -9 dB
+   * - NF, greatest
+     - 3.96 dB
+     - 1.57 to 2.5 GHz, slow_hot
+     - 4.6 dB
+   * - S21 at 14.5 mohm per square
+     - 9.19 dB
+     - 824 to 960 MHz, slow_hot
+     - 10.2 dB
+   * - notch depth at 14.5 mohm per square
+     - 7.20 dB
+     - slow_hot
+     - 7.7 dB
+
+The notch minimum lies between about 1.22 GHz at the slow corners and 1.30 GHz at fast_cold. The aims on S21 with the notch on, S11 and the slow_hot figures at the high sheet resistance are missed, by 0.35, 0.61 and up to 1 dB. Every row of the specification holds at that point with at least 0.19 dB to spare (S21 over 824 to 960 MHz at slow_hot and 14.5 mohm per square). NF at slow_hot with 14.5 mohm per square was not finished in that run, because each noise run at slow_hot took 8 to 10 minutes; the sign-off run below has it.
 
 Crossings
 ---------
@@ -512,4 +548,4 @@ The 3-turn and 8-turn coils repeat the two earlier runs on this kit, which were 
 
 The table ``cells/spiral_fit.spice`` states the stack-up's sheet resistance, 11.0 mohm/sq for TopMetal2 (30.3 MS/m, 3 um) and 18.0 mohm/sq for TopMetal1 (27.8 MS/m, 2 um). The design's DC resistance rows take TopMetal2 at 7.5 and 14.5 mohm/sq, which is rsheet_scale of 0.682 and 1.318. The laws then give 0.36 and 0.70 ohm for the one-turn coil and 6.3 and 12.2 ohm for the 8-turn coil.
 
-A fifth coil near 4.6 nH (w 8 um, d 140 um, 4 turns) was planned for L1, L2 and Lg and was not run, because each run took two to three times longer than planned. The laws between 2.7 and 15.6 nH rest on the two coils at the ends of that range. The kit's inductor2 ignores a d below a minimum that depends on w and the turns (the 2-turn coil at w 12 um drew the same 160.5 um outline for d from 50 to 100 um), and it puts a one-turn coil's pins on TopMetal2. Neither the spiral model nor these runs are used by the sign-off run yet, because the top and the board still use the lumped ``inductor``.
+A fifth coil near 4.6 nH (w 8 um, d 140 um, 4 turns) was planned for L1, L2 and Lg and was not run, because each run took two to three times longer than planned. The laws between 2.7 and 15.6 nH rest on the two coils at the ends of that range. The kit's inductor2 ignores a d below a minimum that depends on w and the turns (the 2-turn coil at w 12 um drew the same 160.5 um outline for d from 50 to 100 um), and it puts a one-turn coil's pins on TopMetal2. Every spiral of ``cells/caudal_notch.spice`` takes this model in the sign-off run. The supply bond wires of ``benches/board.spice`` keep the lumped ``inductor`` with its Q of 8.

@@ -2,7 +2,7 @@
 
 caudal-notch is a differential selective-feedback low-noise amplifier on IHP SG13G2 at 1.2 V. One front end covers 824 to 960 MHz and 1.57 to 2.5 GHz, and a switchable notch at 1.25 GHz rejects blockers between the bands. The technique is that of "A Selective Feedback LNA Using Notch Filter in 0.18 µm CMOS" (Seo et al., Journal of the Institute of Electronics Engineers of Korea, 2009, Section II), carried to sg13_lv devices at 1.2 V and a differential signal path.
 
-Each side is a cascoded, inductively degenerated common-source stage (M1, M2) with an R_D ∥ L_D load and a source follower (M3, sink M4). The feedback resistor Rf returns from the follower to the gate of M1 and sets the 50 ohm match together with Lg and Ls. A double-peak, single-notch tank joins the two cascode nodes, with its enable switch S at the differential virtual ground. While the notch is off, a second switch S2 joins a_p and a_n, so each cascode node sees only L2. A second trap L3 ∥ C3 in series with each output deepens the notch outside the loop, and S3 shorts it when the notch is off. Inductors are lumped models with Q = 8, outside the core.
+Each side is a cascoded, inductively degenerated common-source stage (M1, M2) with an R_D ∥ L_D load and a source follower (M3, sink M4). The feedback resistor Rf returns from the follower to the gate of M1 and sets the 50 ohm match together with Lg and Ls. A double-peak, single-notch tank joins the two cascode nodes, with its enable switch S at the differential virtual ground. While the notch is off, a second switch S2 joins a_p and a_n, so each cascode node sees only L2. A second trap L3 ∥ C3 in series with each output deepens the notch outside the loop, and S3 shorts it when the notch is off. The spirals are outside the core, each a pi model fitted to EM runs of the kit's own inductor2 coils. The sources of the input pair leave the chip on a ground bond of their own (cs), and an rsil of 30 ohm from cs to the IP's vss damps the common mode.
 
 ```
    vdd ─────────────────┬──────────────────┐
@@ -13,7 +13,8 @@ Each side is a cascoded, inductively degenerated common-source stage (M1, M2) wi
  rfin_p ─ C_in ─ Lg ─┬─ M1                 M4 ◄── vsink
                      │  │ s_p              │
                      │  Ls                vss
-                     │  │ cs ─ L_cm ─ L_pkg ─ vss
+                     │  │ cs ─┬─ ground bond, 3 nH ─ board ground
+                     │        └─ R_cm, 30 ohm ─ vss
                      ├── R_G ◄── vg1
                      └── C_fb ─── Rf ─── o_p
 
@@ -23,7 +24,7 @@ Each side is a cascoded, inductively degenerated common-source stage (M1, M2) wi
                                         │ enb
 ```
 
-The n side mirrors the p side. lna_bias feeds the 100 µA reference current straight into a replica of M1 under an M2 replica and a diode-connected copy of M1, which sinks the current of a level shift to vg1, so M1 runs at 120 times the replica's 50 µA with no current mirror in between. A cascoded copy of the replica stack feeds a PMOS mirror that sets vcas through an M2-type diode and vsink through a diode of the M4 type. A start-up comparator senses the mirror's current and, until it passes about half of its final value, pulls vcas and vg1 up.
+The n side mirrors the p side. lna_bias feeds the 100 µA reference current straight into a replica of M1 under an M2 replica and a diode-connected copy of M1, which sinks the current of a level shift to vg1, so M1 runs at about 120 times the replica's 50 µA with no current mirror in between. The replica's source resistor matches the small source resistance that M1 sees through Ls and the ground bond, so M1 barely follows the spirals' DC resistance. A cascoded copy of the replica stack feeds a PMOS mirror that sets vcas through an M2-type diode and vsink through a diode of the M4 type. A start-up comparator senses the mirror's current and, until it passes about half of its final value, pulls vcas and vg1 up.
 
 ## Results
 
@@ -71,7 +72,7 @@ These results rest on the lumped inductor model with Q = 8 and no shunt capacita
 
 ## Model
 
-`caudal_notch/model.py` implements the equations of "A Selective Feedback LNA Using Notch Filter in 0.18 µm CMOS" (Section II): the tank impedance with its stop and pass frequencies (equations 1 to 3), the input impedance (equation 4), the voltage gain (equation 5) and the noise figure (equation 10, and equation 11 with the factor Rf that its M1 term lacks as printed restored). Equations 1 to 3 map onto the tank as built with L = L1 + L2 and k = L2/(L1 + L2), and a second form adds C_b and the switch. It also gives IIP3 from M1's transconductance nonlinearity inside the input network, and the 3 sigma gain and phase imbalance from the kit's mismatch coefficients (read from the kit's own files) and the drawn device sizes. `caudal_notch/half_circuit.py` solves the differential half circuit by nodal analysis from small-signal elements: M1 to M3, the tank with S closed, the lumped inductors with their Q model, R_D, Rf with C_fb, the DC blocks, the trap and the 50 ohm ports.
+`caudal_notch/model.py` implements the equations of "A Selective Feedback LNA Using Notch Filter in 0.18 µm CMOS" (Section II): the tank impedance with its stop and pass frequencies (equations 1 to 3), the input impedance (equation 4), the voltage gain (equation 5) and the noise figure (equation 10, and equation 11 with the factor Rf that its M1 term lacks as printed restored). Equations 1 to 3 map onto the tank as built with L = L1 + L2 and k = L2/(L1 + L2), and a second form adds C_b and the switch. It also gives IIP3 from M1's transconductance nonlinearity inside the input network, and the 3 sigma gain and phase imbalance from the kit's mismatch coefficients (read from the kit's own files) and the drawn device sizes. `caudal_notch/half_circuit.py` solves the differential half circuit by nodal analysis from small-signal elements: M1 to M3, the tank with S closed, the spirals with the pi model and fitted laws of `cells/spiral_fit.spice`, R_D, Rf with C_fb, the DC blocks, the trap and the 50 ohm ports.
 
 The model bench (`caudal_notch/model_bench.py`) measures those elements on the extracted core at each corner, from the admittances between the core's own nets at the operating point, and compares the half circuit's S21 with an S-parameter run of the whole circuit. In the run above the model is within 0.105 dB of the transistors over both bands at every corner (locked limit 1 dB). Its built tank stops at 1.192 to 1.317 GHz, against the transistors' S21 minimum of 1.178 to 1.301 GHz. Where the model and the transistors part is recorded in `doc/runs.rst`: the model's IIP3 of 6.5 dBm covers M1 alone, while a two-tone transient of the transistors at typical reads -7.9 dBm; its NF from equation 10 omits M2 and the RF model's gate and substrate noise; and its 3 sigma imbalance (0.23 dB, 1.0 degree at typical) is about twice that of the 50 mismatch samples.
 
@@ -125,9 +126,9 @@ CORNER=slow at -20 and 85 C and CORNER=fast at -20 C are the sign-off corners sl
 | model | a command: the operating point and S-parameters of the whole circuit, the core's admittances between its own nets, a DC sweep of M1's gate, then the model | s21_error_db, f_stop_built_ghz, f_stop_ghz, f_pass1_ghz, f_pass2_ghz, nf_low_db, nf_high_db, iip3_dbm, gain_imbalance_db, phase_imbalance_deg, and the closed forms beside the nodal solve |
 | two_tone | tones at 1.99 and 2.01 GHz from 0.8 µs at `pin_dbm` each (outside CI) | gain_db, im3_low_dbc, im3_high_dbc, iip3_dbm |
 
-The sparams deck has two parameters besides notch that only the stability and notch-off rows set. indq swaps the inductors' loss model: 0 is the design's model with Q = 8 at 0.9 and 2.0 GHz, 1 keeps Q at 8 or more from 2.5 to 10 GHz and 2 keeps Q at 7.2 or more from 0.1 to 0.9 GHz, because less loss damps less and K must hold with either. Their gain and notch figures are not those of the design (S21 over 824 to 960 MHz reads about 5 dB at slow_hot with indq=1). biased=1 holds both outputs at vdd/2 through the ports, as a mixer input would, for the row notch_off_biased. The bench targets run with indq=0 and biased=0.
+The sparams deck has two parameters besides notch that only the stability and notch-off rows set, and the board and the spirals have three more that rows set on any bench. indq scales the spirals' losses: 0 is the fitted model, 1 halves every loss of every spiral and 2 keeps three quarters of it, because less loss damps less and K must hold with either. The supply bond wires, lumped models with Q = 8 at 0.9 and 2.0 GHz, take their own low-loss forms with it (Q of 8 or more from 2.5 to 10 GHz with 1, 7.2 or more from 0.1 to 0.9 GHz with 2). Their gain and notch figures are not those of the design. biased=1 holds both outputs at vdd/2 through the ports, as a mixer input would, for the row notch_off_biased. rsheet_scale scales every spiral's DC resistance (and its rising metal loss by the square root) over the EM stack-up's TopMetal2 of 11 mohm per square, so 0.682 and 1.318 are the metal's 7.5 and 14.5 mohm per square. bond=1 turns the input pair's ground bond from a wire (3 nH, 0.15 ohm) into the specification's lumped package ground with Q = 8 at 1.34 GHz and no DC resistance, and bondl scales its inductance. The bench targets run with indq=0, biased=0, rsheet_scale=1, bond=0 and bondl=1.
 
-Every bench feeds vdd and vss through 1 nH bond wires, with its sources and loads on board ground, and takes the reference current from a board source that needs 0.9 V of supply (`benches/board.spice`). The measurement code is `caudal_notch/measure.py`.
+Every bench feeds vdd and vss through 1 nH bond wires and returns cs to board ground through its own 3 nH bond, with its sources and loads on board ground, and takes the reference current from a board source that needs 0.9 V of supply (`benches/board.spice`). The measurement code is `caudal_notch/measure.py`.
 
 ## Ports
 

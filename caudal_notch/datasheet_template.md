@@ -94,6 +94,12 @@ The model's IIP3 is that of M1's transconductance alone, inside the input networ
 
 $model_plots
 
+## Spirals
+
+The spirals sit outside the drawn core. Each is the pi model of cells/inductor.spice, whose elements are laws of the coil's inductance fitted to Palace EM runs of the kit's inductor2 coils (`make em`, `make spiral-fit`). The figures below are the model's, with one end grounded, at the inductances in cells/caudal_notch.spice. Their Q at 0.9 GHz is at least $spiral_lowest_q, below the Q of 8 that the specification states for its lumped inductors, and the results above are with these fitted losses. The DC resistance scales with TopMetal2's sheet resistance, whose ends of 7.5 and 14.5 mohm per square the rows marked "sheet" run at.
+
+$spiral_table
+
 ## Layout
 
 The drawn core, $cell, runs from the input DC blocks through the output buffers and holds the input stage, the tank capacitors and switch, the output buffers with the trap capacitors and switches, and the supply decoupling. It is drawn in Magic from the kit's device generators, with common-centroid input pairs. lna_bias is not drawn.
@@ -114,13 +120,16 @@ The published design is single-ended, in a 0.18 µm CMOS process at 1.8 V, and s
 - The signal path is differential, so device matching sets even-order rejection ahead of a subsampling mixer.
 - The `en` pin drives a MOS switch S across the tank at the differential virtual ground, in place of the external bias that selected the notch.
 - A trap L3 ∥ C3 with its switch S3 is placed in series with each output to deepen the notch, and the output is DC-blocked on both sides of it.
+- M1 is 1200 µm wide at 6 mA, so its own gate capacitance takes the place of the published design's extra gate-source capacitor and its transconductance pays for the spirals' losses.
+- A second switch S2 joins the two tank nodes a_p and a_n while the notch is off, so that the tank's open branch cannot resonate in the upper band.
+- The sources of the input pair leave on a ground bond of their own (cs), and a 30 ohm resistor from cs to vss damps the common mode.
 
 The published chip measured 13 dB and 11.5 dB of S21 in the two bands, S11 and S22 below -10 dB and 15 mW from 1.8 V, with a post-layout NF of 3.8 to 4.8 dB and 3.4 to 4.2 dB (Section II.3, Table 1).
 
 ## Not included
 
 - Pads and ESD protection are not part of the IP and are not simulated.
-- The inductors (Lg, Ls, the common-mode L_cm, L_D, L1, L2, L3) and the 1 nH package ground of the input pair are lumped models with a Q of 8 at 0.9 and 2.0 GHz, placed outside the drawn core. Magic extracts no inductance.
+- The spirals (Lg, Ls, L_D, L1, L2, L3) are models fitted to EM runs of coils of the kit's generator, not the drawn coils of a chip, and sit outside the drawn core. Magic extracts no inductance. The supply bond wires are lumped 1 nH models with a Q of 8, and the ground bond of cs is 3 nH with 0.15 ohm, also run as the specification's lumped package ground with a Q of 8 and at 15 % either side of its inductance.
 - lna_bias is simulated from its schematic with estimated wire loads.
 - Antenna and density rules are not run on the core.
 - Noise comes from ngspice `.noise`. Linearity (IIP3) is a row of the model only.
