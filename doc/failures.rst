@@ -202,3 +202,19 @@ After S2 was added, the model's stop frequency of the tank as built came out at 
 
 :Revision: the redrawn core with the EM-fitted spirals, L1 3.9 nH and L2 3.1 nH.
 :Run: ``signoff sim`` of the model bench at typical on the extracted core.
+
+Differential K below 1 with the spirals' losses halved
+------------------------------------------------------
+
+With every loss of the spirals at half its fitted value (bench parameter indq=1), the differential Rollett K of the redrawn core with the notch off was 0.907 at 0.50 GHz at fast_cold, 1.009 at typical and 1.030 at slow_cold, against 1.31 at fast_cold with the fitted losses and 1.148 with three quarters of them. With the notch on it stays at 1.29 or more. |S11| reaches -0.15 dB near the dip, so the input reflects almost fully and the spirals' own losses are the main damping there. The fitted losses come from EM runs whose Q agrees with the laws within 10 %, and TopMetal2's spread takes the DC resistance down to 0.68 of its fitted value, so halving every loss lies outside what the metal can give. The row stability_high_q keeps the halved losses and stands in ``signoff/pending``, and the damping of this mode is not yet designed.
+
+:Revision: the redrawn core with the EM-fitted spirals and the tuned values of ``cells/caudal_notch.spice``.
+:Run: ``signoff run signoff/caudal_notch.toml`` on that revision, sparams at indq=1.
+
+M2 replica near triode at fast and hot with the wide replica
+------------------------------------------------------------
+
+At the crossing ff, 1.32 V, 85 C with wcs passives, the M2 replica xm2r in lna_bias sat 11.5 mV above saturation, against the headroom row's 50 mV. The replica of M1 now runs at a third of its former current density (three fingers at 50 µA), so vg1 is lower, and the iref node, which the 2.4 kohm level-shift resistor xrls holds above vg1, came down with it, while xm2r's source follows vcas. With xrls at 3.2 kohm the margin was 49.2 mV, and at 3.7 kohm (w 1 µm, l 14 µm) it is 74.4 mV there and at least 73.6 mV at every crossing.
+
+:Revision: the redrawn core with the EM-fitted spirals and the widened replica.
+:Run: ``make crossings`` (op) on the extracted core, then ``signoff sim`` of op at the crossings with xrls at 3.2 and 3.7 kohm.
