@@ -48,6 +48,11 @@ The values in ``cells/caudal_notch.spice`` come from the redrawn core (M1 at 120
 
 The notch minimum lies between about 1.22 GHz at the slow corners and 1.30 GHz at fast_cold. The aims on S21 with the notch on, S11 and the slow_hot figures at the high sheet resistance are missed, by 0.35, 0.61 and up to 1 dB. Every row of the specification holds at that point with at least 0.19 dB to spare (S21 over 824 to 960 MHz at slow_hot and 14.5 mohm per square). NF at slow_hot with 14.5 mohm per square was not finished in that run, because each noise run at slow_hot took 8 to 10 minutes; the sign-off run below has it.
 
+Noise at 0.9 ohm per nH
+-----------------------
+
+``signoff sim signoff/caudal_notch.toml noise --corner slow_hot --at notch=1 --at rsheet_scale=1.55`` ran once on the extracted core of the redrawn design with the values of ``cells/caudal_notch.spice``. rsheet_scale of 1.55 gives L_D 0.9 ohm per nH of DC resistance (15.7 ohm at 17.5 nH), TopMetal2 at 17 mohm per square, beyond the metal's spread. NF over 824 to 960 MHz was 4.17 dB and over 1.57 to 2.5 GHz 4.30 dB, against 3.66 and 3.96 dB at the fitted resistance and 3.96 and 4.15 dB at 14.5 mohm per square in the sign-off run of the same values. The run took about 12 minutes on one core, most of it in the operating point's gmin stepping.
+
 Crossings
 ---------
 
