@@ -214,7 +214,7 @@ With every loss of the spirals at half its fitted value (bench parameter indq=1)
 M2 replica near triode at fast and hot with the wide replica
 ------------------------------------------------------------
 
-At the crossing ff, 1.32 V, 85 C with wcs passives, the M2 replica xm2r in lna_bias sat 11.5 mV above saturation, against the headroom row's 50 mV. The replica of M1 now runs at a third of its former current density (three fingers at 50 µA), so vg1 is lower, and the iref node, which the 2.4 kohm level-shift resistor xrls holds above vg1, came down with it, while xm2r's source follows vcas. With xrls at 3.2 kohm the margin was 49.2 mV, and at 3.7 kohm (w 1 µm, l 14 µm) it is 74.4 mV there and at least 73.6 mV at every crossing.
+At the crossing ff, 1.32 V, 85 C with wcs passives, the M2 replica xm2r in lna_bias sits 11.5 mV above saturation, against the headroom row's 50 mV. The replica of M1 now runs at a third of its former current density (three fingers at 50 µA), so vg1 is lower, and the iref node, which the 2.4 kohm level-shift resistor xrls holds above vg1, came down with it, while xm2r's source follows vcas. With xrls at 3.2 kohm the margin was 49.2 mV, and at 3.7 kohm 74.4 mV, with at least 73.6 mV at every crossing. With 3.7 kohm, though, the noise bench at slow_hot with the spirals at their fitted resistance ran past signoff's 30-minute limit for one run in two CI runs on clean clones (more than 20 and 30 minutes), where it had taken under 8 minutes with 2.4 kohm; the operating point there ends in dynamic gmin stepping. xrls is back at 2.4 kohm, and the crossing stands in ``signoff/pending``.
 
-:Revision: the redrawn core with the EM-fitted spirals and the widened replica.
-:Run: ``make crossings`` (op) on the extracted core, then ``signoff sim`` of op at the crossings with xrls at 3.2 and 3.7 kohm.
+:Revision: 1a05b01 and 0b8c209 hold xrls at 3.7 kohm; the revision after them returns it to 2.4 kohm.
+:Run: ``make crossings`` (op) on the extracted core and ``signoff sim`` of op at the crossings with xrls at 3.2 and 3.7 kohm; ``.ci/run`` on clean clones of 1a05b01 (stopped after 20 minutes) and 0b8c209 (the noise run at slow_hot timed out).

@@ -51,12 +51,12 @@ The notch minimum lies between about 1.22 GHz at the slow corners and 1.30 GHz a
 Noise at 0.9 ohm per nH
 -----------------------
 
-``signoff sim signoff/caudal_notch.toml noise --corner slow_hot --at notch=1 --at rsheet_scale=1.55`` ran once on the extracted core of the redrawn design with the values of ``cells/caudal_notch.spice``. rsheet_scale of 1.55 gives L_D 0.9 ohm per nH of DC resistance (15.7 ohm at 17.5 nH), TopMetal2 at 17 mohm per square, beyond the metal's spread. NF over 824 to 960 MHz was 4.17 dB and over 1.57 to 2.5 GHz 4.30 dB, against 3.66 and 3.96 dB at the fitted resistance and 3.96 and 4.15 dB at 14.5 mohm per square in the sign-off run of the same values. The run took about 12 minutes on one core, most of it in the operating point's gmin stepping.
+``signoff sim signoff/caudal_notch.toml noise --corner slow_hot --at notch=1 --at rsheet_scale=1.55`` ran once on the extracted core of the redrawn design with the values of ``cells/caudal_notch.spice`` and the level-shift resistor xrls at 3.7 kohm, a trial value since returned to 2.4 kohm (``doc/failures.rst``). rsheet_scale of 1.55 gives L_D 0.9 ohm per nH of DC resistance (15.7 ohm at 17.5 nH), TopMetal2 at 17 mohm per square, beyond the metal's spread. NF over 824 to 960 MHz was 4.17 dB and over 1.57 to 2.5 GHz 4.30 dB, against 3.97 and 4.15 dB at 14.5 mohm per square in the CI run of 0b8c209, which holds the same values. The run took about 12 minutes on one core, most of it in the operating point's gmin stepping.
 
 Crossings
 ---------
 
-``make crossings`` runs op, switch and sparams (notch on) at the crossings of the specification's ranges, on the extracted core. The corners are defined in ``signoff/crossings/caudal_notch_crossings.toml``, which adds them to the sign-off configuration. The last run is on the redrawn core (M1 at 1200 µm, S2, the damping resistor from cs) with the EM-fitted spirals at their nominal sheet resistance and the values of ``cells/caudal_notch.spice``. Its sparams and switch ran with the level-shift resistor xrls at 2.4 kohm, and op with xrls at 3.7 kohm, after the first op run had shown xm2r 11.5 mV above saturation at ff, 1.32 V, 85 C with wcs passives.
+``make crossings`` runs op, switch and sparams (notch on) at the crossings of the specification's ranges, on the extracted core. The corners are defined in ``signoff/crossings/caudal_notch_crossings.toml``, which adds them to the sign-off configuration. The last run is on the redrawn core (M1 at 1200 µm, S2, the damping resistor from cs) with the EM-fitted spirals at their nominal sheet resistance and the values of ``cells/caudal_notch.spice``. Every bench ran with the level-shift resistor xrls at 2.4 kohm, as the design holds it (a trial at 3.7 kohm is in ``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -70,47 +70,47 @@ Crossings
      - S11 low / high
      - K / common-mode K
    * - ss, 1.08 V, -20 C, bcs passives
-     - 5.54 mA
-     - 73.6 mV
+     - 5.55 mA
+     - 73.8 mV
      - 2.43 / 1.48 ohm
      - 10.65 / 9.72 dB
      - 8.20 dB
      - -9.26 / -10.82 dB
      - 1.80 / 1.23
    * - ff, 1.32 V, 85 C, wcs passives
-     - 6.69 mA
-     - 74.4 mV
+     - 6.72 mA
+     - 11.5 mV (xm2r)
      - 1.93 / 1.29 ohm
      - 11.23 / 11.96 dB
      - 9.23 dB
      - -9.09 / -10.14 dB
      - 1.81 / 1.24
    * - ff, 1.08 V, 85 C, typical passives
-     - 6.22 mA
-     - 98.1 mV
+     - 6.25 mA
+     - 51.5 mV
      - 2.21 / 1.59 ohm
      - 10.73 / 10.70 dB
      - 11.61 dB
      - -8.65 / -9.90 dB
      - 2.03 / 1.24
    * - tt, 1.2 V, 27 C, bcs passives
-     - 5.73 mA
-     - 81.7 mV
+     - 5.75 mA
+     - 78.6 mV
      - 2.32 / 1.26 ohm
      - 10.25 / 9.13 dB
      - 8.52 dB
      - -8.80 / -10.63 dB
      - 1.92 / 1.24
    * - tt, 1.2 V, 27 C, wcs passives
-     - 6.24 mA
-     - 130.1 mV
+     - 6.26 mA
+     - 126.3 mV
      - 1.93 / 1.26 ohm
      - 11.39 / 11.88 dB
      - 9.06 dB
      - -9.32 / -10.04 dB
      - 1.76 / 1.24
 
-Every locked row holds at every crossing. M1 runs at 6.69 mA at ff, 1.32 V, 85 C with wcs passives, 1.4 % above the m1_current row's 6.6 mA, because the replica's 365 ohm source rppd follows the passive corner while M1's own source path is metal and bond wire, and this case stands in ``signoff/pending``. S21 over 1.57 to 2.5 GHz is lowest at tt with bcs passives (9.13 dB), where R_D is lowest.
+Every locked row holds at every crossing. At ff, 1.32 V, 85 C with wcs passives M1 runs at 6.72 mA, 1.8 % above the m1_current row's 6.6 mA, because the replica's 365 ohm source rppd follows the passive corner while M1's own source path is metal and bond wire, and the M2 replica xm2r sits 11.5 mV above saturation against the headroom row's 50 mV. Both cases stand in ``signoff/pending``. S21 over 1.57 to 2.5 GHz is lowest at tt with bcs passives (9.13 dB), where R_D is lowest.
 
 The runs below are those of earlier revisions of the design.
 
