@@ -12,7 +12,7 @@ SIGNOFF_SOURCES := $(CORE_SOURCES) $(wildcard benches/*.sp benches/*.spice signo
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # wall time of each sign-off configuration on 8 cores, from doc/runs.rst
-MINUTES_caudal_notch := 26
+MINUTES_caudal_notch := 45
 MINUTES_lna_core := 2
 
 # TEMP often names a folder in the environment, so only a TEMP given to make counts
@@ -60,7 +60,7 @@ help:
 	@echo "  make datasheet                             doc/datasheet.md from the sign-off run of both configurations;"
 	@echo "                                             runs them first when missing or older than the sources, about $(MINUTES_caudal_notch) + $(MINUTES_lna_core) min"
 	@echo "  make touchstone                            build/touchstone/*.s4p from the same sign-off run"
-	@echo "  make check                                 pytest, the layout, then signoff run on each configuration (CI), about 30 min"
+	@echo "  make check                                 pytest, the layout, then signoff run on each configuration (CI), about 50 min"
 	@echo "  make two-tone, vdd-sweep, crossings, noise-parts, tune, picture   runs outside CI, recorded in doc/runs.rst"
 	@echo "  make venv                                  .venv with requirements.txt and the EM tools of requirements-em.txt"
 	@echo "  make em                                    Palace runs of the spiral coils, one at a time on 6 cores, outside CI"

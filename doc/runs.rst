@@ -523,6 +523,9 @@ The figures that the first five printed are those of the sign-off run that ``mak
 Run times on the extracted core
 -------------------------------
 
+The redrawn core, with M1 at 1200 µm and S2, and the EM-fitted spirals are slower to simulate. In ``.ci/run`` on a clean clone of 0b8c209 the spec check of ``signoff/caudal_notch.toml`` took 2,347 s (39 min) on 8 cores, against the 30 minutes that CI aims at. Its enable runs, which start once the locked rows' runs are under way, took about 20 minutes each, and its noise run at slow_hot did not finish within signoff's 30-minute limit for a run (see ``doc/failures.rst``, M2 replica near triode). sparams takes about 30 s for its operating point and 75 s for 4951 points under full load, so the rows that read only the stability factors run at 20 MHz steps (bench parameter coarse). The faults and ``signoff/lna_core.toml`` were not timed in that run, which was stopped while the faults ran.
+
+
 Timed once each with ``signoff sim`` on 8 cores, other work running beside some of them. The extracted core has 855 MOS fingers, 440 of them on the RF model.
 
 .. list-table::

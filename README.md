@@ -28,47 +28,55 @@ The n side mirrors the p side. lna_bias feeds the 100 µA reference current stra
 
 ## Results
 
-From `signoff run signoff/caudal_notch.toml` (signoff 1.6c) on revision 8af6225, the run that `make datasheet` made when the six targets were run in order on a fresh clone (`doc/runs.rst`). It ended SIGNOFF PASS, and `doc/datasheet.md` is generated from the same run. lna_core is simulated from its extraction (Magic, capacitance only) and lna_bias from its schematic with estimated wire loads; signoff reports such rows as met on the schematic because lna_bias is not drawn. The inductors are lumped models with Q = 8. The worst corner of each row is named; typical is tt, 1.2 V, 27 C. The limits are the specification's.
+The figures below come from `signoff run signoff/caudal_notch.toml` (signoff 1.6c) inside `.ci/run` on a clean clone of revision 0b8c209, with an empty HOME. That revision differs from this one only in the level-shift resistor xrls in lna_bias (3.7 kohm there, 2.4 kohm here, `doc/failures.rst`). The run ended SIGNOFF FAIL for two reasons. The noise run at slow_hot passed signoff's 30-minute limit for one run, so nf_low and nf_high have no figure at slow_hot in it. The own row stability_high_q is open in `signoff/pending`. Every other row of both tables was met. lna_core is simulated from its extraction (Magic, capacitance only) and lna_bias from its schematic with estimated wire loads, and signoff labels such rows "met on the schematic" because lna_bias is not drawn. Every spiral is the EM-fitted pi model at TopMetal2's fitted sheet resistance unless a row says otherwise. The worst corner of each row is named, and typical is tt, 1.2 V, 27 C. The limits are the specification's. `doc/datasheet.md` is still the one generated from the sign-off run of 8af6225, the design with lumped Q-8 inductors, and has not been generated again.
 
 | Figure | Worst | Corner | Typical | Limit |
 |---|---|---|---|---|
-| S21, least over 824 to 960 MHz | 12.22 dB | slow_hot | 13.03 dB | at least 9 dB |
-| S21, least over 1.57 to 2.5 GHz | 10.59 dB | slow_hot | 12.38 dB | at least 9 dB |
-| notch depth at 1.25 GHz | 8.14 dB | slow_hot | 12.90 dB | at least 5 dB |
-| S11, 824 to 960 MHz | -9.65 dB | slow_hot | -10.79 dB | at most -7 dB |
-| S11, 1.57 to 2.5 GHz | -11.19 dB | fast_cold | -13.36 dB | at most -7 dB |
-| NF, 824 to 960 MHz | 3.47 dB | slow_hot | 2.67 dB | at most 5 dB |
-| NF, 1.57 to 2.5 GHz | 4.86 dB | slow_hot | 4.12 dB | at most 5 dB |
-| gain imbalance at 2 GHz, 3 sigma of 50 samples | 0.12 dB | typical | | at most 0.3 dB |
-| phase imbalance at 2 GHz, 3 sigma of 50 samples | 0.62 deg | typical | | at most 3 deg |
-| Rollett K, 0.1 to 10 GHz, notch on and off | 1.25 | fast_cold, notch off | 1.35 | above 1 |
-| supply power with the reference current | | | 23.91 mW | at most 25 mW |
-| transient tone gain, lesser of 0.9 and 2 GHz | 12.85 dB | slow_hot | 13.44 dB | at least 9 dB |
-| S22, 824 to 960 MHz (stretch) | -3.66 dB | fast_cold | -4.76 dB | at most -10 dB, missed |
-| S22, 1.57 to 2.5 GHz (stretch) | -3.15 dB | fast_cold | -3.69 dB | at most -10 dB, missed |
+| S21, least over 824 to 960 MHz | 10.21 dB | slow_hot | 11.17 dB | at least 9 dB |
+| S21, least over 1.57 to 2.5 GHz | 10.14 dB | fast_cold | 11.61 dB | at least 9 dB |
+| notch depth at 1.25 GHz | 8.10 dB | fast_cold | 11.14 dB | at least 5 dB |
+| S11, 824 to 960 MHz | -8.37 dB | slow_hot | -9.14 dB | at most -7 dB |
+| S11, 1.57 to 2.5 GHz | -9.69 dB | slow_hot | -10.24 dB | at most -7 dB |
+| NF, 824 to 960 MHz | 2.90 dB | typical (slow_hot timed out) | 2.90 dB | at most 5 dB |
+| NF, 1.57 to 2.5 GHz | 3.53 dB | typical (slow_hot timed out) | 3.53 dB | at most 5 dB |
+| gain imbalance at 2 GHz, mean and 3 sigma of 50 samples | -0.134 dB | typical | | within 0.3 dB |
+| phase imbalance at 2 GHz, mean and 3 sigma of 50 samples | -0.58 deg | typical | | within 3 deg |
+| Rollett K, 0.1 to 10 GHz, notch on and off | 1.31 | fast_cold, notch off | 1.39 | above 1 |
+| supply power with the reference current | | | 23.40 mW | at most 25 mW |
+| transient tone gain, lesser of 0.9 and 2 GHz | 10.81 dB | slow_hot | 11.57 dB | at least 9 dB |
+| S22, 824 to 960 MHz (stretch) | -4.32 dB | fast_cold | -5.59 dB | at most -10 dB, missed |
+| S22, 1.57 to 2.5 GHz (stretch) | -3.28 dB | fast_cold | -3.82 dB | at most -10 dB, missed |
 
-The S21 minimum between 1.0 and 1.5 GHz lies at 1.235 GHz at typical, 1.178 GHz at both slow corners and 1.301 GHz at fast_cold. The project's own rows in the same run, each met at every corner:
+With the spirals at 14.5 mohm per square at slow_hot, NF was 3.97 and 4.15 dB in the two bands. The project's own rows in the same run:
 
 | Figure | Worst | Corner | Limit |
 |---|---|---|---|
-| common-mode Rollett K, notch on and off | 1.60 | fast_cold | above 1 |
-| mu, notch on and off | 1.016 | fast_cold | above 1 |
-| K and common-mode K with Q of 8 or more from 2.5 to 10 GHz | 1.78 / 1.46 | fast_cold / slow_hot | above 1 |
-| K and common-mode K with Q of 7.2 or more from 0.1 to 0.9 GHz | 1.16 / 1.49 | slow_cold | above 1 |
-| notch depth with en low, outputs open or held at vdd/2 | -5.89 dB | fast_cold | at most 1 dB |
-| blocker rejection in the transient, en high / after it falls / after it rises | 9.32 / -2.25 / 9.33 dB | slow_cold / typical / slow_cold | at least 5 / at most 1 / at least 5 dB |
-| wanted-tone settling after en falls / rises | 10 / 9 ns | every corner | at most 50 ns |
-| saturation margin, M1 to M4 and lna_bias | 55.0 mV | slow_hot | at least 50 mV |
-| M1 drain current | 5.96 to 6.07 mA | fast_cold, slow_hot | 5.4 to 6.6 mA |
-| M1 current after a 10 % step of iref: overshoot / settling to 5 % | 0.14 % / 279 ns | slow_hot | at most 10 % / 500 ns |
-| power-up until M1 stays within 2 % | 473 ns | slow_cold | at most 500 ns |
-| Ron of S with both C_b / of S3 | 1.74 / 1.77 ohm | slow_hot | at most 4 ohm |
+| S21 with en low, 824 to 960 / 1.57 to 2.5 GHz | 9.46 / 10.13 dB | slow_hot | at least 9 dB |
+| S21 at 14.5 mohm per square, 824 to 960 / 1.57 to 2.5 GHz | 9.16 / 9.51 dB | slow_hot / fast_cold | at least 9 dB |
+| notch depth at 14.5 mohm per square | 6.45 dB | fast_cold | at least 5 dB |
+| NF at 14.5 mohm per square, 824 to 960 / 1.57 to 2.5 GHz | 3.97 / 4.15 dB | slow_hot | at most 5 dB |
+| common-mode Rollett K, notch on and off | 1.22 | slow_hot | above 1 |
+| common-mode K with the ground bond as the lumped Q-8 package ground / at 15 % either side of 3 nH | 1.29 / 1.22 | slow_hot | above 1 |
+| mu, notch on and off | 1.017 | fast_cold | above 1 |
+| K with every spiral loss halved | 0.908 | fast_cold, notch off | above 1, open |
+| common-mode K with every spiral loss halved | 1.025 | slow_hot | above 1 |
+| K and common-mode K with three quarters of every spiral loss | 1.15 / 1.60 | fast_cold / slow_hot | above 1 |
+| notch depth with en low, outputs open or held at vdd/2 | -4.43 dB | fast_cold | at most 1 dB |
+| blocker rejection in the transient, en high / after it falls / after it rises | 8.76 / -3.31 / 8.75 dB | slow_cold / fast_cold / slow_cold | at least 5 / at most 1 / at least 5 dB |
+| wanted-tone settling after en falls / rises | 16 / 9 ns | slow_cold / every corner | at most 50 ns |
+| M1 drain current | 5.87 to 6.16 mA | typical at 14.5, slow_cold at 7.5 mohm per square | 5.4 to 6.6 mA |
+| power at 7.5 / 14.5 mohm per square | 23.74 / 23.07 mW | typical | at most 25 mW |
+| power-up until M1 stays within 2 % | 454 ns | slow_cold | at most 500 ns |
 
-The drawn core is 516.4 x 561.4 µm (289,907 µm²) and holds 110,567 µm² of MIM in 155 units, 63 % of the 174,800 µm² that rule MIM.gR recommends for a whole chip, against 167,100 µm² in the first cut. `signoff run signoff/lna_core.toml`, run by `make layout extract` in the same sequence, ended SIGNOFF PASS: DRC clean in the kit's KLayout deck, LVS matched, notch depth at least 8.14 dB at every corner, and the dropped-finger fault caught by LVS. Antenna and density rules are not run. The picture below is made by `make picture` from the built GDS.
+The model is within 0.117 dB of the transistors' S21 over both bands (model_s21, at most 1 dB), and its built tank stops at 1.265 GHz at typical and 1.322 GHz at fast_cold (model_f_stop, 1.125 to 1.375 GHz). Ron of S with both C_b is at most 2.31 ohm and of S3 1.75 ohm. The saturation margin is at least 68.1 mV, and the M1 current after a 10 % step of iref overshoots by 0.09 % and settles to 5 % in 259 ns. The bias rows (M1 current, margins, power-up and power) depend on xrls and are the figures of 0b8c209.
+
+The spirals' values come from `make tune` on the extracted core (`doc/runs.rst`), and their fitted Q at 0.9 GHz, with one end grounded, is 4.4 (Ls) to 6.3 (L_D), below the Q of 8 that the specification states for its lumped inductors. The input pair's ground bond (port cs, 3 nH and 0.15 ohm) is part of the IP's requirements on its package. `make crossings` on this design (`doc/runs.rst`) met every locked row, and at ff, 1.32 V, 85 C with wcs passives left M1 at 6.72 mA and the M2 replica 11.5 mV above saturation, both listed in `signoff/pending`.
+
+The drawn core is 612.4 x 559.4 µm and holds 109,289 µm² of MIM, from `make layout`. `signoff run signoff/lna_core.toml` was not reached in that CI run, which was stopped while the main configuration's faults ran. The core passed DRC and LVS in `signoff run signoff/lna_core.toml --only drc,lvs` after it was redrawn. The picture below is made by `make picture` from the built GDS.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-These results rest on the lumped inductor model with Q = 8 and no shunt capacitance. A review of the signed-off design against open data on SG13G2 spirals found that L_D of 24.9 nH would resonate inside the upper band, that M1's current follows the inductors' DC resistance, that with en low S21 over 1.57 to 2.5 GHz falls to 7.66 dB at typical and 5.45 dB at slow_hot (datasheet, notch on and off), and that the RF tracks' resistance is in no simulation (`doc/design_review.rst`, E1 to E5). None of these is fixed yet, and each stands in `signoff/pending`.
+The RF tracks' resistance and the rppd end dummies (design review, E4 and E5) are not built yet and stand in `signoff/pending`.
 
 ## Model
 
