@@ -276,9 +276,9 @@ A fifth review read the signed-off netlists, layout and results against open dat
 The fitted spirals, the doubled input pair and the ground bond
 ---------------------------------------------------------------
 
-A sixth review worked the plan above through by hand and then checked its two main claims on the extracted core (G1 to G3). It found that a retuned R_D ∥ L_D load alone cannot close slow_hot, so the input pair was given more transconductance at the same current. The plan for the spirals, the input pair, the drain load, S2 and the ground bond was then reviewed once more by a reviewer who had only the specification and that plan, by hand calculation and small decks of kit devices (H1 to H5). The fixes below are built, and their rows ran in the sign-off run that the README names.
+A sixth review worked the plan above through by hand and then checked its two main claims on the extracted core (G1 to G3). It found that a retuned R_D ∥ L_D load alone cannot close slow_hot, so the input pair was given more transconductance at the same current. The plan for the spirals, the input pair, the drain load, S2 and the ground bond was then reviewed once more by a reviewer who had only the specification and that plan, by hand calculation and small decks of kit devices (H1 to H5). The fixes below are built, and their rows ran in the CI run that the README names, whose gaps the README states.
 
-The drain load was budgeted before the search, with L_D's own capacitance from the fitted spiral model counted in the drain node. The model bench measured 0.49 pF from d to ground in the core at typical. The fitted coil adds about 0.21 pF of its own near 17 nH (its bridging capacitance and the shunt branch at 1.5 GHz), growing with its inductance, so an even split of the load between 824 MHz and 2.5 GHz needs L_D near 17.6 nH, where the lossless node reaches about 136 ohm at both edges. The search set 17.5 nH, where the coil's self-resonance with one end grounded is 2.75 GHz, 10 % above the band.
+The drain load's budget, with L_D's own capacitance from the fitted spiral model counted in the drain node, was worked out after the search. The model bench measured 0.49 pF from d to ground in the core at typical. The fitted coil adds about 0.21 pF of its own near 17 nH (its bridging capacitance and the shunt branch at 1.5 GHz), growing with its inductance, so an even split of the load between 824 MHz and 2.5 GHz needs L_D near 17.6 nH, where the lossless node reaches about 136 ohm at both edges. The search had set 17.5 nH, where the coil's self-resonance with one end grounded is 2.75 GHz, 10 % above the band.
 
 .. list-table::
    :header-rows: 1
