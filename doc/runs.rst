@@ -8,7 +8,7 @@ Inductor search
 
 ``make tune`` runs ``caudal_notch/tune.py``. It varies Lg, Ls, L_D, L1, L2 and L3 by Nelder-Mead and, for each trial, runs sparams with the notch on and off and noise with it on at the four corners, and sparams and noise at slow_hot with the spirals' DC resistance at both ends of TopMetal2's sheet resistance (rsheet_scale 0.682 and 1.318). Its objective is the least margin of S21 above 10.5 dB with the notch on and 9 dB with it off, notch depth above 8 dB, S11 below -9 dB and NF below 4.6 dB, the same aims less 0.3 dB at the two ends of the sheet resistance, and each varied spiral's self-resonance with one end grounded at least 10 % above 2.5 GHz, from the fitted model. The margins are taken as a soft minimum with a 0.2 dB width. ``--schematic`` runs the core's schematic, ``--without-noise`` and ``--without-ends`` leave those runs out.
 
-The values in ``cells/caudal_notch.spice`` come from the redrawn core (M1 at 1200 µm, S2, the damping resistor from cs) and the EM-fitted spirals. A first search on the schematic was dropped after one trial, because without the drawn core's capacitance the tank sat well above its extracted frequency and the notch depth at fast_cold was 0.2 dB. ``python3 -m caudal_notch.tune --without-noise --without-ends --evaluations 30`` then ran on the extracted core with sparams alone, from Lg 4.85 nH, Ls 0.55 nH, L_D 17 nH, L1 3.9 nH, L2 3.1 nH and L3 1.45 nH. Each trial took about 3 minutes on 8 cores. It was stopped after 9 trials. The start was the best of them but one: its least margin was -0.67 dB, on S11 over 824 to 960 MHz at slow_hot (-8.33 dB). Raising L_D to 18.26 nH brought S11 within the aim and left L_D's self-resonance 0.31 dB short of its aim (2.60 against 2.75 GHz), and a longer L2 or L3 took notch depth at slow_cold to 6.2 and 6.3 dB. L_D was set to 17.5 nH, where its fitted self-resonance is 2.75 GHz, and that point was run once with every part of the objective (sparams, noise and both ends of the sheet resistance) on the extracted core:
+The values in ``cells/caudal_notch.spice`` come from the redrawn core (M1 at 1200 µm, S2, the damping resistor from cs) and the EM-fitted spirals. A first search on the schematic was dropped after one trial, because without the drawn core's capacitance the tank sat well above its extracted frequency and the notch depth at fast_cold was 0.2 dB. ``python3 -m caudal_notch.tune --without-noise --without-ends --evaluations 30`` then ran on the extracted core with sparams alone, from Lg 4.85 nH, Ls 0.55 nH, L_D 17 nH, L1 3.9 nH, L2 3.1 nH and L3 1.45 nH. Each trial took about 3 minutes on 8 cores. It was stopped after 9 trials. The start was the best of them but one: its least margin was -0.67 dB, on S11 over 824 to 960 MHz at slow_hot (-8.33 dB). Raising L_D to 18.26 nH left every margin within 0.31 dB of its aim, the least being L_D's self-resonance (2.65 against 2.75 GHz), and a longer L2 or L3 took notch depth at slow_cold to 6.2 and 6.3 dB. L_D was set to 17.5 nH, where its fitted self-resonance is 2.75 GHz, and that point was run once with every part of the objective (sparams, noise and both ends of the sheet resistance) on the extracted core:
 
 .. list-table::
    :header-rows: 1
