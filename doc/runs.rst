@@ -46,7 +46,7 @@ The values in ``cells/caudal_notch.spice`` come from the redrawn core (M1 at 120
      - slow_hot
      - 7.7 dB
 
-In the CI run of 0b8c209, with the same inductors, the S21 minimum between 1.0 and 1.5 GHz lies at 1.200 GHz at both slow corners, 1.253 GHz at typical and 1.312 GHz at fast_cold. The aims on S21 with the notch on, S11 and the slow_hot figures at the high sheet resistance are missed, by 0.35, 0.61 and up to 1 dB. Every sparams and noise row that was run held at that point, the least margin being 0.19 dB on S21 over 824 to 960 MHz at slow_hot and 14.5 mohm per square. NF at slow_hot with 14.5 mohm per square was not finished in that run, because each noise run at slow_hot took 8 to 10 minutes; the sign-off run below has it.
+In the CI run of 0b8c209, with the same inductors, the S21 minimum between 1.0 and 1.5 GHz lies at 1.200 GHz at both slow corners, 1.253 GHz at typical and 1.312 GHz at fast_cold. The aims on S21 with the notch on, S11 and the slow_hot figures at the high sheet resistance are missed, by 0.35, 0.61 and up to 1 dB. Every sparams and noise row that was run held at that point, the least margin being 0.19 dB on S21 over 824 to 960 MHz at slow_hot and 14.5 mohm per square. NF at slow_hot with 14.5 mohm per square was not finished in that run, because each noise run at slow_hot took 8 minutes or more. The CI run of 0b8c209 gave 3.97 and 4.15 dB there.
 
 Noise at 0.9 ohm per nH
 -----------------------
