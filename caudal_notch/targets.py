@@ -102,6 +102,7 @@ def check_seed(seed):
 # keys of a row's at that are corner settings, not deck parameters
 CORNER_KEYS = ("temp", "vdd")
 
+
 def configuration(path, root="."):
     # a configuration with its includes, corners and benches in the order signoff reads them;
     # each bench also lists the parameters that its rows set
