@@ -14,12 +14,14 @@ xrmp mp vss vss rppd w=0.5u l=9u ; 4.7 kohm holds the channel at 0 v, so the gat
 xrmn mn vss vss rppd w=0.5u l=9u
 
 * notch-off switch, a_p to a_n with no dc blocks
-xs2a ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u ; joins a_p and a_n while the notch is off, so each cascode node sees only l2 and the tank's open branch hangs off a differential ground. Its channel sits at the cascode node's dc level.
-xs2b ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
-xs2c ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
-xs2d ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
-xs2e ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
-xs2f ap sg2 an vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
+xrs2p ap s2p vss rsil w=20u l=5.86u ; 2.5 ohm with contacts, damps the notch-off state near 0.5 ghz, where s2 alone leaves x a lossless inductive load
+xs2a s2p sg2 s2n vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u ; joins a_p and a_n while the notch is off, so each cascode node sees only l2 and the tank's open branch hangs off a differential ground. Its channel sits at the cascode node's dc level.
+xs2b s2p sg2 s2n vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
+xs2c s2p sg2 s2n vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
+xs2d s2p sg2 s2n vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
+xs2e s2p sg2 s2n vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
+xs2f s2p sg2 s2n vss sg13_lv_nmos w=125u l=0.13u ng=25 ad=24.5p as=24.5p pd=140u ps=140u
+xrs2n s2n an vss rsil w=20u l=5.86u ; with xrs2p, 5 ohm in series with s2 to damp the notch-off state
 xrsg2 enb sg2 vss rppd w=0.5u l=9u ; 4.7 kohm gate feed from the inverted enable
 
 * enable buffer

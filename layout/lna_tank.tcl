@@ -7,6 +7,10 @@ set tank_cb_count 3
 # notch-off switch s2, total width in um, drawn as devices of 25 fingers of 5 um
 set tank_s2_width 750
 
+# rsil in series with s2 on each side, width across the current and length along it, in um
+set tank_rs2_width 20
+set tank_rs2_length 5.86
+
 # metal5 side of a generated array, with its 0.6 um surround and gaps
 proc tank_array_side {unit count} {
     return [expr {$count * ($unit + 1.8) - 0.6}]
@@ -71,6 +75,7 @@ proc tank_pin {name x1 y1 x2 y2} {
 
 proc draw_lna_tank {} {
     global tank_c1_unit tank_c1_count tank_cb_unit tank_cb_count tank_s2_width
+    global tank_rs2_width tank_rs2_length
     set saved_units [units]
     units microns
     load lna_tank
@@ -81,7 +86,7 @@ proc draw_lna_tank {} {
     for {set index 0} {$index < round($tank_s2_width / 125.0)} {incr index} {
         lappend s2_names xs2[string index abcdefghijklmnopqrstuvwxyz $index]
     }
-    foreach name [list xc1p xc1n xcbp xcbn xs1 xs2 xs3 xs4 xrmp xrmn xrsg xrsg2 \
+    foreach name [list xc1p xc1n xcbp xcbn xs1 xs2 xs3 xs4 xrmp xrmn xrsg xrsg2 xrs2p xrs2n \
                       xinv1n xinv1p xinv2n xinv2p {*}$s2_names] {
         select clear
         catch {select cell $name}
@@ -104,8 +109,13 @@ proc draw_lna_tank {} {
     set cb_bottom 10.0
     set cb_top [expr {$cb_bottom + $cb_side}]
     set gap_row 6.0
-    # c1 stands clear of the s2 spines, whose metal5 is a and not b
-    set c1_right [expr {-$spine_outer - 1.0}]
+    # s2 resistor turned on its side beside each s2 spine, then the a island,
+    # which stands 1 um clear of the c1 bottom plate
+    set rs2_half [expr {$tank_rs2_length / 2.0 + 0.35}]
+    set rs2_x [expr {-$spine_outer - 0.6 - $rs2_half}]
+    set island_right [expr {$rs2_x - $rs2_half}]
+    set island_left [expr {$island_right - 2.6}]
+    set c1_right [expr {$island_left - 1.0}]
     set c1_left [expr {$c1_right - $c1_side}]
     set c1_bottom [expr {$cb_top + $gap_row}]
     set c1_top [expr {$c1_bottom + $c1_side}]
@@ -146,7 +156,7 @@ proc draw_lna_tank {} {
     set b_bottom [expr {$cb_top + 1.0}]
     tank_pair metal5 $edge_left $b_bottom $c1_right $c1_bottom
     tank_pair via5 [expr {$cb_left + 1.3}] [expr {$b_bottom + 0.1}] \
-        [expr {$cb_right - 1.3}] [expr {$c1_bottom - 2.6}]
+        [expr {min($cb_right, $c1_right) - 1.3}] [expr {$c1_bottom - 2.6}]
 
     # b pins
     tank_stack_pair {metal3 metal4} {via3 via4} $edge_left $b_bottom $column_right $c1_bottom
@@ -227,12 +237,38 @@ proc draw_lna_tank {} {
         incr index
     }
 
-    # s2 spines up to the c1 top plates
+    # s2 spines, up to topmetal1 but joined to a only through the resistors
     tank_stack_pair {metal3 metal4 metal5} {via3 via4} [expr {-$spine_outer}] $s2_bottom \
         [expr {-$spine_inner}] $s2_top
-    tank_pair metal6 [expr {$c1_right - 2.0}] $s2_bottom [expr {-$spine_inner}] $s2_top
+    tank_pair metal6 [expr {-$spine_outer}] $s2_bottom [expr {-$spine_inner}] $s2_top
     tank_pair via5 [expr {-$spine_outer + 0.5}] [expr {$s2_bottom + 0.5}] \
         [expr {-$spine_inner - 0.5}] [expr {$s2_top - 0.5}]
+
+    # s2 resistors at mid height of the spines
+    set rs2_y [expr {($s2_bottom + $s2_top) / 2.0}]
+    set rs2_bottom [expr {$rs2_y - $tank_rs2_width / 2.0}]
+    set rs2_top [expr {$rs2_y + $tank_rs2_width / 2.0}]
+    foreach {name x} [list xrs2p $rs2_x xrs2n [expr {-$rs2_x}]] {
+        box 0 0 0 0
+        magic::gencell sg13g2::rsil $name w $tank_rs2_width l $tank_rs2_length \
+            bar 0 res_diff_spacing 0.75 end_spacing 0.75 guard 0
+        tank_place $name $x $rs2_y centre 90
+    }
+
+    # inner heads straight into the spines on metal3
+    set head_inner [expr {$rs2_x + $rs2_half}]
+    tank_pair via2 [expr {$head_inner - 0.295}] [expr {$rs2_bottom + 0.2}] \
+        [expr {$head_inner - 0.005}] [expr {$rs2_top - 0.2}]
+    tank_pair metal3 [expr {$head_inner - 0.55}] $rs2_bottom [expr {-$spine_inner}] $rs2_top
+
+    # outer heads up through the a island and over on topmetal1 to the c1 top plates
+    tank_pair via2 [expr {$island_right + 0.005}] [expr {$rs2_bottom + 0.2}] \
+        [expr {$island_right + 0.295}] [expr {$rs2_top - 0.2}]
+    tank_pair metal3 $island_left $rs2_bottom [expr {$island_right + 0.55}] $rs2_top
+    tank_stack_pair {metal3 metal4 metal5} {via3 via4} $island_left $rs2_bottom $island_right $rs2_top
+    tank_pair via5 [expr {$island_left + 0.5}] [expr {$rs2_bottom + 0.5}] \
+        [expr {$island_right - 0.5}] [expr {$rs2_top - 0.5}]
+    tank_pair metal6 [expr {$c1_right - 2.0}] $rs2_bottom $island_right $rs2_top
 
     # s2 gate bars and the sg2 join
     set join2_bottom [expr {$s2_bottom - 2.4}]
