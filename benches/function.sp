@@ -4,7 +4,7 @@ caudal_notch power-up, enable and three tones
 
 * klu solves the extracted core several times faster than the default sparse solver
 .option klu
-.param notch=1
+.param notch=1 tone_start=0.8e-6
 
 * supply ramp, enable once the bias has settled
 vsupply supply 0 pwl(0 0 20n {vdd})

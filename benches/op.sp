@@ -57,7 +57,7 @@ foreach d $biasp
 end
 save @n.xboard.xdut.xbias.xmpk.nsg13_lv_pmos[ids]
 save l.xboard.xdut.xlsp.lmain#branch l.xboard.xdut.xlsn.lmain#branch
-save i(vsupply) xboard.xdut.vg1 xboard.xdut.vcas xboard.xdut.x_p xboard.xdut.xcore.o_p
+save i(vsupply) supply xboard.xdut.vg1 xboard.xdut.vcas xboard.xdut.x_p xboard.xdut.xcore.o_p
 
 tran 1n 1u
 let last = length(time) - 1
@@ -113,6 +113,9 @@ echo "id_m1_ma = $&id_m1_ma"
 echo "id_m1n_ma = $&id_m1n_ma"
 let idd_ma = -1000 * i(vsupply)[last]
 echo "idd_ma = $&idd_ma"
+* supply power with the reference current, as the function bench reads it before the tones
+let power_mw = idd_ma * v(supply)[last]
+echo "power_mw = $&power_mw"
 let bias_vdd = 0
 foreach d $biasp
   let bias_vdd = bias_vdd + @n.xboard.xdut.xbias.{$d}.nsg13_lv_pmos[ids][last]

@@ -210,7 +210,7 @@ A fifth review read the signed-off netlists, layout and results against open dat
    * - E3
      - With en low, S21 over 1.57 to 2.5 GHz is 7.66 dB at typical and 5.45 dB at slow_hot. With S open the tank still resonates through S's off capacitance near 2.85 GHz (datasheet, Figure 1).
      - serious
-     - A second switch S2 (750 µm) joins a_p and a_n while en is low, with no DC blocks, and the bands hold 9 dB in both notch states.
+     - A second switch S2 (750 µm) joins a_p and a_n while en is low, with no DC blocks, and the bands hold 9 dB in both notch states. An rsil of 2.5 ohm on each side of S2 damps the notch-off state near 0.5 GHz, where the halved spiral losses of stability_high_q otherwise left K at 0.907 (``doc/failures.rst``).
      - own rows s21_low_notch_off and s21_high_notch_off at every corner on the extracted core.
    * - E4
      - The extraction is capacitance only, so the M1 gate track (Metal4, 2.5 by 161 um, about 2.6 ohm) is in no simulation, against an NF margin of 0.14 dB at slow_hot.

@@ -206,10 +206,14 @@ After S2 was added, the model's stop frequency of the tank as built came out at 
 Differential K below 1 with the spirals' losses halved
 ------------------------------------------------------
 
-With every loss of the spirals at half its fitted value (bench parameter indq=1), the differential Rollett K of the redrawn core with the notch off was 0.907 at 0.50 GHz at fast_cold, 1.009 at typical and 1.030 at slow_cold, against 1.31 at fast_cold with the fitted losses and 1.148 with three quarters of them. With the notch on it stays at 1.29 or more. |S11| reaches -0.15 dB near the dip, so the input reflects almost fully and the spirals' own losses are the main damping there. The fitted losses come from EM runs whose Q agrees with the laws within 10 %, and TopMetal2's spread takes the DC resistance down to 0.68 of its fitted value, so halving every loss lies outside what the metal can give. The row stability_high_q keeps the halved losses and stands in ``signoff/pending``, and the damping of this mode is not yet designed.
+With every loss of the spirals at half its fitted value (bench parameter indq=1), the differential Rollett K of the redrawn core with the notch off was 0.907 at 0.50 GHz at fast_cold, 1.009 at typical and 1.030 at slow_cold, against 1.31 at fast_cold with the fitted losses and 1.148 with three quarters of them. With the notch on it stays at 1.29 or more. |S11| reaches -0.15 dB near the dip, so the input reflects almost fully and the spirals' own losses are the main damping there. The fitted losses come from EM runs whose Q agrees with the laws within 10 %, and TopMetal2's spread takes the DC resistance down to 0.68 of its fitted value, so halving every loss lies outside what the metal can give. The row stability_high_q keeps the halved losses.
 
-:Revision: the redrawn core with the EM-fitted spirals and the tuned values of ``cells/caudal_notch.spice``.
-:Run: ``signoff run signoff/caudal_notch.toml`` on that revision, sparams at indq=1.
+The cause is the notch-off state. S2 left each cascode node x with only L2 to a differential ground, and that inductive load at M1's drain gives the gate a negative conductance through M1's Cgd, largest near 0.5 GHz. With the notch on, the tank's lower series resonance lies near the same frequency and loads x with the switch's resistance. A resistor in series with S2 damps the mode. On the extracted netlist with an ideal resistor beside the S2 fingers, K at fast_cold rose to 1.11, 1.16 and 1.20 for 4, 5 and 6 ohm, while S21 over 824 to 960 MHz with the notch off fell from 9.48 to 9.23, 9.18 and 9.14 dB at slow_hot. Narrowing S2 to 250 µm instead gave K 1.02 for the same loss of gain, because the switch's resistance is lowest at fast_cold, where K is least. An rsil of 2.5 ohm (20 by 5.86 µm) now sits on each side of S2, and the drawn core reads K of 1.10 at fast_cold, 1.24 at typical and 1.23 at slow_cold with the halved losses, and S21 of 9.13 dB over 824 to 960 MHz at slow_hot with the notch off.
+
+
+
+:Revision: the redrawn core with the EM-fitted spirals and the tuned values of ``cells/caudal_notch.spice``, then a294a2b with the resistors beside S2.
+:Run: ``signoff run signoff/caudal_notch.toml`` on the first revision, sparams at indq=1; the trials by ngspice on its extracted netlist at fast_cold (indq=1, notch off) and slow_hot (notch off) with a resistor added beside S2 or S2's fingers cut; ``signoff sim`` of sparams on a294a2b at fast_cold, typical and slow_cold (indq=1, notch off) and at slow_hot and typical (notch off).
 
 M2 replica near triode at fast and hot with the wide replica
 ------------------------------------------------------------

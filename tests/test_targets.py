@@ -119,7 +119,8 @@ def test_the_project_benches():
     assert targets.bench_settings("sparams", benches, "off") == {
         "notch": "0", "indq": "0", "biased": "0", "coarse": "0", "rsheet_scale": "1", "bond": "0", "bondl": "1"}
     assert targets.bench_settings("op", benches) == {"rsheet_scale": "1"}
-    assert targets.bench_settings("enable", benches) == {}
+    assert targets.bench_settings("enable", benches) == {"tone_start": "0"}
+    assert targets.bench_settings("function", benches) == {"notch": "1", "tone_start": "0.8e-6"}
     assert "ss_1v08_wcs" in targets.configuration(targets.TEMPERATURE_CONFIG, ROOT)[0]
 
 

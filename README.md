@@ -2,7 +2,7 @@
 
 caudal-notch is a differential selective-feedback low-noise amplifier on IHP SG13G2 at 1.2 V. One front end covers 824 to 960 MHz and 1.57 to 2.5 GHz, and a switchable notch at 1.25 GHz rejects blockers between the bands. The technique is that of "A Selective Feedback LNA Using Notch Filter in 0.18 µm CMOS" (Seo et al., Journal of the Institute of Electronics Engineers of Korea, 2009, Section II), carried to sg13_lv devices at 1.2 V and a differential signal path.
 
-Each side is a cascoded, inductively degenerated common-source stage (M1, M2) with an R_D ∥ L_D load and a source follower (M3, sink M4). The feedback resistor Rf returns from the follower to the gate of M1 and sets the 50 ohm match together with Lg and Ls. A double-peak, single-notch tank joins the two cascode nodes, with its enable switch S at the differential virtual ground. While the notch is off, a second switch S2 joins a_p and a_n, so each cascode node sees only L2. A second trap L3 ∥ C3 in series with each output deepens the notch outside the loop, and S3 shorts it when the notch is off. The spirals are outside the core, each a pi model fitted to EM runs of the kit's own inductor2 coils. The sources of the input pair leave the chip on a ground bond of their own (cs), and an rsil of 30 ohm from cs to the IP's vss damps the common mode.
+Each side is a cascoded, inductively degenerated common-source stage (M1, M2) with an R_D ∥ L_D load and a source follower (M3, sink M4). The feedback resistor Rf returns from the follower to the gate of M1 and sets the 50 ohm match together with Lg and Ls. A double-peak, single-notch tank joins the two cascode nodes, with its enable switch S at the differential virtual ground. While the notch is off, a second switch S2 joins a_p and a_n through 5 ohm of rsil, so each cascode node sees only L2, damped against the negative conductance that an inductive load at M1's drain gives its gate near 0.5 GHz. A second trap L3 ∥ C3 in series with each output deepens the notch outside the loop, and S3 shorts it when the notch is off. The spirals are outside the core, each a pi model fitted to EM runs of the kit's own inductor2 coils. The sources of the input pair leave the chip on a ground bond of their own (cs), and an rsil of 30 ohm from cs to the IP's vss damps the common mode.
 
 ```
    vdd ─────────────────┬──────────────────┐
@@ -126,8 +126,8 @@ CORNER=slow at -20 and 85 C and CORNER=fast at -20 C are the sign-off corners sl
 | noise | .noise over each band from a noiseless 100 ohm differential source into noiseless loads, NF referred to 290 K | nf_low_db, nf_high_db |
 | mc | ac at 2 GHz, one mismatch sample a run | gain_imbalance_db, phase_imbalance_deg |
 | function | power-up, en raised at 0.5 µs, tones at 0.9, 1.25 and 2 GHz at -40 dBm from 0.8 µs | wanted_gain_db, blocker_rejection_db, power_mw |
-| enable | as function, with en dropped at 0.85 µs and raised at 0.95 µs during the tones | rejection_on_db, rejection_off_db, rejection_again_db, settle_fall_ns, settle_rise_ns |
-| op | operating point from a 1 µs power-up transient; margins from one-finger copies of M1 to M4 at the core's voltages | headroom_mv, margin_m1_mv to margin_m4_mv, margin_bias_mv, id_m1_ma, id_m3_ma, idd_ma, startup_ns |
+| enable | transient from the operating point with en high and the tones on from the start, en dropped at 50 ns and raised at 125 ns | rejection_on_db, rejection_off_db, rejection_again_db, settle_fall_ns, settle_rise_ns |
+| op | operating point from a 1 µs power-up transient; margins from one-finger copies of M1 to M4 at the core's voltages | headroom_mv, margin_m1_mv to margin_m4_mv, margin_bias_mv, id_m1_ma, id_m3_ma, idd_ma, power_mw, startup_ns |
 | loop | iref stepped by 10 % at 1 µs | overshoot_pct, settle_ns |
 | switch | ac with the tank and trap inductors opened, a test current across S and across S3 | ron_s_ohm, ron_s3_ohm |
 | noise_parts | one noise point at 2 GHz with every source kept (outside CI) | share of each device group in the output noise |
