@@ -6,7 +6,7 @@ xm1r replica_drain vg1 replica_source vss sg13_lv_nmos w=15u l=0.13u ng=3 ad=3.4
 xrs replica_source vss vss rppd w=2u l=2.8u ; about 365 ohm puts m1 at 6 ma at typical; m1's own source sees only ls and the ground bond, below 1 ohm
 xm1s vg1 vg1 shift_source vss sg13_lv_nmos w=11.7u l=0.13u ng=3 ad=2.6p as=3.9p pd=17.2u ps=25.8u ; a diode copy sinks the level-shift current; its vds is vg1, so it stays saturated at every corner, and 3.9 um fingers offset its higher vds
 xrss shift_source vss vss rppd w=2u l=2.8u
-xrls iref vg1 vss rppd w=1u l=9u ; 2.4 kohm, a 120 mv shift that keeps xm2r saturated at low vg1
+xrls iref vg1 vss rppd w=1u l=14u ; 3.7 kohm, a 185 mv shift that keeps xm2r saturated at low vg1, which the wide replica lowers further at fast and hot
 xcff iref vg1 cap_cmim w=20u l=20u ; 0.6 pf across xrls for the replica loop
 
 * current for the pmos mirror, a cascoded copy of the replica stack, so it does not move with the pmos diode's voltage

@@ -218,7 +218,10 @@ The cause is the notch-off state. S2 left each cascode node x with only L2 to a 
 M2 replica near triode at fast and hot with the wide replica
 ------------------------------------------------------------
 
-At the crossing ff, 1.32 V, 85 C with wcs passives, the M2 replica xm2r in lna_bias sits 11.5 mV above saturation, against the headroom row's 50 mV. The replica of M1 now runs at a third of its former current density (three fingers at 50 µA), so vg1 is lower, and the iref node, which the 2.4 kohm level-shift resistor xrls holds above vg1, came down with it, while xm2r's source follows vcas. With xrls at 3.2 kohm the margin was 49.2 mV, and at 3.7 kohm 74.4 mV, with at least 73.6 mV at every crossing. With 3.7 kohm, though, the noise bench at slow_hot with the spirals at their fitted resistance ran past signoff's 30-minute limit for one run in two CI runs on clean clones (more than 20 and 30 minutes), where it had taken under 8 minutes with 2.4 kohm; the operating point there ends in dynamic gmin stepping. xrls is back at 2.4 kohm, and the crossing stands in ``signoff/pending``.
+At the crossing ff, 1.32 V, 85 C with wcs passives, the M2 replica xm2r in lna_bias sits 11.5 mV above saturation, against the headroom row's 50 mV. The replica of M1 now runs at a third of its former current density (three fingers at 50 µA), so vg1 is lower, and the iref node, which the 2.4 kohm level-shift resistor xrls holds above vg1, came down with it, while xm2r's source follows vcas. With xrls at 3.2 kohm the margin was 49.2 mV, and at 3.7 kohm 74.4 mV, with at least 73.6 mV at every crossing. With 3.7 kohm, though, the noise bench at slow_hot with the spirals at their fitted resistance ran past signoff's 30-minute limit for one run in two CI runs on clean clones (more than 20 and 30 minutes), where it had taken under 8 minutes with 2.4 kohm; the operating point there ends in dynamic gmin stepping. xrls went back to 2.4 kohm for one revision.
 
-:Revision: 1a05b01 and 0b8c209 hold xrls at 3.7 kohm; the revision after them returns it to 2.4 kohm.
-:Run: ``make crossings`` (op) on the extracted core and ``signoff sim`` of op at the crossings with xrls at 3.2 and 3.7 kohm; ``.ci/run`` on clean clones of 1a05b01 (stopped after 20 minutes) and 0b8c209 (the noise run at slow_hot timed out).
+The slow operating point came from the default solver's first direct Newton attempt, which the noise bench needs because klu cannot run .noise. On the extracted netlist of that bench at slow_hot with xrls at 3.7 kohm, the operating point alone had not converged after 7 min 20 s, while with ``.option noopiter``, which starts from gmin stepping, it took 25 s. Both noise benches now set noopiter, and xrls is 3.7 kohm again. The noise run at slow_hot then took 2 min 23 s for both sheet-resistance ends on two cores, with NF within 0.01 dB of the run with 2.4 kohm, and the op bench at the crossings gave at least 73.6 mV of headroom (74.4 mV at ff, 1.32 V, 85 C with wcs passives). M1 at that crossing is 6.69 mA, still above the m1_current row's 6.6 mA, and stands in ``signoff/pending``.
+
+
+:Revision: 1a05b01 and 0b8c209 hold xrls at 3.7 kohm, debdfe7 to f5e42db hold 2.4 kohm, and the revision after f5e42db returns to 3.7 kohm with noopiter in the noise benches.
+:Run: ``make crossings`` (op) on the extracted core and ``signoff sim`` of op at the crossings with xrls at 3.2 and 3.7 kohm; ``.ci/run`` on clean clones of 1a05b01 (stopped after 20 minutes) and 0b8c209 (the noise run at slow_hot timed out); ngspice on a copy of the noise run at slow_hot with the operating point alone, with and without noopiter; ``signoff sim`` of noise at slow_hot (both sheet-resistance ends), of op at the four corners and of op at the crossings, with noopiter and 3.7 kohm.

@@ -110,7 +110,7 @@ Crossings
      - -9.32 / -10.04 dB
      - 1.76 / 1.24
 
-Every locked row holds at every crossing. At ff, 1.32 V, 85 C with wcs passives M1 runs at 6.72 mA, 1.8 % above the m1_current row's 6.6 mA, because the replica's 365 ohm source rppd follows the passive corner while M1's own source path is metal and bond wire, and the M2 replica xm2r sits 11.5 mV above saturation against the headroom row's 50 mV. Both cases stand in ``signoff/pending``. S21 over 1.57 to 2.5 GHz is lowest at tt with bcs passives (9.13 dB), where R_D is lowest.
+Every locked row holds at every crossing. At ff, 1.32 V, 85 C with wcs passives M1 runs at 6.72 mA, 1.8 % above the m1_current row's 6.6 mA, because the replica's 365 ohm source rppd follows the passive corner while M1's own source path is metal and bond wire, and the M2 replica xm2r sits 11.5 mV above saturation against the headroom row's 50 mV. With xrls back at 3.7 kohm (``doc/failures.rst``, M2 replica near triode), the op part was run again at every crossing on the core with the resistors beside S2. The headroom is then at least 73.6 mV (ss, 1.08 V, -20 C with bcs passives, and 74.4 mV at ff, 1.32 V, 85 C with wcs passives), and M1 runs at 5.54 to 6.69 mA. M1 at the ff, wcs crossing stands in ``signoff/pending``. The other columns of the table are from the run with 2.4 kohm. S21 over 1.57 to 2.5 GHz is lowest at tt with bcs passives (9.13 dB), where R_D is lowest.
 
 The runs below are those of earlier revisions of the design.
 

@@ -4,7 +4,7 @@
 
 caudal-notch is a differential selective-feedback low-noise amplifier for IHP SG13G2 at 1.2 V. One front end covers 824 to 960 MHz and 1.57 to 2.5 GHz with at least 9 dB of gain, and a notch at 1.25 GHz, switched by the `en` pin, rejects blockers in the gap between the bands. The technique is that of "A Selective Feedback LNA Using Notch Filter in 0.18 µm CMOS" (Journal of the Institute of Electronics Engineers of Korea, 2009, Section II).
 
-Each side is a cascoded, inductively degenerated common-source stage (M1, M2) with an R_D ∥ L_D load, followed by a source follower (M3, with the sink M4). The feedback resistor Rf returns from the follower to the gate of M1 through a DC block and sets the 50 ohm match together with Lg and Ls. A double-peak, single-notch tank (L1, L2, C1) joins the two cascode nodes through the enable switch S at the differential virtual ground, and while the notch is off a second switch S2 joins a_p and a_n. A trap L3 ∥ C3 in series with each output deepens the notch outside the loop, and the switch S3 shorts it when the notch is off. lna_bias sets the gate, cascode and sink bias from the 100 µA reference current.
+Each side is a cascoded, inductively degenerated common-source stage (M1, M2) with an R_D ∥ L_D load, followed by a source follower (M3, with the sink M4). The feedback resistor Rf returns from the follower to the gate of M1 through a DC block and sets the 50 ohm match together with Lg and Ls. A double-peak, single-notch tank (L1, L2, C1) joins the two cascode nodes through the enable switch S at the differential virtual ground, and while the notch is off a second switch S2 joins a_p and a_n through 5 ohm of rsil, which damps the notch-off state near 0.5 GHz. A trap L3 ∥ C3 in series with each output deepens the notch outside the loop, and the switch S3 shorts it when the notch is off. lna_bias sets the gate, cascode and sink bias from the 100 µA reference current.
 
 ## Block diagram
 
