@@ -12,7 +12,7 @@ SIGNOFF_SOURCES := $(CORE_SOURCES) $(wildcard benches/*.sp benches/*.spice signo
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # wall time of each sign-off configuration on 8 cores, from doc/runs.rst
-MINUTES_caudal_notch := 45
+MINUTES_caudal_notch := 36
 MINUTES_lna_core := 2
 
 # TEMP often names a folder in the environment, so only a TEMP given to make counts

@@ -118,7 +118,7 @@ Every bench target simulates the extracted core, and draws it first (5 s) when t
 
 CORNER=slow at -20 and 85 C and CORNER=fast at -20 C are the sign-off corners slow_cold, slow_hot and fast_cold. Any other temperature runs the same process, supply and passives at that temperature, under a corner named by them (ff_1v32_bcs at 85 C for CORNER=fast TEMP=85, from `signoff/temperature/caudal_notch_temperature.toml`). A default that was taken is printed, and a value outside these ranges is refused with a message that names the argument.
 
-`make model` writes its S21 plot into build/model. `make datasheet` writes doc/datasheet.md and its plots from the sign-off run of both configurations, and `make touchstone` writes build/touchstone/caudal_notch_CORNER_notch_on.s4p and _notch_off.s4p from its S-parameter runs, with ports 1 rfin_p, 2 rfin_n, 3 rfout_p and 4 rfout_n, 50 ohm each. Both run the sign-off first (about 50 minutes on 8 cores, with progress each minute) when it is missing or older than the sources, and record the revision it ran on in build/signoff/NAME.revision. Targets run outside CI: `make two-tone`, `make vdd-sweep`, `make crossings`, `make noise-parts`, `make tune` (the inductor search), `make picture`, and `make em` with `make spiral-fit` (the Palace runs of the spirals and the fit of their pi model, `doc/runs.rst`).
+`make model` writes its S21 plot into build/model. `make datasheet` writes doc/datasheet.md and its plots from the sign-off run of both configurations, and `make touchstone` writes build/touchstone/caudal_notch_CORNER_notch_on.s4p and _notch_off.s4p from its S-parameter runs, with ports 1 rfin_p, 2 rfin_n, 3 rfout_p and 4 rfout_n, 50 ohm each. Both run the sign-off first (about 40 minutes on 8 cores, with progress each minute) when it is missing or older than the sources, and record the revision it ran on in build/signoff/NAME.revision. Targets run outside CI: `make two-tone`, `make vdd-sweep`, `make crossings`, `make noise-parts`, `make tune` (the inductor search), `make picture`, and `make em` with `make spiral-fit` (the Palace runs of the spirals and the fit of their pi model, `doc/runs.rst`).
 
 | Bench | What it runs | Prints |
 |---|---|---|
