@@ -329,3 +329,27 @@ The drain load's budget, with L_D's own capacitance from the fitted spiral model
      - minor
      - The headroom row runs at both ends of the sheet resistance.
      - headroom_sheet_ends at every corner.
+
+Aims on the extracted core
+--------------------------
+
+The aims of the search on the extracted core were S21 of at least 10.5 dB in both bands with the notch on and 9 dB with it off, notch depth of at least 8 dB, S11 of at most -9 dB, NF of at most 4.6 dB, K of at least 1.2 on every stability row and power of at most 24 mW at typical at both sheet-resistance ends. In the CI run of f3ae048 the notch-off gain (9.11 dB), notch depth (8.24 dB), NF (3.96 dB) and power (23.74 mW) meet them. These aims are missed, each with its best figure from that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Aim
+     - Best figure
+     - Attempts
+   * - S21 with the notch on, 10.5 dB
+     - 10.16 dB (824 to 960 MHz, slow_hot) and 10.18 dB (1.57 to 2.5 GHz, fast_cold)
+     - the doubled M1 (G1), the inductor search of 9 trials and the longer L_D trial (``doc/runs.rst``, inductor search)
+   * - S11, -9 dB
+     - -8.35 dB (824 to 960 MHz, slow_hot)
+     - the same search, whose least margin at its start was this figure
+   * - K of 1.2 on every stability row
+     - 1.017 (mu, fast_cold), 1.025 (common-mode K with halved spiral losses, slow_hot), 1.10 (K with halved losses, fast_cold)
+     - for K with halved losses, the resistors beside S2 at 4, 5 and 6 ohm and a narrower S2 (``doc/failures.rst``); none for mu or the common-mode row
+
+Every row of the specification and of the project holds in that run.
+

@@ -4,7 +4,7 @@
 
 caudal-notch is a differential selective-feedback low-noise amplifier for IHP SG13G2 at 1.2 V. One front end covers 824 to 960 MHz and 1.57 to 2.5 GHz with at least 9 dB of gain, and a notch at 1.25 GHz, switched by the `en` pin, rejects blockers in the gap between the bands. The technique is that of "A Selective Feedback LNA Using Notch Filter in 0.18 µm CMOS" (Journal of the Institute of Electronics Engineers of Korea, 2009, Section II).
 
-Each side is a cascoded, inductively degenerated common-source stage (M1, M2) with an R_D ∥ L_D load, followed by a source follower (M3, with the sink M4). The feedback resistor Rf returns from the follower to the gate of M1 through a DC block and sets the 50 ohm match together with Lg, Cex and Ls. A double-peak, single-notch tank (L1, L2, C1) joins the two cascode nodes through the enable switch S at the differential virtual ground. A trap L3 ∥ C3 in series with each output deepens the notch outside the loop, and the switch S3 shorts it when the notch is off. lna_bias sets the gate, cascode and sink bias from the 100 µA reference current.
+Each side is a cascoded, inductively degenerated common-source stage (M1, M2) with an R_D ∥ L_D load, followed by a source follower (M3, with the sink M4). The feedback resistor Rf returns from the follower to the gate of M1 through a DC block and sets the 50 ohm match together with Lg and Ls. A double-peak, single-notch tank (L1, L2, C1) joins the two cascode nodes through the enable switch S at the differential virtual ground, and while the notch is off a second switch S2 joins a_p and a_n through 5 ohm of rsil, which damps the notch-off state near 0.5 GHz. A trap L3 ∥ C3 in series with each output deepens the notch outside the loop, and the switch S3 shorts it when the notch is off. lna_bias sets the gate, cascode and sink bias from the 100 µA reference current.
 
 ## Block diagram
 
@@ -18,14 +18,16 @@ The n side mirrors the p side.
                         │ x_p ── tank      │              └──── S3 ───┘
  rfin_p ─ C_in ─ Lg ─┬─ M1                 M4 ◄── vsink
                      │  │ s_p              │
-                     ├ Cex ┤              vss
-                     │     Ls
-                     │     │ cs ─ L_cm ─ L_pkg ─ vss
+                     │  Ls                vss
+                     │  │ cs ─┬─ ground bond, 3 nH ─ board ground
+                     │        └─ R_cm, 30 ohm ─ vss
                      ├── R_G ◄── vg1
                      └── C_fb ─── Rf ─── o_p
 
  x_p ─ L2 ─ a_p ─┬─ L1 ─┬─ b_p ─ C_b ─ S ─ C_b ─ b_n ─┬─ L1 ─┬─ a_n ─ L2 ─ x_n
-                 └─ C1 ─┘                │ en          └─ C1 ─┘
+             │   └─ C1 ─┘                │ en          └─ C1 ─┘  │
+             └──────────────────────── S2 ───────────────────────┘
+                                        │ enb
 ```
 
 ## Ports
@@ -40,6 +42,7 @@ The n side mirrors the p side.
 | `iref` | input | 100 µA reference current into the IP |
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | ground | ground and substrate |
+| `cs` | ground | sources of the input pair, to be bonded to board ground on a pad of its own |
 
 ## Operating conditions
 
@@ -50,6 +53,8 @@ The n side mirrors the p side.
 | reference current into iref |  | 100 |  | µA |
 | RF source and load, differential |  | 100 |  | ohm |
 | en low / high | 0 |  | vdd | V |
+| ground bond of cs, inductance | 2.55 | 3 | 3.45 | nH |
+| ground bond of cs, resistance |  | 0.15 |  | ohm |
 
 There is no trim, so every figure is untrimmed. Rows hold with the notch enabled unless they say otherwise. The testbenches feed vdd and vss through 1 nH bond wires and take the reference current from a board source. The corners are:
 
@@ -68,61 +73,73 @@ Every figure in this datasheet comes from one sign-off run:
 |---|---|
 | configuration | `signoff/caudal_notch.toml`, run caudal_notch |
 | signoff version | 1.6c |
-| revision | 8af6225 |
+| revision | f3ae048 |
 | verdict | SIGNOFF PASS |
 
-The results come from `signoff run signoff/caudal_notch.toml` (signoff 1.6c) at revision 8af6225, which ended SIGNOFF PASS. Extracted means lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads. signoff labels these rows "schematic" in its values file because lna_bias is not drawn. Model means the Python model of the design. Each corner column holds the worst value at that corner, over the notch states and inductor loss models that the row names. A margin is positive when the limit is met. The limits in the first two tables are the specification's, and the last table holds rows of the project's own.
+The results come from `signoff run signoff/caudal_notch.toml` (signoff 1.6c) at revision f3ae048, which ended SIGNOFF PASS. Extracted means lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads. signoff labels these rows "schematic" in its values file because lna_bias is not drawn. Model means the Python model of the design. Each corner column holds the worst value at that corner, over the notch states and inductor loss models that the row names. A margin is positive when the limit is met. The limits in the first two tables are the specification's, and the last table holds rows of the project's own.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | Least margin | Simulated |
 |---|---|---|---|---|---|---|---|
-| S21, least over 824 to 960 MHz | at least 9 dB | 13.03 | 13.77 | 12.22 | 12.72 | 3.221 dB at slow_hot | extracted |
-| S21, least over 1.57 to 2.5 GHz | at least 9 dB | 12.38 | 12.76 | 10.59 | 10.69 | 1.587 dB at slow_hot | extracted |
-| least passband S21 less S21 at 1.25 GHz | at least 5 dB | 12.9 | 8.395 | 8.14 | 8.673 | 3.14 dB at slow_hot | extracted |
-| S11, greatest over 824 to 960 MHz | at most -7 dB | -10.79 | -11.42 | -9.645 | -11.14 | 2.645 dB at slow_hot | extracted |
-| S11, greatest over 1.57 to 2.5 GHz | at most -7 dB | -13.36 | -12.39 | -12.75 | -11.19 | 4.187 dB at fast_cold | extracted |
-| noise figure, greatest over 824 to 960 MHz | at most 5 dB | 2.674 | 2.355 | 3.469 | 2.149 | 1.531 dB at slow_hot | extracted |
-| noise figure, greatest over 1.57 to 2.5 GHz | at most 5 dB | 4.122 | 3.637 | 4.856 | 3.546 | 0.1438 dB at slow_hot | extracted |
-| output gain imbalance at 2 GHz, mean and 3 sigma | within ±0.3 dB | -0.1218 |  |  |  | 0.1782 dB at typical, 3sigma of 50 samples | extracted |
-| output phase imbalance from 180 degrees at 2 GHz, mean and 3 sigma | within ±3 deg | -0.6193 |  |  |  | 2.381 deg at typical, 3sigma of 50 samples | extracted |
-| Rollett K of the differential two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.349 | 1.256 | 1.497 | 1.247 | 0.2471 at fast_cold, notch=0 | extracted |
-| supply power with the reference current | at most 25 mW | 23.91 |  |  |  | 1.088 mW at typical | extracted |
-| transient tone gain, the lesser of 0.9 and 2 GHz, notch enabled after power-up, at typical | at least 9 dB | 13.44 |  |  |  | 4.438 dB at typical | extracted |
-| transient tone gain, the lesser of 0.9 and 2 GHz, notch enabled after power-up, at every corner | at least 9 dB | 13.44 | 14.18 | 12.85 | 13.41 | 3.852 dB at slow_hot | extracted |
-| greatest S21 difference of the model from the transistors over both bands | at most 1 dB | 0.09126 | 0.09628 | 0.08319 | 0.1049 | 0.8951 dB at fast_cold | model |
+| S21, least over 824 to 960 MHz | at least 9 dB | 11.16 | 11.88 | 10.16 | 11.11 | 1.156 dB at slow_hot | extracted |
+| S21, least over 1.57 to 2.5 GHz | at least 9 dB | 11.61 | 12.16 | 10.29 | 10.18 | 1.184 dB at fast_cold | extracted |
+| least passband S21 less S21 at 1.25 GHz | at least 5 dB | 11.08 | 8.425 | 8.852 | 8.239 | 3.239 dB at fast_cold | extracted |
+| S11, greatest over 824 to 960 MHz | at most -7 dB | -9.133 | -9.812 | -8.354 | -9.445 | 1.354 dB at slow_hot | extracted |
+| S11, greatest over 1.57 to 2.5 GHz | at most -7 dB | -10.24 | -10.11 | -9.69 | -11.25 | 2.69 dB at slow_hot | extracted |
+| noise figure, greatest over 824 to 960 MHz | at most 5 dB | 2.912 | 2.475 | 3.693 | 2.343 | 1.307 dB at slow_hot | extracted |
+| noise figure, greatest over 1.57 to 2.5 GHz | at most 5 dB | 3.534 | 2.96 | 3.964 | 3.18 | 1.036 dB at slow_hot | extracted |
+| output gain imbalance at 2 GHz, mean and 3 sigma | within ±0.3 dB | -0.1285 |  |  |  | 0.1715 dB at typical, 3sigma of 50 samples | extracted |
+| output phase imbalance from 180 degrees at 2 GHz, mean and 3 sigma | within ±3 deg | -0.654 |  |  |  | 2.346 deg at typical, 3sigma of 50 samples | extracted |
+| Rollett K of the differential two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.581 | 1.516 | 1.737 | 1.475 | 0.4754 at fast_cold, notch=0 | extracted |
+| supply power with the reference current | at most 25 mW | 23.4 |  |  |  | 1.604 mW at typical | extracted |
+| transient tone gain, the lesser of 0.9 and 2 GHz, notch enabled after power-up, at typical | at least 9 dB | 11.54 |  |  |  | 2.542 dB at typical | extracted |
+| transient tone gain, the lesser of 0.9 and 2 GHz, notch enabled after power-up, at every corner | at least 9 dB | 11.54 | 12.32 | 10.78 | 11.83 | 1.777 dB at slow_hot | extracted |
+| greatest S21 difference of the model from the transistors over both bands | at most 1 dB | 0.1172 | 0.1268 | 0.114 | 0.1265 | 0.8732 dB at slow_cold | model |
 
 The stretch rows gate nothing.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | Least margin | Simulated |
 |---|---|---|---|---|---|---|---|
-| input third-order intercept at 2 GHz, from the model | at least -15 dBm | 6.503 | 6.544 | 6.828 | 7.482 | 21.5 dBm at typical | model |
-| S22, greatest over 824 to 960 MHz | at most -10 dB | -4.762 | -5.527 | -6.211 | -3.661 | -6.339 dB at fast_cold, missed | extracted |
-| S22, greatest over 1.57 to 2.5 GHz | at most -10 dB | -3.69 | -4.058 | -4.565 | -3.149 | -6.851 dB at fast_cold, missed | extracted |
+| input third-order intercept at 2 GHz, from the model | at least -15 dBm | 5.989 | 6.084 | 5.968 | 6.716 | 20.97 dBm at slow_hot | model |
+| S22, greatest over 824 to 960 MHz | at most -10 dB | -5.595 | -6.574 | -7.187 | -4.324 | -5.676 dB at fast_cold, missed | extracted |
+| S22, greatest over 1.57 to 2.5 GHz | at most -10 dB | -3.82 | -4.206 | -4.607 | -3.282 | -6.718 dB at fast_cold, missed | extracted |
 
 The project holds the circuit to these rows of its own as well.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | Least margin | Simulated |
 |---|---|---|---|---|---|---|---|
-| Rollett K of the common-mode two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.946 | 1.801 | 2.535 | 1.601 | 0.6006 at fast_cold, notch=1 | extracted |
-| mu of the differential two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.019 | 1.02 | 1.022 | 1.016 | 0.01585 at fast_cold, notch=1 | extracted |
-| Rollett K with inductor losses that keep Q at 8 or more from 2.5 to 10 GHz | at least 1 | 1.939 | 1.946 | 2.261 | 1.78 | 0.7801 at fast_cold, indq=1 notch=0 | extracted |
-| common-mode Rollett K with inductor Q of 8 or more from 2.5 to 10 GHz | at least 1 | 1.498 | 1.469 | 1.464 | 1.516 | 0.4638 at slow_hot, indq=1 notch=1 | extracted |
-| Rollett K with inductor losses that keep Q at 7.2 or more from 0.1 to 0.9 GHz | at least 1 | 1.238 | 1.165 | 1.259 | 1.169 | 0.1648 at slow_cold, indq=2 notch=1 | extracted |
-| common-mode Rollett K with inductor Q of 7.2 or more from 0.1 to 0.9 GHz | at least 1 | 1.921 | 1.495 | 2.552 | 1.651 | 0.4945 at slow_cold, indq=2 notch=1 | extracted |
-| the notch switches off: least passband S21 less S21 at 1.25 GHz with en low | at most 1 dB | -8.402 | -9.369 | -10.73 | -5.891 | 6.891 dB at fast_cold, notch=0 | extracted |
-| the notch switches off with the outputs held at vdd/2 by a mixer | at most 1 dB | -8.402 | -9.369 | -10.73 | -5.891 | 6.891 dB at fast_cold, biased=1 notch=0 | extracted |
-| blocker rejection in the transient with en high, tones present | at least 5 dB | 13.82 | 9.319 | 9.877 | 12.14 | 4.319 dB at slow_cold | extracted |
-| blocker rejection in the transient after en falls with the tones present | at most 1 dB | -2.248 | -2.339 | -3.623 | -2.269 | 3.248 dB at typical | extracted |
-| blocker rejection in the transient after en rises again | at least 5 dB | 13.82 | 9.332 | 9.872 | 12.14 | 4.332 dB at slow_cold | extracted |
-| time for both wanted tones to settle within 0.5 dB after en falls | at most 50 ns | 10 | 10 | 10 | 10 | 40 ns at typical | extracted |
-| time for both wanted tones to settle within 0.5 dB after en rises | at most 50 ns | 9 | 9 | 9 | 9 | 41 ns at typical | extracted |
-| least vds - vdsat over one-finger copies of M1 to M4 at the core's voltages and every lna_bias device but the start-up comparator and pull-ups | at least 50 mV | 85.64 | 66.44 | 54.98 | 83.16 | 4.98 mV at slow_hot | extracted |
-| drain current of M1 on one side, within 10% of its 6 mA design value | 5.4 to 6.6 mA | 6.007 | 5.998 | 6.069 | 5.964 | 0.5309 mA at slow_hot | extracted |
-| overshoot of the M1 current after a 10% step of iref, in % of the step | at most 10 % | 0.05821 | 0.1246 | 0.1367 | 0.01932 | 9.863 % at slow_hot | extracted |
-| time for the M1 current to settle within 5% of a 10% step of iref | at most 500 ns | 242.2 | 275.1 | 279.1 | 206.5 | 220.9 ns at slow_hot | extracted |
-| time from the start of the supply ramp until the M1 current stays within 2% of its final value | at most 500 ns | 371.6 | 473.4 | 459.7 | 275.2 | 26.6 ns at slow_cold | extracted |
-| stop frequency of the built tank in the model, from the measured C1, C_b and Ron, within 10% of 1.25 GHz | 1.125 to 1.375 GHz | 1.25 | 1.192 | 1.192 | 1.317 | 0.05773 GHz at fast_cold | model |
-| resistance of the path through S and both C_b between b_p and b_n, notch enabled | at most 4 ohm | 1.252 | 1.484 | 1.74 | 1.035 | 2.26 ohm at slow_hot | extracted |
-| on resistance of the trap switch S3 from the admittance across the p trap, notch disabled | at most 4 ohm | 1.27 | 1.505 | 1.767 | 1.052 | 2.233 ohm at slow_hot | extracted |
+| blocker rejection in the transient with en high, tones present | at least 5 dB | 11.46 | 8.586 | 9.185 | 10.33 | 3.586 dB at slow_cold | extracted |
+| blocker rejection in the transient after en falls with the tones present | at most 1 dB | -3.618 | -3.556 | -3.861 | -3.382 | 4.382 dB at fast_cold | extracted |
+| blocker rejection in the transient after en rises again | at least 5 dB | 11.46 | 8.579 | 9.174 | 10.33 | 3.579 dB at slow_cold | extracted |
+| time for both wanted tones to settle within 0.5 dB after en falls | at most 50 ns | 11 | 15 | 15 | 10 | 35 ns at slow_cold | extracted |
+| time for both wanted tones to settle within 0.5 dB after en rises | at most 50 ns | 8 | 9 | 8 | 10 | 40 ns at fast_cold | extracted |
+| Rollett K of the common-mode two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.239 | 1.234 | 1.224 | 1.25 | 0.2241 at slow_hot, notch=1 | extracted |
+| mu of the differential two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.02 | 1.022 | 1.025 | 1.017 | 0.01721 at fast_cold, notch=1 | extracted |
+| Rollett K with every loss of the spirals at half its fitted value | at least 1 | 1.237 | 1.23 | 1.418 | 1.104 | 0.104 at fast_cold, coarse=1 indq=1 notch=0 | extracted |
+| common-mode Rollett K with every loss of the spirals at half its fitted value | at least 1 | 1.028 | 1.027 | 1.025 | 1.03 | 0.02522 at slow_hot, coarse=1 indq=1 notch=1 | extracted |
+| Rollett K with every loss of the spirals at three quarters of its fitted value | at least 1 | 1.439 | 1.406 | 1.593 | 1.33 | 0.3295 at fast_cold, coarse=1 indq=2 notch=0 | extracted |
+| common-mode Rollett K with every loss of the spirals at three quarters of its fitted value | at least 1 | 1.639 | 1.625 | 1.597 | 1.671 | 0.5968 at slow_hot, coarse=1 indq=2 notch=1 | extracted |
+| common-mode Rollett K with the input pair's ground bond as the specification's lumped package ground, Q of 8 | at least 1 | 1.305 | 1.298 | 1.285 | 1.319 | 0.2854 at slow_hot, bond=1 coarse=1 notch=1 | extracted |
+| common-mode Rollett K with the ground bond's inductance 15 % below and above 3 nH, as a wire and as the lumped package ground | at least 1 |  |  | 1.223 | 1.248 | 0.2226 at slow_hot, bond=0 bondl=1.15 coarse=1 notch=1 | extracted |
+| S21, least over 824 to 960 MHz, with en low | at least 9 dB | 9.385 | 10.82 | 9.107 | 9.398 | 0.1071 dB at slow_hot, notch=0 | extracted |
+| S21, least over 1.57 to 2.5 GHz, with en low | at least 9 dB | 11.43 | 11.94 | 9.989 | 12.66 | 0.9888 dB at slow_hot, notch=0 | extracted |
+| S21, least over 824 to 960 MHz, with the spirals' DC resistance at 14.5 mohm per square of TopMetal2 | at least 9 dB |  |  | 9.118 | 10.3 | 0.118 dB at slow_hot, rsheet_scale=1.318 | extracted |
+| S21, least over 1.57 to 2.5 GHz, with the spirals' DC resistance at 14.5 mohm per square | at least 9 dB |  |  | 9.837 | 9.565 | 0.5645 dB at fast_cold, rsheet_scale=1.318 | extracted |
+| notch depth with the spirals' DC resistance at 14.5 mohm per square | at least 5 dB |  |  | 7.016 | 6.557 | 1.557 dB at fast_cold, rsheet_scale=1.318 | extracted |
+| noise figure over 824 to 960 MHz with the spirals' DC resistance at 14.5 mohm per square | at most 5 dB |  |  | 3.985 | 2.573 | 1.015 dB at slow_hot, rsheet_scale=1.318 | extracted |
+| noise figure over 1.57 to 2.5 GHz with the spirals' DC resistance at 14.5 mohm per square | at most 5 dB |  |  | 4.157 | 3.342 | 0.8432 dB at slow_hot, rsheet_scale=1.318 | extracted |
+| the notch switches off: least passband S21 less S21 at 1.25 GHz with en low | at most 1 dB | -4.812 | -4.723 | -5.11 | -4.518 | 5.518 dB at fast_cold, notch=0 | extracted |
+| the notch switches off with the outputs held at vdd/2 by a mixer | at most 1 dB | -4.812 | -4.723 | -5.11 | -4.518 | 5.518 dB at fast_cold, biased=1 notch=0 | extracted |
+| least vds - vdsat over one-finger copies of M1 to M4 at the core's voltages and every lna_bias device but the start-up comparator and pull-ups | at least 50 mV | 106 | 79.32 | 68.81 | 105.8 | 18.81 mV at slow_hot | extracted |
+| drain current of M1 on one side, within 10% of its 6 mA design value | 5.4 to 6.6 mA | 5.986 | 6.033 | 5.987 | 6.024 | 0.5668 mA at slow_cold | extracted |
+| drain current of M1 with the spirals' DC resistance at 7.5 and at 14.5 mohm per square of TopMetal2 | 5.4 to 6.6 mA | 5.872 | 6.164 | 5.877 | 6.15 | 0.4357 mA at slow_cold, rsheet_scale=0.682 | extracted |
+| least saturation margin, as the headroom row, with the spirals' DC resistance at 7.5 and at 14.5 mohm per square | at least 50 mV | 106 | 79.17 | 68.13 | 105.8 | 18.13 mV at slow_hot, rsheet_scale=1.318 | extracted |
+| supply power with the reference current, spirals' DC resistance at 7.5 and at 14.5 mohm per square | at most 25 mW | 23.74 |  |  |  | 1.261 mW at typical, rsheet_scale=0.682 | extracted |
+| overshoot of the M1 current after a 10% step of iref, in % of the step | at most 10 % | 0.03537 | 0.08827 | 0.09082 | 0.0109 | 9.909 % at slow_hot | extracted |
+| time for the M1 current to settle within 5% of a 10% step of iref | at most 500 ns | 223.3 | 259.1 | 258.8 | 190.6 | 240.9 ns at slow_cold | extracted |
+| time from the start of the supply ramp until the M1 current stays within 2% of its final value | at most 500 ns | 338.3 | 454.4 | 425.9 | 228.9 | 45.63 ns at slow_cold | extracted |
+| stop frequency of the built tank in the model, from the measured C1, C_b, Ron and capacitance at a, within 10% of 1.25 GHz | 1.125 to 1.375 GHz | 1.262 | 1.213 | 1.212 | 1.319 | 0.05601 GHz at fast_cold | model |
+| resistance of the path through S and both C_b between b_p and b_n, notch enabled | at most 4 ohm | 2.111 | 2.05 | 2.085 | 2.318 | 1.682 ohm at fast_cold | extracted |
+| on resistance of the trap switch S3 from the admittance across the p trap, notch disabled | at most 4 ohm | 1.26 | 1.485 | 1.747 | 1.046 | 2.253 ohm at slow_hot | extracted |
 
 ## Frequency response
 
@@ -130,15 +147,15 @@ The S-parameters are differential, from four single-ended 50 ohm ports converted
 
 ![Differential S21, notch on and off](datasheet_s21.png)
 
-Figure 1. Differential S21 from 0.5 to 3 GHz at every corner. Run caudal_notch at revision 8af6225, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Figure 1. Differential S21 from 0.5 to 3 GHz at every corner. Run caudal_notch at revision f3ae048, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 ![Differential S11 and S22](datasheet_s11_s22.png)
 
-Figure 2. Differential S11 and S22 at every corner. The S22 limit is a stretch row. Run caudal_notch at revision 8af6225, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Figure 2. Differential S11 and S22 at every corner. The S22 limit is a stretch row. Run caudal_notch at revision f3ae048, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 ![Noise figure](datasheet_nf.png)
 
-Figure 3. Noise figure over both bands, notch on, from `.noise` with a noiseless 100 ohm differential source and noiseless loads, referred to 290 K. Run caudal_notch at revision 8af6225, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Figure 3. Noise figure over both bands, notch on, from `.noise` with a noiseless 100 ohm differential source and noiseless loads, referred to 290 K. Run caudal_notch at revision f3ae048, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 ## Touchstone files
 
@@ -153,29 +170,29 @@ Figure 3. Noise figure over both bands, notch on, from `.noise` with a noiseless
 
 ## Notch on and off
 
-Notch depth is the least S21 over both bands less S21 at 1.25 GHz. With `en` low the notch is off, S is open and S3 shorts the output trap. The S21 minimum between 1.0 and 1.5 GHz is placed by a parabola through the least sweep point and its neighbours. Run caudal_notch at revision 8af6225, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Notch depth is the least S21 over both bands less S21 at 1.25 GHz. With `en` low the notch is off, S is open and S3 shorts the output trap. The S21 minimum between 1.0 and 1.5 GHz is placed by a parabola through the least sweep point and its neighbours. Run caudal_notch at revision f3ae048, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 | Corner | Notch | S21, 824 to 960 MHz | S21, 1.57 to 2.5 GHz | S21 at 1.25 GHz | Notch depth | Least S21 in 1.0 to 1.5 GHz at |
 |---|---|---|---|---|---|---|
-| typical | on | 13.03 dB | 12.38 dB | -0.52 dB | 12.90 dB | 1.235 GHz |
-| typical | off | 13.02 dB | 7.66 dB | 16.07 dB | -8.40 dB |  |
-| slow_cold | on | 13.77 dB | 12.76 dB | 4.36 dB | 8.40 dB | 1.178 GHz |
-| slow_cold | off | 14.18 dB | 7.93 dB | 17.30 dB | -9.37 dB |  |
-| slow_hot | on | 12.22 dB | 10.59 dB | 2.45 dB | 8.14 dB | 1.178 GHz |
-| slow_hot | off | 13.20 dB | 5.45 dB | 16.18 dB | -10.73 dB |  |
-| fast_cold | on | 12.72 dB | 10.69 dB | 2.02 dB | 8.67 dB | 1.301 GHz |
-| fast_cold | off | 12.49 dB | 9.68 dB | 15.57 dB | -5.89 dB |  |
+| typical | on | 11.16 dB | 11.61 dB | 0.08 dB | 11.08 dB | 1.250 GHz |
+| typical | off | 9.38 dB | 11.43 dB | 14.20 dB | -4.81 dB |  |
+| slow_cold | on | 11.88 dB | 12.16 dB | 3.45 dB | 8.43 dB | 1.198 GHz |
+| slow_cold | off | 10.82 dB | 11.94 dB | 15.55 dB | -4.72 dB |  |
+| slow_hot | on | 10.16 dB | 10.29 dB | 1.30 dB | 8.85 dB | 1.197 GHz |
+| slow_hot | off | 9.11 dB | 9.99 dB | 14.22 dB | -5.11 dB |  |
+| fast_cold | on | 11.11 dB | 10.18 dB | 1.94 dB | 8.24 dB | 1.309 GHz |
+| fast_cold | off | 9.40 dB | 12.66 dB | 13.92 dB | -4.52 dB |  |
 
 The transient rows in the results (enable) switch `en` while the tones run at 0.9, 1.25 and 2 GHz.
 
 ## Mismatch
 
-Gain and phase imbalance between the outputs are taken at 2 GHz from an AC run of the whole circuit, one fixed-seed mismatch sample a run, at typical. The sample standard deviation is used. Run caudal_notch at revision 8af6225, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Gain and phase imbalance between the outputs are taken at 2 GHz from an AC run of the whole circuit, one fixed-seed mismatch sample a run, at typical. The sample standard deviation is used. Run caudal_notch at revision f3ae048, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 | Figure | Samples | Mean | Sigma | Mean ± 3 sigma | Limit | Least margin |
 |---|---|---|---|---|---|---|
-| output gain imbalance at 2 GHz, mean and 3 sigma | 50 | -0.02136 dB | 0.03347 dB | -0.1218 to 0.07905 dB | within ±0.3 dB | 0.1782 dB |
-| output phase imbalance from 180 degrees at 2 GHz, mean and 3 sigma | 50 | -0.0895 deg | 0.1766 deg | -0.6193 to 0.4403 deg | within ±3 deg | 2.381 deg |
+| output gain imbalance at 2 GHz, mean and 3 sigma | 50 | -0.037 dB | 0.03051 dB | -0.1285 to 0.05452 dB | within ±0.3 dB | 0.1715 dB |
+| output phase imbalance from 180 degrees at 2 GHz, mean and 3 sigma | 50 | -0.2129 deg | 0.147 deg | -0.654 to 0.2282 deg | within ±3 deg | 2.346 deg |
 
 ## Model
 
@@ -183,35 +200,48 @@ The model implements the equations of the published paper (Section II) with elem
 
 | Figure | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| greatest S21 difference from the extracted transistors over both bands, dB | 0.09126 | 0.09628 | 0.08319 | 0.1049 |
-| greatest difference of the element model from the core's measured admittances, % | 0.2889 | 0.2819 | 0.2928 | 0.2887 |
-| M1 drain current at the operating point, mA | 6.007 | 5.999 | 6.07 | 5.964 |
-| M3 drain current at the operating point, mA | 3.753 | 3.189 | 3.335 | 4.197 |
-| stop frequency from equation 2, GHz | 1.079 | 1.029 | 1.029 | 1.137 |
-| lower pass frequency from equation 3, GHz | 0.6652 | 0.6345 | 0.6344 | 0.7009 |
-| upper pass frequency from equation 3, GHz | 1.751 | 1.67 | 1.67 | 1.845 |
-| stop frequency of the built tank with C_b and Ron, GHz | 1.25 | 1.192 | 1.192 | 1.317 |
-| lower pass frequency of the built tank with the cascode node's capacitance, GHz | 0.6772 | 0.6465 | 0.6469 | 0.7117 |
-| upper pass frequency of the built tank with the cascode node's capacitance, GHz | 1.844 | 1.764 | 1.768 | 1.928 |
-| S11 at 0.9 GHz from equation 4, dB | -1.792 | -2.084 | -1.804 | -1.789 |
-| S11 at 0.9 GHz from the nodal solve, dB | -12.96 | -13.15 | -10.34 | -14.87 |
-| S11 at 2 GHz from equation 4, dB | -18.47 | -18.34 | -15.87 | -20.63 |
-| S11 at 2 GHz from the nodal solve, dB | -13.9 | -13.76 | -19.03 | -11.14 |
-| gain from the input to d at 0.9 GHz from equation 5, dB | 17.34 | 18.23 | 16.46 | 18.08 |
-| gain from the input to d at 0.9 GHz from the nodal solve, dB | 19.61 | 20.38 | 19.16 | 19.78 |
-| gain from the input to d at 2 GHz from equation 5, dB | 23.26 | 23.87 | 23.13 | 23.39 |
-| gain from the input to d at 2 GHz from the nodal solve, dB | 20.97 | 22.44 | 22.11 | 19.6 |
-| noise figure from equation 10, greatest over 824 to 960 MHz, dB | 2.859 | 2.665 | 2.894 | 2.851 |
-| noise figure from equation 10, greatest over 1.57 to 2.5 GHz, dB | 3.648 | 3.537 | 3.775 | 3.563 |
-| IIP3 at 2 GHz from M1's transconductance alone, dBm | 6.503 | 6.544 | 6.828 | 7.482 |
-| 3 sigma gain imbalance at 2 GHz from the kit's mismatch coefficients, dB | 0.2331 | 0.2502 | 0.2619 | 0.2058 |
-| 3 sigma phase imbalance at 2 GHz from the kit's mismatch coefficients, deg | 1.015 | 1.112 | 0.9732 | 0.966 |
+| greatest S21 difference from the extracted transistors over both bands, dB | 0.1172 | 0.1268 | 0.114 | 0.1265 |
+| greatest difference of the element model from the core's measured admittances, % | 0.4463 | 0.416 | 0.5346 | 0.375 |
+| M1 drain current at the operating point, mA | 5.986 | 6.033 | 5.987 | 6.024 |
+| M3 drain current at the operating point, mA | 3.564 | 2.996 | 3.181 | 3.991 |
+| stop frequency from equation 2, GHz | 1.162 | 1.108 | 1.108 | 1.224 |
+| lower pass frequency from equation 3, GHz | 0.6806 | 0.6492 | 0.6491 | 0.7171 |
+| upper pass frequency from equation 3, GHz | 1.984 | 1.892 | 1.892 | 2.09 |
+| stop frequency of the built tank with C_b and Ron, GHz | 1.262 | 1.213 | 1.212 | 1.319 |
+| lower pass frequency of the built tank with the cascode node's capacitance, GHz | 0.6787 | 0.649 | 0.6493 | 0.7123 |
+| upper pass frequency of the built tank with the cascode node's capacitance, GHz | 2.014 | 1.934 | 1.939 | 2.093 |
+| S11 at 0.9 GHz from equation 4, dB | -1.267 | -1.499 | -1.135 | -1.463 |
+| S11 at 0.9 GHz from the nodal solve, dB | -11.2 | -11.73 | -9.45 | -12.45 |
+| S11 at 2 GHz from equation 4, dB | -9.549 | -10.73 | -8.583 | -11.1 |
+| S11 at 2 GHz from the nodal solve, dB | -21.24 | -17.15 | -20.43 | -18.16 |
+| gain from the input to d at 0.9 GHz from equation 5, dB | 16.27 | 17.21 | 15.16 | 17.36 |
+| gain from the input to d at 0.9 GHz from the nodal solve, dB | 18.47 | 19.31 | 17.76 | 19 |
+| gain from the input to d at 2 GHz from equation 5, dB | 21.94 | 22.94 | 21.57 | 22.41 |
+| gain from the input to d at 2 GHz from the nodal solve, dB | 22.33 | 23.83 | 23.11 | 21.26 |
+| noise figure from equation 10, greatest over 824 to 960 MHz, dB | 2.421 | 2.193 | 2.428 | 2.416 |
+| noise figure from equation 10, greatest over 1.57 to 2.5 GHz, dB | 2.746 | 2.547 | 2.732 | 2.777 |
+| IIP3 at 2 GHz from M1's transconductance alone, dBm | 5.989 | 6.084 | 5.968 | 6.716 |
+| 3 sigma gain imbalance at 2 GHz from the kit's mismatch coefficients, dB | 0.1996 | 0.2114 | 0.2138 | 0.185 |
+| 3 sigma phase imbalance at 2 GHz from the kit's mismatch coefficients, deg | 0.8607 | 0.9247 | 0.7994 | 0.8826 |
 
 The model's IIP3 is that of M1's transconductance alone, inside the input network. A two-tone transient of the whole circuit at typical, run outside CI and recorded in doc/runs.rst, reads a lower intercept for the transistors, as every stage adds to it; both figures are given there.
 
 ![Model against extracted S21, typical](datasheet_model_typical.png)
 
-Model against the extracted transistors at typical. Run caudal_notch at revision 8af6225, signoff 1.6c, SIGNOFF PASS. Model and extracted.
+Model against the extracted transistors at typical. Run caudal_notch at revision f3ae048, signoff 1.6c, SIGNOFF PASS. Model and extracted.
+
+## Spirals
+
+The spirals sit outside the drawn core. Each is the pi model of cells/inductor.spice, whose elements are laws of the coil's inductance fitted to Palace EM runs of the kit's inductor2 coils (`make em`, `make spiral-fit`). The figures below are the model's, with one end grounded, at the inductances in cells/caudal_notch.spice. Their Q at 0.9 GHz is at least 4.364, below the Q of 8 that the specification states for its lumped inductors, and the results above are with these fitted losses. The DC resistance scales with TopMetal2's sheet resistance, whose ends of 7.5 and 14.5 mohm per square the rows marked "sheet" run at.
+
+| Spiral | L, nH | L at 0.9 GHz, nH | Q at 0.9 GHz | Q at 2 GHz | SRF, GHz | DC resistance at 7.5 / 11 / 14.5 mohm per square, ohm |
+|---|---|---|---|---|---|---|
+| Lg | 4.85 | 4.746 | 6.152 | 10.48 | 7.537 | 2.421 / 3.55 / 4.678 |
+| Ls | 0.55 | 0.5362 | 4.364 | 8.368 | 35 | 0.4074 / 0.5974 / 0.7873 |
+| L_D | 17.5 | 19.02 | 6.294 | 3.674 | 2.748 | 6.921 / 10.15 / 13.38 |
+| L1 | 3.9 | 3.801 | 5.964 | 10.7 | 8.879 | 2.025 / 2.969 / 3.914 |
+| L2 | 3.1 | 3.013 | 5.757 | 10.73 | 10.53 | 1.678 / 2.461 / 3.243 |
+| L3 | 1.45 | 1.406 | 5.087 | 9.953 | 18.15 | 0.9009 / 1.321 / 1.741 |
 
 ## Layout
 
@@ -219,11 +249,11 @@ The drawn core, lna_core, runs from the input DC blocks through the output buffe
 
 | Figure | Value |
 |---|---|
-| core size | 516.4 x 561.4 µm |
-| core area | 289,907 µm² |
-| MIM area | 110,567 µm², 63 % of the 174,800 µm² that rule MIM.gR recommends for a whole chip |
+| core size | 612.4 x 559.4 µm |
+| core area | 342,577 µm² |
+| MIM area | 109,289 µm², 63 % of the 174,800 µm² that rule MIM.gR recommends for a whole chip |
 | DRC, kit's KLayout deck | no violation |
-| LVS | 73 devices and 28 ports match |
+| LVS | 89 devices and 29 ports match |
 
 From `signoff run signoff/lna_core.toml` (signoff 1.6c), which ended SIGNOFF PASS on the same GDS as the results above, and the layout step's log. Rule MIM.gR is not run by the kit's deck. Notes of the DRC run: density rules run only on cells with density = true; antenna rules are not run.
 
@@ -239,13 +269,16 @@ The published design is single-ended, in a 0.18 µm CMOS process at 1.8 V, and s
 - The signal path is differential, so device matching sets even-order rejection ahead of a subsampling mixer.
 - The `en` pin drives a MOS switch S across the tank at the differential virtual ground, in place of the external bias that selected the notch.
 - A trap L3 ∥ C3 with its switch S3 is placed in series with each output to deepen the notch, and the output is DC-blocked on both sides of it.
+- M1 is 1200 µm wide at 6 mA, so its own gate capacitance takes the place of the published design's extra gate-source capacitor and its transconductance pays for the spirals' losses.
+- A second switch S2 joins the two tank nodes a_p and a_n while the notch is off, so that the tank's open branch cannot resonate in the upper band.
+- The sources of the input pair leave on a ground bond of their own (cs), and a 30 ohm resistor from cs to vss damps the common mode.
 
 The published chip measured 13 dB and 11.5 dB of S21 in the two bands, S11 and S22 below -10 dB and 15 mW from 1.8 V, with a post-layout NF of 3.8 to 4.8 dB and 3.4 to 4.2 dB (Section II.3, Table 1).
 
 ## Not included
 
 - Pads and ESD protection are not part of the IP and are not simulated.
-- The inductors (Lg, Ls, the common-mode L_cm, L_D, L1, L2, L3) and the 1 nH package ground of the input pair are lumped models with a Q of 8 at 0.9 and 2.0 GHz, placed outside the drawn core. Magic extracts no inductance.
+- The spirals (Lg, Ls, L_D, L1, L2, L3) are models fitted to EM runs of coils of the kit's generator, not the drawn coils of a chip, and sit outside the drawn core. Magic extracts no inductance. The supply bond wires are lumped 1 nH models with a Q of 8, and the ground bond of cs is 3 nH with 0.15 ohm, also run as the specification's lumped package ground with a Q of 8 and at 15 % either side of its inductance.
 - lna_bias is simulated from its schematic with estimated wire loads.
 - Antenna and density rules are not run on the core.
 - Noise comes from ngspice `.noise`. Linearity (IIP3) is a row of the model only.
