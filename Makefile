@@ -109,7 +109,7 @@ vdd-sweep: $(CORE_GDS) | $(VENV_READY)
 	signoff sim $(CONFIG) op --corner slow_cold --at vdd=1.0,1.08,1.2,1.32 --at rsheet_scale=1 --out build/sim/vdd_sweep
 
 # the shortest benches at the crossings of the specification's ranges, run outside ci
-CROSSINGS := ss_cold_bcs,ff_hot_wcs,ff_hot_low,tt_bcs,tt_wcs
+CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_hot_wcs,ff_hot_low,ff_hot_low_bcs,tt_bcs,tt_wcs
 crossings: $(CORE_GDS) | $(VENV_READY)
 	-signoff sim signoff/crossings/caudal_notch_crossings.toml op switch --corner $(CROSSINGS) --at rsheet_scale=1 --out build/signoff/crossings/op
 	-signoff sim signoff/crossings/caudal_notch_crossings.toml sparams --corner $(CROSSINGS) --at notch=1 --at indq=0 --at biased=0 --at coarse=0 --at rsheet_scale=1 --at bond=0 --at bondl=1 --out build/signoff/crossings/sparams
