@@ -1,9 +1,9 @@
 # mim arrays (unit side in um, units per side)
-set lna_output_cout_unit 26
+set lna_output_cout_unit 30
 set lna_output_cout_count 3
 set lna_output_trap_unit 30
 set lna_output_trap_count 3
-set lna_output_dc_unit 26
+set lna_output_dc_unit 30
 set lna_output_dc_count 3
 
 proc lna_output_rect {layer x1 y1 x2 y2} {
