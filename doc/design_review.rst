@@ -442,7 +442,7 @@ Every spiral of the top cell is now a coil of its own, drawn with the kit's indu
      - 259 x 259 µm
      - 0.72 to 1.39 ohm
 
-The floorplan places the twelve coils with a 30 µm keep-out round each (``doc/runs.rst``, wire loads and floorplan). The core takes 0.427 mm², the coil outlines 0.747 mm² and the IP's bounding box 2.097 mm², so the 1.0 mm² aim is missed by 1.1 mm². Sharing Ls, L_D and the L1 and L2 pair as tapped coils would save about 0.1 mm² for each pair shared and leave the IP above 1.5 mm²; the aim needs coils stacked over one another or over the core, each pair with an EM run for its coupling.
+The floorplan places the twelve coils with a 30 µm keep-out round each (``doc/runs.rst``, wire loads and floorplan). The core takes 0.459 mm², the coil outlines 0.747 mm² and the IP's bounding box 2.167 mm², so the 1.0 mm² aim is missed by 1.2 mm². Sharing Ls, L_D and the L1 and L2 pair as tapped coils would save about 0.1 mm² for each pair shared and leave the IP above 1.5 mm²; the aim needs coils stacked over one another or over the core, each pair with an EM run for its coupling.
 
 .. list-table::
    :header-rows: 1
@@ -473,3 +473,8 @@ The floorplan places the twelve coils with a 30 µm keep-out round each (``doc/r
      - moderate
      - The half circuit takes each coil's own pi model with the tracks and wires of both its ends in series and the wires' capacitance at the pins, read from ``cells/wire_loads.spice``.
      - model_s21 at every corner.
+   * - W4
+     - At ss, 1.08 V, 85 C with bcs passives S21 over 1.57 to 2.5 GHz read 8.89 dB.
+     - moderate
+     - C_out and C_dc at 12.2 pF, against the raised trap's series reactance.
+     - ``make crossings`` at ss_hot_bcs and ff_hot_low_bcs.

@@ -310,3 +310,11 @@ Tune search read no nominal state
 
 :Revision: the working tree of ba052b8; the fix came with ad2198d.
 :Run: ``python3 -m caudal_notch.tune --vary l_1 l_2 l_3 l_d --within 2 --without-noise --without-ends --evaluations 14 --cores 8``.
+
+Upper band below 9 dB at the hot bcs crossing
+---------------------------------------------
+
+At ss, 1.08 V, 85 C with bcs passives the least S21 over 1.57 to 2.5 GHz read 8.89 dB, at the 1.57 GHz edge, against the 9 dB of the specification, and ff, 1.08 V, 85 C with bcs passives read 9.11 dB. ``make crossings`` paired ss with bcs passives only at -20 C, where the band read 10.52 dB, so the case went unseen. At bcs the low-end rppd takes gain (R_D, Rf and the bias resistors, with M1 at 5.43 against 5.90 mA at wcs), and the thinner MIM raises the tank and the trap to 1.30 GHz. Above its resonance the trap is a capacitive reactance in series with the load, and the 9.1 pF DC blocks on both sides of it added their own, about 58 ohm in all at 1.57 GHz. Fix: C_out and C_dc are 12.2 pF (90 µm, three units of 30 µm a side), which gives 9.80 and 9.27 dB at that crossing and 10.29 and 9.50 dB at the ff one. S11 over 824 to 960 MHz there rose from -7.92 to -7.62 dB, the least notch depth fell from 7.14 to 6.90 dB (slow_cold), and S22 at fast_cold improved from -4.14 and -3.11 to -5.21 and -3.53 dB. The core grew to 699.2 by 656.4 µm and the IP to 2.167 mm².
+
+:Revision: afc6a6f; the fix came with 98c6c50.
+:Run: ``signoff sim signoff/crossings/caudal_notch_crossings.toml sparams --corner ss_hot_bcs,ff_hot_low_bcs`` with the notch on at 11 mohm per square, on the extracted core, and ``make crossings`` on 98c6c50.

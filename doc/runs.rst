@@ -58,7 +58,77 @@ Crossings
 
 ``make crossings`` runs op, switch and sparams (notch on) at the crossings of the specification's ranges, on the extracted core. The corners are defined in ``signoff/crossings/caudal_notch_crossings.toml``, which adds them to the sign-off configuration. The run before it was on the redrawn core (M1 at 1200 µm, S2, the damping resistor from cs) with the EM-fitted spirals at their nominal sheet resistance and the values of ``cells/caudal_notch.spice``. Every bench ran with the level-shift resistor xrls at 2.4 kohm, as the design holds it (a trial at 3.7 kohm is in ``doc/failures.rst``).
 
-The last run is on the core of ad2198d, with the wire loads of the RF tracks and the wiring to the spirals in the top cell, each spiral its own drawn coil and R_D at 325 ohm (``make crossings``, with the op and sparams parts at 11 mohm per square). Every sparams row and the m1_current row hold at every crossing. M1 is highest at ff, 1.32 V, 85 C with wcs passives, 6.557 mA against the row's 6.6 mA. Power there is 29.21 mW, which no row judges, since the specification states power at typical only. Notch depth is at least 7.55 dB, at the wcs crossings, where the minimum lies at 1.19 GHz.
+The last run is on the core of 98c6c50, with C_out and C_dc at 12.2 pF, the wire loads of the RF tracks and the wiring to the spirals in the top cell, each spiral its own drawn coil and R_D at 325 ohm (``make crossings``, with the op and sparams parts at 11 mohm per square). It adds two crossings at the hot end with low supply and bcs passives, ss and ff at 1.08 V and 85 C. Every sparams row and the m1_current row hold at every crossing. S21 is lowest at ss, 1.08 V, 85 C with bcs passives, where the least S21 over 1.57 to 2.5 GHz is 9.27 dB at the 1.57 GHz edge, and M1 runs at 5.404 mA there, against the row's 5.4 mA. M1 is highest at ff, 1.32 V, 85 C with wcs passives, 6.553 mA against the row's 6.6 mA. Power there is 29.20 mW, which no row judges, since the specification states power at typical only. Notch depth is at least 7.30 dB, at the wcs crossings, where the minimum lies at 1.19 GHz, and the bcs crossings put the minimum at 1.30 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - M1 (mA)
+     - Headroom (mV)
+     - Ron S / S3 (ohm)
+     - S21 low / high (dB)
+     - Notch (dB)
+     - S11 low / high (dB)
+     - K / K cm / mu
+   * - ss, 1.08 V, -20 C, bcs
+     - 5.422
+     - 73.6
+     - 2.45 / 0.25
+     - 11.16 / 10.91
+     - 8.11
+     - -8.61 / -9.52
+     - 1.60 / 1.142 / 1.026
+   * - ss, 1.08 V, 85 C, bcs
+     - 5.404
+     - 63.3
+     - 2.49 / 0.26
+     - 9.80 / 9.27
+     - 8.66
+     - -7.62 / -9.05
+     - 1.90 / 1.136 / 1.029
+   * - ff, 1.32 V, 85 C, wcs
+     - 6.553
+     - 74.4
+     - 1.98 / 0.25
+     - 11.30 / 11.99
+     - 7.45
+     - -8.51 / -9.10
+     - 1.66 / 1.151 / 1.032
+   * - ff, 1.08 V, 85 C
+     - 6.101
+     - 98.1
+     - 2.26 / 0.26
+     - 11.05 / 10.80
+     - 10.02
+     - -8.13 / -8.99
+     - 1.87 / 1.147 / 1.030
+   * - ff, 1.08 V, 85 C, bcs
+     - 5.855
+     - 72.9
+     - 2.45 / 0.26
+     - 10.29 / 9.50
+     - 8.59
+     - -7.84 / -9.20
+     - 1.93 / 1.147 / 1.027
+   * - tt, 1.2 V, 27 C, bcs
+     - 5.616
+     - 81.7
+     - 2.34 / 0.25
+     - 10.76 / 10.29
+     - 8.40
+     - -8.23 / -9.46
+     - 1.72 / 1.146 / 1.026
+   * - tt, 1.2 V, 27 C, wcs
+     - 6.111
+     - 130.1
+     - 1.99 / 0.25
+     - 11.47 / 11.89
+     - 7.30
+     - -8.71 / -8.99
+     - 1.60 / 1.147 / 1.033
+
+The run on the core of ad2198d, with 9.1 pF output DC blocks and without the two crossings at 85 C and 1.08 V with bcs passives, had the wire loads of the RF tracks and the wiring to the spirals in the top cell, each spiral its own drawn coil and R_D at 325 ohm (``make crossings``, with the op and sparams parts at 11 mohm per square). Every sparams row and the m1_current row held at each of its crossings, but an sparams run of the same circuit on afc6a6f at ss, 1.08 V, 85 C with bcs passives read 8.89 dB over 1.57 to 2.5 GHz (``doc/failures.rst``, upper band below 9 dB at the hot bcs crossing). M1 was highest at ff, 1.32 V, 85 C with wcs passives, 6.557 mA against the row's 6.6 mA. Power there was 29.21 mW, which no row judges, since the specification states power at typical only. Notch depth was at least 7.55 dB, at the wcs crossings, where the minimum lay at 1.19 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -1011,7 +1081,7 @@ The sheet and cut resistances are those of the SG13G2 Process Specification (sec
      - 9, 15 ohm
      - 20, 20 ohm
 
-The table below is the one that ``make layout`` printed on 253055b, where the two halves of the input block are drawn as mirror images (``doc/failures.rst``, output imbalance moved by tracks that are not mirror images). Each track runs from its device or capacitor to the core's pin. Length sums the logged wires, width is the least of them and squares are weighted like the resistance. The M1 gate bus runs from the gate stacks through the risers and the gate bars to the contact, via1 and poly of each finger. The M2 gate bus includes the centre feed from the c_vcas stack, which is not an RF track of the core and stays on Metal3.
+The table below is the one that ``make layout`` printed on 98c6c50, with the 90 µm output DC blocks. The two halves of the input block are drawn as mirror images (``doc/failures.rst``, output imbalance moved by tracks that are not mirror images). Each track runs from its device or capacitor to the core's pin. Length sums the logged wires, width is the least of them and squares are weighted like the resistance. The M1 gate bus runs from the gate stacks through the risers and the gate bars to the contact, via1 and poly of each finger. The M2 gate bus includes the centre feed from the c_vcas stack, which is not an RF track of the core and stays on Metal3.
 
 .. list-table::
    :header-rows: 1
@@ -1064,21 +1134,21 @@ The table below is the one that ``make layout`` printed on 253055b, where the tw
    * - g
      - n
      - Via4, TopVia1, TopVia2, TopMetal2
-     - 319.4
+     - 331.4
      - 10.00
-     - 13.42
+     - 13.90
      - 2792
-     - 0.165
-     - 0.229
+     - 0.170
+     - 0.236
    * - g
      - p
      - Via4, TopVia1, TopVia2, TopMetal2
-     - 319.4
+     - 331.4
      - 10.00
-     - 13.42
+     - 13.90
      - 2792
-     - 0.165
-     - 0.229
+     - 0.170
+     - 0.236
    * - M1 gate bus
      - n
      - Metal2, Via2, Via3, Metal3, Metal4, Cont, Via1, GatPoly
@@ -1100,93 +1170,93 @@ The table below is the one that ``make layout`` printed on 253055b, where the tw
    * - s
      - n
      - Via2, Metal3, Via3, Via4, TopVia1, TopVia2, TopMetal2
-     - 352.6
+     - 364.6
      - 10.00
-     - 13.48
+     - 13.96
      - 9812
-     - 0.184
-     - 0.267
+     - 0.190
+     - 0.274
    * - s
      - p
      - Via2, Metal3, Via3, Via4, TopVia1, TopVia2, TopMetal2
-     - 352.6
+     - 364.6
      - 10.00
-     - 13.48
+     - 13.96
      - 9812
-     - 0.184
-     - 0.267
+     - 0.190
+     - 0.274
    * - x
      - n
      - Via3, Via4, TopVia1, TopVia2, TopMetal2, TopMetal1
-     - 499.9
+     - 524.0
      - 11.00
-     - 30.61
+     - 32.32
      - 12633
-     - 0.260
-     - 0.341
+     - 0.272
+     - 0.356
    * - x
      - p
      - Via3, Via4, TopVia1, TopVia2, TopMetal2, TopMetal1
-     - 499.9
+     - 524.0
      - 11.00
-     - 30.61
+     - 32.32
      - 12633
-     - 0.260
-     - 0.341
+     - 0.272
+     - 0.356
    * - a
      - n
      - TopMetal1, TopMetal2
-     - 157.5
+     - 181.5
      - 6.00
-     - 20.89
+     - 24.89
      - 0
-     - 0.168
-     - 0.208
+     - 0.196
+     - 0.242
    * - a
      - p
      - TopMetal1, TopMetal2
-     - 157.5
+     - 181.5
      - 6.00
-     - 20.89
+     - 24.89
      - 0
-     - 0.168
-     - 0.208
+     - 0.196
+     - 0.242
    * - b
      - n
      - TopMetal1, TopVia1, Metal5, TopMetal2
-     - 250.4
+     - 274.4
      - 8.00
-     - 24.59
+     - 27.59
      - 693
-     - 0.265
-     - 0.325
+     - 0.286
+     - 0.351
    * - b
      - p
      - TopMetal1, TopVia1, Metal5, TopMetal2
-     - 250.4
+     - 274.4
      - 8.00
-     - 24.59
+     - 27.59
      - 693
-     - 0.265
-     - 0.325
+     - 0.286
+     - 0.351
    * - d
      - n
      - Via2, Metal3, Via3, Via4, TopVia1, TopVia2, TopMetal2, TopMetal1
-     - 352.6
+     - 364.6
      - 11.00
-     - 12.47
+     - 12.92
      - 5836
-     - 0.251
-     - 0.402
+     - 0.256
+     - 0.408
    * - d
      - p
      - Via2, Metal3, Via3, Via4, TopVia1, TopVia2, TopMetal2, TopMetal1
-     - 352.6
+     - 364.6
      - 11.00
-     - 12.47
+     - 12.92
      - 5836
-     - 0.251
-     - 0.402
+     - 0.256
+     - 0.408
    * - t1
      - n
      - TopMetal1
@@ -1227,20 +1297,20 @@ The table below is the one that ``make layout`` printed on 253055b, where the tw
      - n
      - TopMetal1, TopVia1, Metal5
      - 7.0
-     - 81.30
-     - 0.09
-     - 1710
+     - 93.30
+     - 0.08
+     - 1980
      - 0.005
-     - 0.007
+     - 0.006
    * - rfout
      - p
      - TopMetal1, TopVia1, Metal5
      - 7.0
-     - 81.30
-     - 0.09
-     - 1710
+     - 93.30
+     - 0.08
+     - 1980
      - 0.005
-     - 0.007
+     - 0.006
    * - M2 gate bus and vcas feed
      - pn
      - Metal3, Via2, Via3, Via4, TopVia1, Metal2, Cont, Via1, GatPoly
@@ -1251,9 +1321,9 @@ The table below is the one that ``make layout`` printed on 253055b, where the tw
      - 9.851
      - 12.638
 
-The input loop (rfin, in, g, the M1 gate bus and s) sums to 0.670 ohm nominal and 0.935 ohm at the highest sheet resistance on each side, against 0.760 and 1.053 ohm (p) and 0.822 and 1.127 ohm (n) before the halves were mirrored. Of the 1.2 ohm aim for the loop with the wiring to Lg and Ls, the core thus takes 0.935 ohm, which leaves 0.27 ohm for that wiring. The contact, via1 and poly head of each M1 finger alone give 0.19 ohm of it. Every track is below 0.5 ohm at the highest sheet resistance, d by 98 mohm. The M2 gate bus is 12.6 ohm at the highest, 8.8 ohm of it in the 2 µm Metal3 feed up the centre line, which the f straps and the buses leave no room to widen.
+The input loop (rfin, in, g, the M1 gate bus and s) sums to 0.681 ohm nominal and 0.949 ohm at the highest sheet resistance on each side. Of the 1.2 ohm aim for the loop with the wiring to Lg and Ls, the core thus takes 0.949 ohm, which leaves 0.25 ohm for that wiring. The contact, via1 and poly head of each M1 finger alone give 0.19 ohm of it. Every track is below 0.5 ohm at the highest sheet resistance, d by 92 mohm. The M2 gate bus is 12.6 ohm at the highest, 8.8 ohm of it in the 2 µm Metal3 feed up the centre line, which the f straps and the buses leave no room to widen.
 
-The core is 675.2 by 632.4 µm, against 612.4 by 559.4 µm before, and its MIM area is unchanged at 109,289 µm². The input block is 68.8 µm taller for its 5 µm bus spacing (TM2.bR), and the channel beside it 31.4 µm wider for the topmetal columns of a, b and x. Every pin stays on its edge. s, g, d, in, rfin, t1, t2 and rfout moved along the side edges, g now below s, a, b and x along the top edge, and the vss pins and cs outward with the decoupling arrays. The RF pins are now on TopMetal2 (s, g, d, x, a, b), TopMetal1 (rfin, t1, t2, rfout) and Metal5 (in, the bottom plate of C_in).
+The core is 699.2 by 656.4 µm and holds 117,353 µm² of MIM. The 90 µm output DC blocks of 98c6c50 made each output column 12 µm wider and 24 µm taller. Before them the core was 675.2 by 632.4 µm with 109,289 µm² of MIM, and before the redraw for the top-metal tracks 612.4 by 559.4 µm. The input block is 68.8 µm taller for its 5 µm bus spacing (TM2.bR), and the channel beside it 31.4 µm wider for the topmetal columns of a, b and x. Every pin stays on its edge. s, g, d, in, rfin, t1, t2 and rfout moved along the side edges, g now below s, a, b and x along the top edge, and the vss pins and cs outward with the decoupling arrays. The RF pins are now on TopMetal2 (s, g, d, x, a, b), TopMetal1 (rfin, t1, t2, rfout) and Metal5 (in, the bottom plate of C_in).
 
 ``signoff run signoff/lna_core.toml`` on that commit ended SIGNOFF PASS (DRC, LVS, extraction, the notch row and the m3_finger fault). Against the same run on a clean copy of the previous layout (2fbb5f9), the notch depth is 11.09, 8.41, 8.67 and 8.28 dB at typical, slow_cold, slow_hot and fast_cold (11.08, 8.43, 8.85 and 8.24 dB before), S21 over 1.57 to 2.5 GHz is 11.29, 11.84, 9.95 and 10.15 dB (11.61, 12.16, 10.29 and 10.18 dB), and S11 over 1.57 to 2.5 GHz is -8.47, -8.36, -8.05 and -9.25 dB (-10.24, -10.11, -9.69 and -11.25 dB). The cause is capacitance. The extraction reads 338 and 351 fF of wiring on g_p and g_n against 251 and 253 fF, 183 fF of it to vss on g_p against 90 fF, and x_p, d_n, a_p and b_p gain 70, 45, 13 and 37 fF, while s_p loses 149 fF with its lane. The extraction still holds no resistance, so the sign-off shows the cost of the tracks and not their gain.
 
@@ -1306,7 +1376,7 @@ The side column holds Lg, Ls, L_D and L3 from the bottom up, with Ls level with 
      - Capacitance (fF)
    * - Lg
      - 252.1 x 252.1
-     - -649.7, -261.0
+     - -661.7, -261.0
      - in, g
      - 408, 429
      - 15
@@ -1314,7 +1384,7 @@ The side column holds Lg, Ls, L_D and L3 from the bottom up, with Ls level with 
      - 45.2, 47.6
    * - Ls
      - 257.2 x 288.2
-     - -654.8, 51.1
+     - -666.8, 51.1
      - s, cs
      - 129, 129
      - 40
@@ -1322,23 +1392,23 @@ The side column holds Lg, Ls, L_D and L3 from the bottom up, with Ls level with 
      - 24.7, 24.7
    * - L_D
      - 254.8 x 254.8
-     - -652.4, 399.3
+     - -664.4, 399.3
      - d, vdd
-     - 257, 894
+     - 257, 906
      - 10, 40
-     - 283, 246
-     - 24.4, 171.4
+     - 283, 249
+     - 24.4, 173.7
    * - L3
      - 259.3 x 259.3
-     - -656.9, 714.1
+     - -668.9, 714.1
      - t1, t2
-     - 450, 398
+     - 438, 386
      - 40
-     - 124, 109
-     - 86.2, 76.2
+     - 120, 106
+     - 83.9, 73.9
    * - L2
      - 247.9 x 247.9
-     - -277.9, 692.4
+     - -277.9, 716.4
      - x, a
      - 91, 63
      - 40
@@ -1346,21 +1416,21 @@ The side column holds Lg, Ls, L_D and L3 from the bottom up, with Ls level with 
      - 17.5, 12.2
    * - L1
      - 204.9 x 204.9
-     - -234.9, 1000.3
+     - -234.9, 1024.3
      - a, b
      - 393, 405
      - 40
      - 108, 111
      - 75.3, 77.6
 
-The IP's bounding box is 1374 by 1526 µm, 2.097 mm², against the 1.0 mm² aim. The core takes 0.427 mm² and the twelve coil outlines 0.747 mm². The rest is keep-out and the coils' column and rows, which reach 603 µm above the core and 291 µm below it. Sharing coils would save one outline and its keep-out for each pair: a centre-tapped Ls with cs at the tap, a centre-tapped L_D with vdd at the tap, and one tapped L1 and L2 coil on each side, about 0.1 mm² each. Even with all of them the IP would stay above 1.5 mm², so the aim would need coils stacked inside one another's outline or over the core, with an EM run of each pair for its coupling. None of this has been drawn or run.
+The IP's bounding box is 1398 by 1550 µm, 2.167 mm², against the 1.0 mm² aim. The core takes 0.459 mm² and the twelve coil outlines 0.747 mm². The rest is keep-out and the coils' column and rows, which reach 603 µm above the core and 291 µm below it. Sharing coils would save one outline and its keep-out for each pair: a centre-tapped Ls with cs at the tap, a centre-tapped L_D with vdd at the tap, and one tapped L1 and L2 coil on each side, about 0.1 mm² each. Even with all of them the IP would stay above 1.5 mm², so the aim would need coils stacked inside one another's outline or over the core, with an EM run of each pair for its coupling. None of this has been drawn or run.
 
-The input loop's wiring to Lg and Ls adds 0.686 ohm nominal and 0.904 ohm at 14.5 mohm per square to the core's 0.670 and 0.935 ohm, so the loop is 1.84 ohm at the highest sheet resistance against the 1.2 ohm aim. Wider wires to Lg lower it at the cost of more capacitance on in and g. With 30 µm wires the input's loads took 0.25 dB of the upper band at slow_hot (``doc/failures.rst``, the second attempt on the wire loads), and 15 µm was kept.
+The input loop's wiring to Lg and Ls adds 0.686 ohm nominal and 0.904 ohm at 14.5 mohm per square to the core's 0.681 and 0.949 ohm, so the loop is 1.85 ohm at the highest sheet resistance against the 1.2 ohm aim. Wider wires to Lg lower it at the cost of more capacitance on in and g. With 30 µm wires the input's loads took 0.25 dB of the upper band at slow_hot (``doc/failures.rst``, the second attempt on the wire loads), and 15 µm was kept.
 
 Gate resistance in the noise figure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The noise rows of the sign-off rest on the extracted core, where M1 is 240 single-finger devices a side (8 instances of 30 fingers, w 5 µm each, counted in the extracted netlist of the lna_core run). The kit's RF model adds its gate resistance once per device. An ngspice deck of kit devices alone, run once at typical on 24 December 2026 and not committed, held one 30-finger device (w 150 µm, rfmode=1, 0.5 V gate, 0.6 V drain) beside 30 single-finger devices of w 5 µm in parallel, each gate driven by an AC source. Re(1/Y11) read 42.2 ohm for the one device and 3.27 ohm for the thirty, flat from 0.9 to 2 GHz. M1's gate on one side thus carries 0.41 ohm from the model in the extraction, where the schematic would carry 5.3 ohm. The drawn gate bus from the g track to each finger's contact, via1 and poly head (0.272 ohm nominal, 0.382 ohm highest) and the g track (0.165 and 0.229 ohm) are carried as wire loads in the top cell, so the input loop's drawn resistance is in every noise row.
+The noise rows of the sign-off rest on the extracted core, where M1 is 240 single-finger devices a side (8 instances of 30 fingers, w 5 µm each, counted in the extracted netlist of the lna_core run). The kit's RF model adds its gate resistance once per device. An ngspice deck of kit devices alone, run once at typical on 24 December 2026 and not committed, held one 30-finger device (w 150 µm, rfmode=1, 0.5 V gate, 0.6 V drain) beside 30 single-finger devices of w 5 µm in parallel, each gate driven by an AC source. Re(1/Y11) read 42.2 ohm for the one device and 3.27 ohm for the thirty, flat from 0.9 to 2 GHz. M1's gate on one side thus carries 0.41 ohm from the model in the extraction, where the schematic would carry 5.3 ohm. The drawn gate bus from the g track to each finger's contact, via1 and poly head (0.272 ohm nominal, 0.382 ohm highest) and the g track (0.170 and 0.236 ohm) are carried as wire loads in the top cell, so the input loop's drawn resistance is in every noise row.
 
 Retune with the wire loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -71,13 +71,13 @@ The project's own rows in the same run:
 
 The model is within 0.317 dB of the transistors' S21 over both bands (model_s21, at most 1 dB), and its built tank stops at 1.259 GHz at typical and 1.315 GHz at fast_cold (model_f_stop, 1.125 to 1.375 GHz). Ron of S with both C_b is at most 2.30 ohm and of S3 0.265 ohm. The saturation margin is at least 68.9 mV (65.2 mV at 14.5 mohm per square), and the M1 current after a 10 % step of iref overshoots by 0.10 % and settles to 5 % in 261 ns.
 
-Every spiral is a coil of its own, drawn with the kit's inductor2 and fitted to its own Palace run (`make em-coils`, `make spiral-coils`), at its fitted inductance except L_D, which is set 1.5 % above it and stays within 2 % of its EM run. Their Q at 0.9 GHz, with one end grounded, is 4.8 (Ls) to 6.4 (Lg), below the Q of 8 that the specification states for its lumped inductors. The input pair's ground bond (port cs, 3 nH and 0.15 ohm) is part of the IP's requirements on its package. `make crossings` (`doc/runs.rst`) met every locked row, with M1 at most 6.557 mA at ff, 1.32 V, 85 C with wcs passives.
+Every spiral is a coil of its own, drawn with the kit's inductor2 and fitted to its own Palace run (`make em-coils`, `make spiral-coils`), at its fitted inductance except L_D, which is set 1.5 % above it and stays within 2 % of its EM run. Their Q at 0.9 GHz, with one end grounded, is 4.8 (Ls) to 6.4 (Lg), below the Q of 8 that the specification states for its lumped inductors. The input pair's ground bond (port cs, 3 nH and 0.15 ohm) is part of the IP's requirements on its package. `make crossings` (`doc/runs.rst`) runs op, switch and sparams at seven crossings of the specification's ranges, among them ss and ff at 1.08 V and 85 C with bcs passives, and every row of those benches held there but power, which the specification states at typical only (29.20 mW at ff, 1.32 V, 85 C with wcs passives). S21 over 1.57 to 2.5 GHz is least at ss, 1.08 V, 85 C with bcs passives (9.27 dB), and M1 runs from 5.404 mA there to 6.553 mA at ff, 1.32 V, 85 C with wcs passives. The noise, transient and model benches were not run at the crossings.
 
-The drawn core is 675.2 x 632.4 µm and holds 109,289 µm² of MIM, from `make layout`, and passed DRC and LVS in the run above. Its RF tracks run on TopMetal1 and TopMetal2, each below 0.5 ohm at the highest sheet resistance of its layer, and the two halves of the input block are drawn as mirror images, so every track is the same on both sides. `make layout` prints their resistance (`doc/runs.rst`, RF tracks). The picture below is made by `make picture` from the built GDS.
+The drawn core is 699.2 x 656.4 µm and holds 117,353 µm² of MIM, from `make layout`, and passed DRC and LVS in the run above. Its RF tracks run on TopMetal1 and TopMetal2, each below 0.5 ohm at the highest sheet resistance of its layer, and the two halves of the input block are drawn as mirror images, so every track is the same on both sides. `make layout` prints their resistance (`doc/runs.rst`, RF tracks). The picture below is made by `make picture` from the built GDS.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-`make floorplan` places the twelve coils round the core and writes `cells/wire_loads.spice`, so the top cell carries the tracks' resistance and the wires from the core's pins to the coils as wire loads in every row above (`doc/runs.rst`, wire loads and floorplan). R_D is 325 ohm to pay for the gain that they take. The IP with its coils and a 30 µm keep-out is 1374 x 1526 µm, 2.097 mm², above the 1.0 mm² aim, and each input loop is 1.84 ohm at the highest sheet resistance against its 1.2 ohm aim. Both stand in `signoff/pending`.
+`make floorplan` places the twelve coils round the core and writes `cells/wire_loads.spice`, so the top cell carries the tracks' resistance and the wires from the core's pins to the coils as wire loads in every row above (`doc/runs.rst`, wire loads and floorplan). R_D is 325 ohm to pay for the gain that they take. The IP with its coils and a 30 µm keep-out is 1398 x 1550 µm, 2.167 mm², above the 1.0 mm² aim, and each input loop is 1.85 ohm at the highest sheet resistance against its 1.2 ohm aim. Both stand in `signoff/pending`.
 
 ## Model
 
