@@ -73,73 +73,73 @@ Every figure in this datasheet comes from one sign-off run:
 |---|---|
 | configuration | `signoff/caudal_notch.toml`, run caudal_notch |
 | signoff version | 1.6c |
-| revision | 044fd94 |
+| revision | 2fb3c31 |
 | verdict | SIGNOFF PASS |
 
-The results come from `signoff run signoff/caudal_notch.toml` (signoff 1.6c) at revision 044fd94, which ended SIGNOFF PASS. Extracted means lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads. signoff labels these rows "schematic" in its values file because lna_bias is not drawn. Model means the Python model of the design. Each corner column holds the worst value at that corner, over the notch states and inductor loss models that the row names, and the least margin names the corner and the bench settings of that value. A margin is positive when the limit is met. The imbalance rows are judged over mismatch samples with signoff's statistic 3sigma: the mean less 3 sigma and the mean plus 3 sigma must each lie within the limit, and the end nearer a limit is the row's figure. Their corner column gives the mean ± 3 sigma, and their margin is that of the end nearer a limit. The limits in the first two tables are the specification's, and the last table holds rows of the project's own.
+The results come from `signoff run signoff/caudal_notch.toml` (signoff 1.6c) at revision 2fb3c31, which ended SIGNOFF PASS. Extracted means lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads. signoff labels these rows "schematic" in its values file because lna_bias is not drawn. Model means the Python model of the design. Each corner column holds the worst value at that corner, over the notch states and inductor loss models that the row names, and the least margin names the corner and the bench settings of that value. A margin is positive when the limit is met. The imbalance rows are judged over mismatch samples with signoff's statistic 3sigma: the mean less 3 sigma and the mean plus 3 sigma must each lie within the limit, and the end nearer a limit is the row's figure. Their corner column gives the mean ± 3 sigma, and their margin is that of the end nearer a limit. The limits in the first two tables are the specification's, and the last table holds rows of the project's own.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | Least margin | Simulated |
 |---|---|---|---|---|---|---|---|
-| S21, least over 824 to 960 MHz | at least 9 dB | 11.07 | 11.91 | 10.2 | 11.06 | 1.199 dB at slow_hot | extracted |
-| S21, least over 1.57 to 2.5 GHz | at least 9 dB | 11.74 | 12.15 | 10.23 | 10.89 | 1.228 dB at slow_hot | extracted |
-| least passband S21 less S21 at 1.25 GHz | at least 5 dB | 9.603 | 7.144 | 7.562 | 7.796 | 2.144 dB at slow_cold | extracted |
-| S11, greatest over 824 to 960 MHz | at most -7 dB | -8.856 | -9.447 | -8.131 | -9.106 | 1.131 dB at slow_hot | extracted |
-| S11, greatest over 1.57 to 2.5 GHz | at most -7 dB | -9.214 | -9.03 | -8.825 | -10 | 1.825 dB at slow_hot | extracted |
-| noise figure, greatest over 824 to 960 MHz | at most 5 dB | 3.161 | 2.706 | 3.986 | 2.546 | 1.014 dB at slow_hot | extracted |
-| noise figure, greatest over 1.57 to 2.5 GHz | at most 5 dB | 3.694 | 3.114 | 4.142 | 3.322 | 0.8583 dB at slow_hot | extracted |
-| output gain imbalance at 2 GHz, mean and 3 sigma | within ±0.3 dB | -0.005627 ± 0.07903 |  |  |  | 0.2153 dB at typical, mean less 3 sigma of 50 samples | extracted |
-| output phase imbalance from 180 degrees at 2 GHz, mean and 3 sigma | within ±3 deg | -0.01451 ± 0.2966 |  |  |  | 2.689 deg at typical, mean less 3 sigma of 50 samples | extracted |
-| Rollett K of the differential two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.462 | 1.307 | 1.622 | 1.341 | 0.3075 at slow_cold, notch off | extracted |
-| supply power with the reference current | at most 25 mW | 23.1 |  |  |  | 1.902 mW at typical | extracted |
-| transient tone gain, the lesser of 0.9 and 2 GHz, notch enabled after power-up, at typical | at least 9 dB | 11.55 |  |  |  | 2.548 dB at typical | extracted |
-| transient tone gain, the lesser of 0.9 and 2 GHz, notch enabled after power-up, at every corner | at least 9 dB | 11.55 | 12.28 | 10.74 | 11.87 | 1.739 dB at slow_hot | extracted |
-| greatest S21 difference of the model from the transistors over both bands | at most 1 dB | 0.2883 | 0.3166 | 0.2755 | 0.3091 | 0.6834 dB at slow_cold | model |
+| S21, least over 824 to 960 MHz | at least 9 dB | 11.52 | 12.04 | 10.32 | 11.66 | 1.317 dB at slow_hot | extracted |
+| S21, least over 1.57 to 2.5 GHz | at least 9 dB | 11.77 | 12.16 | 10.25 | 11.31 | 1.247 dB at slow_hot | extracted |
+| least passband S21 less S21 at 1.25 GHz | at least 5 dB | 9.735 | 6.903 | 7.248 | 8.041 | 1.903 dB at slow_cold | extracted |
+| S11, greatest over 824 to 960 MHz | at most -7 dB | -8.552 | -9.144 | -7.902 | -8.788 | 0.9023 dB at slow_hot | extracted |
+| S11, greatest over 1.57 to 2.5 GHz | at most -7 dB | -9.158 | -8.997 | -8.791 | -9.898 | 1.791 dB at slow_hot | extracted |
+| noise figure, greatest over 824 to 960 MHz | at most 5 dB | 3.169 | 2.713 | 3.995 | 2.552 | 1.005 dB at slow_hot | extracted |
+| noise figure, greatest over 1.57 to 2.5 GHz | at most 5 dB | 3.701 | 3.12 | 4.15 | 3.328 | 0.8502 dB at slow_hot | extracted |
+| output gain imbalance at 2 GHz, mean and 3 sigma | within ±0.3 dB | -0.004561 ± 0.06669 |  |  |  | 0.2287 dB at typical, mean less 3 sigma of 50 samples | extracted |
+| output phase imbalance from 180 degrees at 2 GHz, mean and 3 sigma | within ±3 deg | -0.007016 ± 0.2778 |  |  |  | 2.715 deg at typical, mean less 3 sigma of 50 samples | extracted |
+| Rollett K of the differential two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.465 | 1.31 | 1.623 | 1.344 | 0.3102 at slow_cold, notch off | extracted |
+| supply power with the reference current | at most 25 mW | 23.09 |  |  |  | 1.91 mW at typical | extracted |
+| transient tone gain, the lesser of 0.9 and 2 GHz, notch enabled after power-up, at typical | at least 9 dB | 11.85 |  |  |  | 2.853 dB at typical | extracted |
+| transient tone gain, the lesser of 0.9 and 2 GHz, notch enabled after power-up, at every corner | at least 9 dB | 11.85 | 12.49 | 10.94 | 12.32 | 1.94 dB at slow_hot | extracted |
+| greatest S21 difference of the model from the transistors over both bands | at most 1 dB | 0.2837 | 0.311 | 0.2719 | 0.3031 | 0.689 dB at slow_cold | model |
 
 The stretch rows gate nothing.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | Least margin | Simulated |
 |---|---|---|---|---|---|---|---|
-| input third-order intercept at 2 GHz, from the model | at least -15 dBm | 5.15 | 5.041 | 5.105 | 6.016 | 20.04 dBm at slow_cold | model |
-| S22, greatest over 824 to 960 MHz | at most -10 dB | -5.355 | -6.288 | -6.855 | -4.14 | -5.86 dB at fast_cold, missed | extracted |
-| S22, greatest over 1.57 to 2.5 GHz | at most -10 dB | -3.61 | -3.951 | -4.365 | -3.115 | -6.885 dB at fast_cold, missed | extracted |
+| input third-order intercept at 2 GHz, from the model | at least -15 dBm | 5.182 | 5.111 | 5.17 | 5.996 | 20.11 dBm at slow_cold | model |
+| S22, greatest over 824 to 960 MHz | at most -10 dB | -6.598 | -7.574 | -8.329 | -5.214 | -4.786 dB at fast_cold, missed | extracted |
+| S22, greatest over 1.57 to 2.5 GHz | at most -10 dB | -4.06 | -4.403 | -4.869 | -3.531 | -6.469 dB at fast_cold, missed | extracted |
 
 The project holds the circuit to these rows of its own as well.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | Least margin | Simulated |
 |---|---|---|---|---|---|---|---|
-| blocker rejection in the transient with en high, tones present | at least 5 dB | 10.07 | 7.319 | 7.898 | 9.129 | 2.319 dB at slow_cold | extracted |
-| blocker rejection in the transient after en falls with the tones present | at most 1 dB | -4.048 | -4.007 | -4.332 | -3.778 | 4.778 dB at fast_cold | extracted |
-| blocker rejection in the transient after en rises again | at least 5 dB | 10.06 | 7.315 | 7.88 | 9.12 | 2.315 dB at slow_cold | extracted |
+| blocker rejection in the transient with en high, tones present | at least 5 dB | 10.02 | 7.158 | 7.715 | 9.381 | 2.158 dB at slow_cold | extracted |
+| blocker rejection in the transient after en falls with the tones present | at most 1 dB | -3.853 | -3.838 | -4.16 | -3.544 | 4.544 dB at fast_cold | extracted |
+| blocker rejection in the transient after en rises again | at least 5 dB | 10.02 | 7.146 | 7.7 | 9.376 | 2.146 dB at slow_cold | extracted |
 | time for both wanted tones to settle within 0.5 dB after en falls | at most 50 ns | 11 | 15 | 15 | 10 | 35 ns at slow_cold | extracted |
 | time for both wanted tones to settle within 0.5 dB after en rises | at most 50 ns | 8 | 9 | 9 | 10 | 40 ns at fast_cold | extracted |
-| Rollett K of the common-mode two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.15 | 1.146 | 1.14 | 1.157 | 0.1398 at slow_hot, notch on | extracted |
-| mu of the differential two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.02 | 1.022 | 1.024 | 1.017 | 0.01685 at fast_cold, notch on | extracted |
-| Rollett K with every loss of the spirals at half its fitted value | at least 1 | 1.16 | 1.029 | 1.32 | 1.036 | 0.02924 at slow_cold, notch off, spiral losses halved, 20 MHz steps | extracted |
-| common-mode Rollett K with every loss of the spirals at half its fitted value | at least 1 | 1.016 | 1.015 | 1.014 | 1.017 | 0.0143 at slow_hot, notch on, spiral losses halved, 20 MHz steps | extracted |
-| Rollett K with every loss of the spirals at three quarters of its fitted value | at least 1 | 1.378 | 1.221 | 1.514 | 1.275 | 0.2205 at slow_cold, notch off, three quarters of the spiral losses, 20 MHz steps | extracted |
-| common-mode Rollett K with every loss of the spirals at three quarters of its fitted value | at least 1 | 1.41 | 1.397 | 1.381 | 1.358 | 0.3579 at fast_cold, notch off, three quarters of the spiral losses, 20 MHz steps | extracted |
-| common-mode Rollett K with the input pair's ground bond as the specification's lumped package ground, Q of 8 | at least 1 | 1.192 | 1.188 | 1.179 | 1.202 | 0.179 at slow_hot, notch on, ground bond as the lumped package ground, 20 MHz steps | extracted |
-| common-mode Rollett K with the ground bond's inductance 15 % below and above 3 nH, as a wire and as the lumped package ground | at least 1 |  |  | 1.139 | 1.156 | 0.139 at slow_hot, notch on, ground bond as a wire, bond inductance 15 % above 3 nH, 20 MHz steps | extracted |
-| S21, least over 824 to 960 MHz, with en low | at least 9 dB | 9.459 | 10.86 | 9.17 | 9.49 | 0.1701 dB at slow_hot, notch off | extracted |
-| S21, least over 1.57 to 2.5 GHz, with en low | at least 9 dB | 11.58 | 11.95 | 9.952 | 13.07 | 0.9519 dB at slow_hot, notch off | extracted |
-| S21, least over 824 to 960 MHz, with the spirals' DC resistance at 14.5 mohm per square of TopMetal2 | at least 9 dB |  |  | 9.043 | 10.13 | 0.0426 dB at slow_hot, 14.5 mohm per square | extracted |
-| S21, least over 1.57 to 2.5 GHz, with the spirals' DC resistance at 14.5 mohm per square | at least 9 dB |  |  | 9.665 | 10.21 | 0.6651 dB at slow_hot, 14.5 mohm per square | extracted |
-| notch depth with the spirals' DC resistance at 14.5 mohm per square | at least 5 dB |  |  | 5.739 | 6.02 | 0.7391 dB at slow_hot, 14.5 mohm per square | extracted |
-| noise figure over 824 to 960 MHz with the spirals' DC resistance at 14.5 mohm per square | at most 5 dB |  |  | 4.344 | 2.84 | 0.6558 dB at slow_hot, 14.5 mohm per square | extracted |
-| noise figure over 1.57 to 2.5 GHz with the spirals' DC resistance at 14.5 mohm per square | at most 5 dB |  |  | 4.378 | 3.521 | 0.6224 dB at slow_hot, 14.5 mohm per square | extracted |
-| the notch switches off: least passband S21 less S21 at 1.25 GHz with en low | at most 1 dB | -5.301 | -5.227 | -5.625 | -4.975 | 5.975 dB at fast_cold, notch off | extracted |
-| the notch switches off with the outputs held at vdd/2 by a mixer | at most 1 dB | -5.301 | -5.227 | -5.625 | -4.975 | 5.975 dB at fast_cold, notch off, outputs held at vdd/2 | extracted |
+| Rollett K of the common-mode two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.147 | 1.143 | 1.137 | 1.155 | 0.1368 at slow_hot, notch on | extracted |
+| mu of the differential two-port, least over 0.1 to 10 GHz, notch off and on | at least 1 | 1.029 | 1.032 | 1.037 | 1.023 | 0.0232 at fast_cold, notch on | extracted |
+| Rollett K with every loss of the spirals at half its fitted value | at least 1 | 1.163 | 1.031 | 1.322 | 1.039 | 0.03149 at slow_cold, notch off, spiral losses halved, 20 MHz steps | extracted |
+| common-mode Rollett K with every loss of the spirals at half its fitted value | at least 1 | 1.015 | 1.015 | 1.014 | 1.017 | 0.01386 at slow_hot, notch on, spiral losses halved, 20 MHz steps | extracted |
+| Rollett K with every loss of the spirals at three quarters of its fitted value | at least 1 | 1.381 | 1.223 | 1.516 | 1.268 | 0.2231 at slow_cold, notch off, three quarters of the spiral losses, 20 MHz steps | extracted |
+| common-mode Rollett K with every loss of the spirals at three quarters of its fitted value | at least 1 | 1.401 | 1.391 | 1.372 | 1.372 | 0.372 at fast_cold, notch off, three quarters of the spiral losses, 20 MHz steps | extracted |
+| common-mode Rollett K with the input pair's ground bond as the specification's lumped package ground, Q of 8 | at least 1 | 1.188 | 1.184 | 1.175 | 1.199 | 0.1752 at slow_hot, notch on, ground bond as the lumped package ground, 20 MHz steps | extracted |
+| common-mode Rollett K with the ground bond's inductance 15 % below and above 3 nH, as a wire and as the lumped package ground | at least 1 |  |  | 1.136 | 1.154 | 0.136 at slow_hot, notch on, ground bond as a wire, bond inductance 15 % above 3 nH, 20 MHz steps | extracted |
+| S21, least over 824 to 960 MHz, with en low | at least 9 dB | 10.08 | 11.41 | 9.684 | 10.24 | 0.6837 dB at slow_hot, notch off | extracted |
+| S21, least over 1.57 to 2.5 GHz, with en low | at least 9 dB | 11.6 | 11.96 | 9.968 | 13.09 | 0.9679 dB at slow_hot, notch off | extracted |
+| S21, least over 824 to 960 MHz, with the spirals' DC resistance at 14.5 mohm per square of TopMetal2 | at least 9 dB |  |  | 9.191 | 10.71 | 0.1912 dB at slow_hot, 14.5 mohm per square | extracted |
+| S21, least over 1.57 to 2.5 GHz, with the spirals' DC resistance at 14.5 mohm per square | at least 9 dB |  |  | 9.685 | 10.6 | 0.6854 dB at slow_hot, 14.5 mohm per square | extracted |
+| notch depth with the spirals' DC resistance at 14.5 mohm per square | at least 5 dB |  |  | 5.548 | 6.29 | 0.5485 dB at slow_hot, 14.5 mohm per square | extracted |
+| noise figure over 824 to 960 MHz with the spirals' DC resistance at 14.5 mohm per square | at most 5 dB |  |  | 4.353 | 2.847 | 0.6468 dB at slow_hot, 14.5 mohm per square | extracted |
+| noise figure over 1.57 to 2.5 GHz with the spirals' DC resistance at 14.5 mohm per square | at most 5 dB |  |  | 4.387 | 3.528 | 0.6132 dB at slow_hot, 14.5 mohm per square | extracted |
+| the notch switches off: least passband S21 less S21 at 1.25 GHz with en low | at most 1 dB | -5.052 | -5.005 | -5.413 | -4.685 | 5.685 dB at fast_cold, notch off | extracted |
+| the notch switches off with the outputs held at vdd/2 by a mixer | at most 1 dB | -5.052 | -5.005 | -5.413 | -4.685 | 5.685 dB at fast_cold, notch off, outputs held at vdd/2 | extracted |
 | least vds - vdsat over one-finger copies of M1 to M4 at the core's voltages and every lna_bias device but the start-up comparator and pull-ups | at least 50 mV | 106 | 79.43 | 68.91 | 105.8 | 18.91 mV at slow_hot | extracted |
-| drain current of M1 on one side, within 10% of its 6 mA design value | 5.4 to 6.6 mA | 5.866 | 5.901 | 5.871 | 5.896 | 0.4656 mA at typical | extracted |
-| drain current of M1 with the spirals' DC resistance at 7.5 and at 14.5 mohm per square of TopMetal2 | 5.4 to 6.6 mA | 5.71 | 5.732 | 5.721 | 5.733 | 0.31 mA at typical, 14.5 mohm per square | extracted |
+| drain current of M1 on one side, within 10% of its 6 mA design value | 5.4 to 6.6 mA | 5.862 | 5.897 | 5.868 | 5.893 | 0.4623 mA at typical | extracted |
+| drain current of M1 with the spirals' DC resistance at 7.5 and at 14.5 mohm per square of TopMetal2 | 5.4 to 6.6 mA | 5.706 | 5.728 | 5.717 | 5.729 | 0.3065 mA at typical, 14.5 mohm per square | extracted |
 | least saturation margin, as the headroom row, with the spirals' DC resistance at 7.5 and at 14.5 mohm per square | at least 50 mV | 106 | 79.25 | 65.21 | 105.8 | 15.21 mV at slow_hot, 14.5 mohm per square | extracted |
-| supply power with the reference current, spirals' DC resistance at 7.5 and at 14.5 mohm per square | at most 25 mW | 23.52 |  |  |  | 1.478 mW at typical, 7.5 mohm per square | extracted |
-| overshoot of the M1 current after a 10% step of iref, in % of the step | at most 10 % | 0.03791 | 0.09366 | 0.09598 | 0.01208 | 9.904 % at slow_hot | extracted |
-| time for the M1 current to settle within 5% of a 10% step of iref | at most 500 ns | 225.6 | 261.2 | 261.3 | 192.7 | 238.7 ns at slow_hot | extracted |
-| time from the start of the supply ramp until the M1 current stays within 2% of its final value | at most 500 ns | 343.6 | 459.1 | 430.9 | 237.3 | 40.87 ns at slow_cold | extracted |
-| stop frequency of the built tank in the model, from the measured C1, C_b, Ron and capacitance at a, within 10% of 1.25 GHz | 1.125 to 1.375 GHz | 1.259 | 1.209 | 1.209 | 1.315 | 0.06008 GHz at fast_cold | model |
-| resistance of the path through S and both C_b between b_p and b_n, notch enabled | at most 4 ohm | 2.138 | 2.103 | 2.148 | 2.295 | 1.705 ohm at fast_cold | extracted |
-| on resistance of the trap switch S3 from the admittance across the p trap, notch disabled | at most 4 ohm | 0.2501 | 0.2579 | 0.2648 | 0.2404 | 3.735 ohm at slow_hot | extracted |
+| supply power with the reference current, spirals' DC resistance at 7.5 and at 14.5 mohm per square | at most 25 mW | 23.51 |  |  |  | 1.485 mW at typical, 7.5 mohm per square | extracted |
+| overshoot of the M1 current after a 10% step of iref, in % of the step | at most 10 % | 0.03782 | 0.09376 | 0.09439 | 0.0121 | 9.906 % at slow_hot | extracted |
+| time for the M1 current to settle within 5% of a 10% step of iref | at most 500 ns | 225.6 | 261.3 | 261.3 | 192.8 | 238.7 ns at slow_cold | extracted |
+| time from the start of the supply ramp until the M1 current stays within 2% of its final value | at most 500 ns | 343 | 458.8 | 430.4 | 236.2 | 41.24 ns at slow_cold | extracted |
+| stop frequency of the built tank in the model, from the measured C1, C_b, Ron and capacitance at a, within 10% of 1.25 GHz | 1.125 to 1.375 GHz | 1.258 | 1.209 | 1.208 | 1.315 | 0.06045 GHz at fast_cold | model |
+| resistance of the path through S and both C_b between b_p and b_n, notch enabled | at most 4 ohm | 2.145 | 2.11 | 2.155 | 2.301 | 1.699 ohm at fast_cold | extracted |
+| on resistance of the trap switch S3 from the admittance across the p trap, notch disabled | at most 4 ohm | 0.2459 | 0.2533 | 0.26 | 0.2364 | 3.74 ohm at slow_hot | extracted |
 
 The notch-off rows with the outputs open and held at vdd/2 read the same at every corner, because each output is DC-blocked on chip on both sides of the trap, so a mixer's bias reaches neither S3 nor the core.
 
@@ -149,15 +149,15 @@ The S-parameters are differential, from four single-ended 50 ohm ports converted
 
 ![Differential S21, notch on and off](datasheet_s21.png)
 
-Figure 1. Differential S21 from 0.5 to 3 GHz at every corner. Run caudal_notch at revision 044fd94, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Figure 1. Differential S21 from 0.5 to 3 GHz at every corner. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 ![Differential S11 and S22](datasheet_s11_s22.png)
 
-Figure 2. Differential S11 and S22 at every corner. The S22 limit is a stretch row. Run caudal_notch at revision 044fd94, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Figure 2. Differential S11 and S22 at every corner. The S22 limit is a stretch row. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 ![Noise figure](datasheet_nf.png)
 
-Figure 3. Noise figure over both bands, notch on, from `.noise` with a noiseless 100 ohm differential source and noiseless loads, referred to 290 K. Run caudal_notch at revision 044fd94, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Figure 3. Noise figure over both bands, notch on, from `.noise` with a noiseless 100 ohm differential source and noiseless loads, referred to 290 K. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 ## Touchstone files
 
@@ -172,29 +172,29 @@ Figure 3. Noise figure over both bands, notch on, from `.noise` with a noiseless
 
 ## Notch on and off
 
-Notch depth is the least S21 over both bands less S21 at 1.25 GHz. With `en` low the notch is off, S is open and S3 shorts the output trap. The S21 minimum between 1.0 and 1.5 GHz is placed by a parabola through the least sweep point and its neighbours. Run caudal_notch at revision 044fd94, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Notch depth is the least S21 over both bands less S21 at 1.25 GHz. With `en` low the notch is off, S is open and S3 shorts the output trap. The S21 minimum between 1.0 and 1.5 GHz is placed by a parabola through the least sweep point and its neighbours. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 | Corner | Notch | S21, 824 to 960 MHz | S21, 1.57 to 2.5 GHz | S21 at 1.25 GHz | Notch depth | Least S21 in 1.0 to 1.5 GHz at |
 |---|---|---|---|---|---|---|
-| typical | on | 11.07 dB | 11.74 dB | 1.47 dB | 9.60 dB | 1.244 GHz |
-| typical | off | 9.46 dB | 11.58 dB | 14.76 dB | -5.30 dB |  |
-| slow_cold | on | 11.91 dB | 12.15 dB | 4.77 dB | 7.14 dB | 1.191 GHz |
-| slow_cold | off | 10.86 dB | 11.95 dB | 16.09 dB | -5.23 dB |  |
-| slow_hot | on | 10.20 dB | 10.23 dB | 2.64 dB | 7.56 dB | 1.190 GHz |
-| slow_hot | off | 9.17 dB | 9.95 dB | 14.80 dB | -5.63 dB |  |
-| fast_cold | on | 11.06 dB | 10.89 dB | 3.10 dB | 7.80 dB | 1.305 GHz |
-| fast_cold | off | 9.49 dB | 13.07 dB | 14.47 dB | -4.97 dB |  |
+| typical | on | 11.52 dB | 11.77 dB | 1.78 dB | 9.74 dB | 1.242 GHz |
+| typical | off | 10.08 dB | 11.59 dB | 15.13 dB | -5.05 dB |  |
+| slow_cold | on | 12.04 dB | 12.16 dB | 5.13 dB | 6.90 dB | 1.189 GHz |
+| slow_cold | off | 11.41 dB | 11.96 dB | 16.41 dB | -5.00 dB |  |
+| slow_hot | on | 10.32 dB | 10.25 dB | 3.00 dB | 7.25 dB | 1.188 GHz |
+| slow_hot | off | 9.68 dB | 9.97 dB | 15.10 dB | -5.41 dB |  |
+| fast_cold | on | 11.66 dB | 11.31 dB | 3.26 dB | 8.04 dB | 1.302 GHz |
+| fast_cold | off | 10.24 dB | 13.09 dB | 14.93 dB | -4.69 dB |  |
 
 The transient rows in the results (enable) switch `en` while the tones run at 0.9, 1.25 and 2 GHz.
 
 ## Mismatch
 
-Gain and phase imbalance between the outputs are taken at 2 GHz from an AC run of the whole circuit, one fixed-seed mismatch sample a run, at typical. The sample standard deviation is used. The row's figure is the end of mean ± 3 sigma nearer a limit, as signoff's statistic 3sigma takes it, and is the value that the results table judges. Run caudal_notch at revision 044fd94, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Gain and phase imbalance between the outputs are taken at 2 GHz from an AC run of the whole circuit, one fixed-seed mismatch sample a run, at typical. The sample standard deviation is used. The row's figure is the end of mean ± 3 sigma nearer a limit, as signoff's statistic 3sigma takes it, and is the value that the results table judges. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 | Figure | Samples | Mean | Sigma | 3 sigma | Mean - 3 sigma to mean + 3 sigma | Row's figure | Limit | Least margin |
 |---|---|---|---|---|---|---|---|---|
-| output gain imbalance at 2 GHz, mean and 3 sigma | 50 | -0.005627 dB | 0.02634 dB | 0.07903 dB | -0.08465 to 0.0734 dB | -0.08465 dB | within ±0.3 dB | 0.2153 dB |
-| output phase imbalance from 180 degrees at 2 GHz, mean and 3 sigma | 50 | -0.01451 deg | 0.09885 deg | 0.2966 deg | -0.3111 to 0.282 deg | -0.3111 deg | within ±3 deg | 2.689 deg |
+| output gain imbalance at 2 GHz, mean and 3 sigma | 50 | -0.004561 dB | 0.02223 dB | 0.06669 dB | -0.07125 to 0.06213 dB | -0.07125 dB | within ±0.3 dB | 0.2287 dB |
+| output phase imbalance from 180 degrees at 2 GHz, mean and 3 sigma | 50 | -0.007016 deg | 0.09261 deg | 0.2778 deg | -0.2849 to 0.2708 deg | -0.2849 deg | within ±3 deg | 2.715 deg |
 
 ## Model
 
@@ -202,29 +202,29 @@ The model implements the equations of the published paper (Section II) with elem
 
 | Figure | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| greatest S21 difference from the extracted transistors over both bands, dB | 0.2883 | 0.3166 | 0.2755 | 0.3091 |
-| greatest difference of the element model from the core's measured admittances, % | 0.4457 | 0.4155 | 0.534 | 0.3851 |
-| M1 drain current at the operating point, mA | 5.866 | 5.901 | 5.872 | 5.896 |
+| greatest S21 difference from the extracted transistors over both bands, dB | 0.2837 | 0.311 | 0.2719 | 0.3031 |
+| greatest difference of the element model from the core's measured admittances, % | 0.4455 | 0.4154 | 0.5338 | 0.385 |
+| M1 drain current at the operating point, mA | 5.862 | 5.898 | 5.868 | 5.893 |
 | M3 drain current at the operating point, mA | 3.56 | 2.992 | 3.176 | 3.988 |
 | stop frequency from equation 2, GHz | 1.157 | 1.104 | 1.104 | 1.219 |
-| lower pass frequency from equation 3, GHz | 0.6753 | 0.6442 | 0.6441 | 0.7116 |
-| upper pass frequency from equation 3, GHz | 1.983 | 1.892 | 1.891 | 2.089 |
-| stop frequency of the built tank with C_b and Ron, GHz | 1.259 | 1.209 | 1.209 | 1.315 |
-| lower pass frequency of the built tank with the cascode node's capacitance, GHz | 0.6745 | 0.6449 | 0.6452 | 0.7079 |
-| upper pass frequency of the built tank with the cascode node's capacitance, GHz | 2.029 | 1.948 | 1.953 | 2.111 |
-| S11 at 0.9 GHz from equation 4, dB | -1.28 | -1.512 | -1.149 | -1.475 |
-| S11 at 0.9 GHz from the nodal solve, dB | -11.12 | -11.58 | -9.409 | -12.21 |
-| S11 at 2 GHz from equation 4, dB | -10.26 | -11.61 | -9.203 | -11.99 |
-| S11 at 2 GHz from the nodal solve, dB | -15.93 | -13.18 | -16.11 | -14.11 |
-| gain from the input to d at 0.9 GHz from equation 5, dB | 16.71 | 17.6 | 15.54 | 17.87 |
-| gain from the input to d at 0.9 GHz from the nodal solve, dB | 18.84 | 19.62 | 18.07 | 19.44 |
+| lower pass frequency from equation 3, GHz | 0.6753 | 0.6442 | 0.6441 | 0.7115 |
+| upper pass frequency from equation 3, GHz | 1.983 | 1.891 | 1.891 | 2.089 |
+| stop frequency of the built tank with C_b and Ron, GHz | 1.258 | 1.209 | 1.208 | 1.315 |
+| lower pass frequency of the built tank with the cascode node's capacitance, GHz | 0.6744 | 0.6448 | 0.6451 | 0.7078 |
+| upper pass frequency of the built tank with the cascode node's capacitance, GHz | 2.028 | 1.947 | 1.952 | 2.11 |
+| S11 at 0.9 GHz from equation 4, dB | -1.28 | -1.513 | -1.149 | -1.475 |
+| S11 at 0.9 GHz from the nodal solve, dB | -10.82 | -11.33 | -9.27 | -11.76 |
+| S11 at 2 GHz from equation 4, dB | -10.27 | -11.62 | -9.211 | -12 |
+| S11 at 2 GHz from the nodal solve, dB | -16.7 | -13.8 | -16.57 | -14.89 |
+| gain from the input to d at 0.9 GHz from equation 5, dB | 16.71 | 17.59 | 15.53 | 17.87 |
+| gain from the input to d at 0.9 GHz from the nodal solve, dB | 18.92 | 19.69 | 18.13 | 19.55 |
 | gain from the input to d at 2 GHz from equation 5, dB | 23.18 | 24.13 | 22.72 | 23.74 |
-| gain from the input to d at 2 GHz from the nodal solve, dB | 23.89 | 25.58 | 24.67 | 22.72 |
-| noise figure from equation 10, greatest over 824 to 960 MHz, dB | 2.425 | 2.202 | 2.431 | 2.421 |
-| noise figure from equation 10, greatest over 1.57 to 2.5 GHz, dB | 2.771 | 2.576 | 2.755 | 2.802 |
-| IIP3 at 2 GHz from M1's transconductance alone, dBm | 5.15 | 5.041 | 5.105 | 6.016 |
-| 3 sigma gain imbalance at 2 GHz from the kit's mismatch coefficients, dB | 0.2073 | 0.2264 | 0.2269 | 0.1844 |
-| 3 sigma phase imbalance at 2 GHz from the kit's mismatch coefficients, deg | 1.01 | 1.061 | 0.8789 | 1.078 |
+| gain from the input to d at 2 GHz from the nodal solve, dB | 23.89 | 25.54 | 24.6 | 22.78 |
+| noise figure from equation 10, greatest over 824 to 960 MHz, dB | 2.426 | 2.202 | 2.432 | 2.422 |
+| noise figure from equation 10, greatest over 1.57 to 2.5 GHz, dB | 2.772 | 2.577 | 2.756 | 2.804 |
+| IIP3 at 2 GHz from M1's transconductance alone, dBm | 5.182 | 5.111 | 5.17 | 5.996 |
+| 3 sigma gain imbalance at 2 GHz from the kit's mismatch coefficients, dB | 0.2091 | 0.2273 | 0.2274 | 0.1873 |
+| 3 sigma phase imbalance at 2 GHz from the kit's mismatch coefficients, deg | 0.9794 | 1.025 | 0.8498 | 1.054 |
 
 Equation 4 holds neither Rf nor the follower, so it gives the input of M1 alone with Lg and Ls, which resonate with M1's gate capacitance well above the low band. At 0.9 GHz that input is mostly capacitive and nearly reflects, while in the nodal solve, as in the transistors, the feedback through Rf sets the match.
 
@@ -232,7 +232,7 @@ The model's IIP3 is that of M1's transconductance alone, inside the input networ
 
 ![Model against extracted S21, typical](datasheet_model_typical.png)
 
-Model against the extracted transistors at typical. Run caudal_notch at revision 044fd94, signoff 1.6c, SIGNOFF PASS. Model and extracted.
+Model against the extracted transistors at typical. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Model and extracted.
 
 ## Spirals
 
@@ -251,9 +251,9 @@ The floorplan of `make floorplan` places the coils round the core and gives the 
 
 | Figure | Value |
 |---|---|
-| core | 675.2 x 632.4 µm |
-| IP with its twelve spirals and a 30 µm keep-out round each | 2.097 mm² |
-| wires to the spirals, TopMetal2 | lg_in 408 µm by 15 µm; lg_g 429 µm by 15 µm; ls_s 129 µm by 40 µm; ls_cs 129 µm by 40 µm; ld_d 257 µm by 10 µm; ld_vdd 894 µm by 40 µm; l3_t1 450 µm by 40 µm; l3_t2 398 µm by 40 µm; l2_x 91 µm by 40 µm; l2_a 63 µm by 40 µm; l1_a 393 µm by 40 µm; l1_b 405 µm by 40 µm |
+| core | 699.2 x 656.4 µm |
+| IP with its twelve spirals and a 30 µm keep-out round each | 2.167 mm² |
+| wires to the spirals, TopMetal2 | lg_in 408 µm by 15 µm; lg_g 429 µm by 15 µm; ls_s 129 µm by 40 µm; ls_cs 129 µm by 40 µm; ld_d 257 µm by 10 µm; ld_vdd 906 µm by 40 µm; l3_t1 438 µm by 40 µm; l3_t2 386 µm by 40 µm; l2_x 91 µm by 40 µm; l2_a 63 µm by 40 µm; l1_a 393 µm by 40 µm; l1_b 405 µm by 40 µm |
 
 ## Layout
 
@@ -261,18 +261,18 @@ The drawn core, lna_core, runs from the input DC blocks through the output buffe
 
 | Figure | Value |
 |---|---|
-| sign-off run | `signoff/lna_core.toml`, run lna_core at revision 044fd94, signoff 1.6c, SIGNOFF PASS |
-| core size | 675.2 x 632.4 µm |
-| core area | 426,996 µm² |
-| MIM area | 109,289 µm², 63 % of the 174,800 µm² that rule MIM.gR recommends for a whole chip |
+| sign-off run | `signoff/lna_core.toml`, run lna_core at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS |
+| core size | 699.2 x 656.4 µm |
+| core area | 458,955 µm² |
+| MIM area | 117,353 µm², 67 % of the 174,800 µm² that rule MIM.gR recommends for a whole chip |
 | DRC, kit's KLayout deck | no violation |
 | LVS | 91 devices and 29 ports match |
 
-From `signoff run signoff/lna_core.toml` (signoff 1.6c) at revision 044fd94, which ended SIGNOFF PASS on the same GDS as the results above, and the layout step's log. Rule MIM.gR is not run by the kit's deck. Notes of the DRC run: density rules run only on cells with density = true; antenna rules are not run.
+From `signoff run signoff/lna_core.toml` (signoff 1.6c) at revision 2fb3c31, which ended SIGNOFF PASS on the same GDS as the results above, and the layout step's log. Rule MIM.gR is not run by the kit's deck. Notes of the DRC run: density rules run only on cells with density = true; antenna rules are not run.
 
 ![lna_core layout](lna_core_layout.png)
 
-Figure 4. lna_core as drawn, made by `make picture` from the built GDS. The table above is from run lna_core at revision 044fd94.
+Figure 4. lna_core as drawn, made by `make picture` from the built GDS. The table above is from run lna_core at revision 2fb3c31.
 
 ## Changes from the published design
 
