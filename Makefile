@@ -54,7 +54,7 @@ endif
 SIM := $(PYTHON) -m caudal_notch.targets sim --config $(SIM_CONFIG) --corner $(SIM_CORNER) $(if $(SIM_TEMP),--temp $(SIM_TEMP))
 NOTCH_ARGUMENTS := $(if $(NOTCH),--notch $(NOTCH)) $(if $(filter command line,$(origin NOTCH)),--notch-given)
 
-.PHONY: help floorplan wire-loads $(BENCHES) mc model two-tone noise-parts datasheet touchstone vdd-sweep crossings tune layout extract picture test check venv venv-em em spiral-fit em-coils spiral-coils
+.PHONY: help floorplan wire-loads switch-top $(BENCHES) mc model two-tone noise-parts datasheet touchstone vdd-sweep crossings tune layout extract picture test check venv venv-em em spiral-fit em-coils spiral-coils
 
 help:
 	@echo "Targets (times on 8 cores, from doc/runs.rst; the first bench run adds 5 s to build the core):"
@@ -73,6 +73,7 @@ help:
 	@echo "  make check                                 pytest, the layout, then signoff run on each configuration (CI), about 21 min"
 	@echo "  make two-tone, vdd-sweep, crossings, noise-parts, tune, picture   runs outside CI, recorded in doc/runs.rst"
 	@echo "  make floorplan                             the spirals around the core: IP area and wire loads, outside CI"
+	@echo "  make switch-top                            benches/switch_top.spice, the top cell with the tank and trap coils opened"
 	@echo "  make venv                                  .venv with requirements.txt; every target that runs Python makes it first"
 	@echo "  make venv-em                               adds the EM tools of requirements-em.txt to .venv, outside CI"
 	@echo "  make em                                    Palace runs of the spiral coils, one at a time on 6 cores, outside CI"
@@ -182,6 +183,10 @@ FLOORPLAN := $(LAYOUT_PYTHON) -m caudal_notch.floorplan $(CORE_GDS) $(COIL_TABLE
 floorplan: $(CORE_GDS)
 	@echo "floorplan: coil outlines from $(COIL_TABLE)"
 	$(FLOORPLAN) --out cells/wire_loads.spice
+
+# the switch bench's copy of the top cell, with the coils of the tank and the trap opened
+switch-top: | $(VENV_READY)
+	$(PYTHON) -m caudal_notch.decks switch-top
 
 test: | $(VENV_READY)
 	$(PYTHON) -m pytest -q tests

@@ -1,12 +1,11 @@
 caudal_notch on resistance of the switches s and s3
-.include cells/caudal_notch.spice
+* the top cell with the tank and trap coils opened, so each switch is alone between its nets
+* (make switch-top). A large l would not open them, since the coil model's capacitance grows with l
+.include benches/switch_top.spice
 .include benches/board.spice
 
 * klu solves the extracted core several times faster than the default sparse solver
 .option klu
-
-* the tank and trap inductors are opened at rf, so each switch is alone between its nets
-.param l_1=1 l_2=1 l_3=1
 
 vsupply supply 0 {vdd}
 ven en 0 {vdd}

@@ -528,6 +528,8 @@ def description_fields(run, root):
         ["en low / high", "0", "", "vdd", "V"],
         ["ground bond of cs, inductance", "2.55", "3", "3.45", "nH"],
         ["ground bond of cs, resistance", "", "0.15", "", "ohm"],
+        ["supply bonds of vdd and vss, each, inductance", "", "1", "", "nH"],
+        ["supply bonds of vdd and vss, each, resistance in series", "", "0.4875", "", "ohm"],
     ])
     corner_table = table(["Corner", "MOS", "vdd", "Temperature", "Resistors, capacitors, HBT"], [
         [corner.name, corner.process, f"{number(corner.vdd)} V", f"{number(corner.temp)} °C",

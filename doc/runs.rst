@@ -58,7 +58,7 @@ Crossings
 
 ``make crossings`` runs op, switch and sparams (notch on) at the crossings of the specification's ranges, on the extracted core. The corners are defined in ``signoff/crossings/caudal_notch_crossings.toml``, which adds them to the sign-off configuration. The run before it was on the redrawn core (M1 at 1200 µm, S2, the damping resistor from cs) with the EM-fitted spirals at their nominal sheet resistance and the values of ``cells/caudal_notch.spice``. Every bench ran with the level-shift resistor xrls at 2.4 kohm, as the design holds it (a trial at 3.7 kohm is in ``doc/failures.rst``).
 
-The last run is on the core of 98c6c50, with C_out and C_dc at 12.2 pF, the wire loads of the RF tracks and the wiring to the spirals in the top cell, each spiral its own drawn coil and R_D at 325 ohm (``make crossings``, with the op and sparams parts at 11 mohm per square). It adds two crossings at the hot end with low supply and bcs passives, ss and ff at 1.08 V and 85 C. Every sparams row and the m1_current row hold at every crossing. S21 is lowest at ss, 1.08 V, 85 C with bcs passives, where the least S21 over 1.57 to 2.5 GHz is 9.27 dB at the 1.57 GHz edge, and M1 runs at 5.404 mA there, against the row's 5.4 mA. M1 is highest at ff, 1.32 V, 85 C with wcs passives, 6.553 mA against the row's 6.6 mA. Power there is 29.20 mW, which no row judges, since the specification states power at typical only. Notch depth is at least 7.30 dB, at the wcs crossings, where the minimum lies at 1.19 GHz, and the bcs crossings put the minimum at 1.30 GHz.
+The last run is on the core of 98c6c50, with C_out and C_dc at 12.2 pF, the wire loads of the RF tracks and the wiring to the spirals in the top cell, each spiral its own drawn coil and R_D at 325 ohm (``make crossings``, with the op and sparams parts at 11 mohm per square). It adds two crossings at the hot end with low supply and bcs passives, ss and ff at 1.08 V and 85 C. Every sparams row and the m1_current row hold at every crossing. S21 is lowest at ss, 1.08 V, 85 C with bcs passives, where the least S21 over 1.57 to 2.5 GHz is 9.27 dB at the 1.57 GHz edge, and M1 runs at 5.404 mA there, against the row's 5.4 mA. M1 is highest at ff, 1.32 V, 85 C with wcs passives, 6.553 mA against the row's 6.6 mA. Power there is 29.20 mW, which no row judges, since the specification states power at typical only. Notch depth is at least 7.30 dB, at the wcs crossings, where the minimum lies at 1.19 GHz, and the bcs crossings put the minimum at 1.30 GHz. The Ron column is from the switch bench with the tank and trap coils opened in its own copy of the top cell (``make switch-top``), run at the same crossings on the same circuit. The Ron column of the run on ad2198d below opened the coils by setting l to 1 H, where the pi model's own capacitance, which grows with l, bridged each switch with the wiring to its coils, so its 0.25 ohm for S3 and about 2 to 2.5 ohm for S are not the switches' own resistance.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ The last run is on the core of 98c6c50, with C_out and C_dc at 12.2 pF, the wire
    * - ss, 1.08 V, -20 C, bcs
      - 5.422
      - 73.6
-     - 2.45 / 0.25
+     - 1.18 / 1.48
      - 11.16 / 10.91
      - 8.11
      - -8.61 / -9.52
@@ -82,7 +82,7 @@ The last run is on the core of 98c6c50, with C_out and C_dc at 12.2 pF, the wire
    * - ss, 1.08 V, 85 C, bcs
      - 5.404
      - 63.3
-     - 2.49 / 0.26
+     - 1.39 / 1.75
      - 9.80 / 9.27
      - 8.66
      - -7.62 / -9.05
@@ -90,7 +90,7 @@ The last run is on the core of 98c6c50, with C_out and C_dc at 12.2 pF, the wire
    * - ff, 1.32 V, 85 C, wcs
      - 6.553
      - 74.4
-     - 1.98 / 0.25
+     - 1.08 / 1.29
      - 11.30 / 11.99
      - 7.45
      - -8.51 / -9.10
@@ -98,7 +98,7 @@ The last run is on the core of 98c6c50, with C_out and C_dc at 12.2 pF, the wire
    * - ff, 1.08 V, 85 C
      - 6.101
      - 98.1
-     - 2.26 / 0.26
+     - 1.31 / 1.59
      - 11.05 / 10.80
      - 10.02
      - -8.13 / -8.99
@@ -106,7 +106,7 @@ The last run is on the core of 98c6c50, with C_out and C_dc at 12.2 pF, the wire
    * - ff, 1.08 V, 85 C, bcs
      - 5.855
      - 72.9
-     - 2.45 / 0.26
+     - 1.28 / 1.59
      - 10.29 / 9.50
      - 8.59
      - -7.84 / -9.20
@@ -114,7 +114,7 @@ The last run is on the core of 98c6c50, with C_out and C_dc at 12.2 pF, the wire
    * - tt, 1.2 V, 27 C, bcs
      - 5.616
      - 81.7
-     - 2.34 / 0.25
+     - 1.02 / 1.26
      - 10.76 / 10.29
      - 8.40
      - -8.23 / -9.46
@@ -122,7 +122,7 @@ The last run is on the core of 98c6c50, with C_out and C_dc at 12.2 pF, the wire
    * - tt, 1.2 V, 27 C, wcs
      - 6.111
      - 130.1
-     - 1.99 / 0.25
+     - 1.06 / 1.26
      - 11.47 / 11.89
      - 7.30
      - -8.71 / -8.99
@@ -533,7 +533,7 @@ The model bench ran in the sign-off run of the revision that adds it (``signoff 
 
 Equation 2 takes the cascode node's capacitance as the one that equation 1 assumes and leaves out C_b, so it sits 14 % low; the built form, with the measured C1, C_b and Ron, lies 1.2 % above the transistors' minimum. Equation 10 counts Rs, Rf, M1 with R_D and M3 with its load, with the paper's Gamma of 2; it leaves out M2, the RF model's gate resistance and substrate network and the inductor losses, which together make up about a third of the output noise at 2 GHz (noise contributions above), so it reads low.
 
-``make two-tone`` runs two tones at 1.99 and 2.01 GHz on the whole circuit at typical, on the extracted core. At -35 and -30 dBm a tone the third-order products lie 56.1 and 44.2 dB below the tones, which puts the intercept at -6.9 and -7.9 dBm; at -20 and -15 dBm the gain has fallen by 1.6 and 4.1 dB and the products no longer follow the third-order slope. The model's 6.5 dBm holds only M1's transconductance nonlinearity (its Taylor coefficients from a DC sweep of the extracted core's gate) inside the input network, so it lies about 14 dB above the transistors; the stretch row reads the model's figure, as the specification states, and the transistors' -7.9 dBm also meets its -15 dBm.
+``make two-tone`` runs two tones at 1.99 and 2.01 GHz on the whole circuit at typical, on the extracted core, at -20 and -15 dBm of available power a tone from the 100 ohm differential source. Its run on the circuit of 98c6c50 put the third-order products 18.1 and 19.1 dB below the tones at -20 dBm, which gives an intercept of -10.7 dBm, and 14.6 dB below them at -15 dBm (-7.7 dBm). The tone gain was 14.07 and 11.01 dB, against a small-signal S21 of 16.75 dB at 2 GHz in the sparams bench, so both powers lie in compression, and at -15 dBm the products no longer follow the third-order slope. The -10.7 dBm at -20 dBm is the figure that the datasheet and the README give for the transistors. The model's 5.18 dBm at typical holds only M1's transconductance nonlinearity (its Taylor coefficients from a DC sweep of the extracted core's gate) inside the input network, so it lies about 16 dB above the transistors. The stretch row reads the model's figure, as the specification states, and the transistors' -10.7 dBm also meets its -15 dBm.
 
 The model's 3 sigma imbalance at 2 GHz, from the kit's mismatch coefficients and the drawn sizes, is 0.233 dB and 1.01 degrees at typical, against 0.12 dB and 0.62 degrees from the 50 mismatch samples of the same run and 0.096 dB and 0.53 degrees from 200 samples on the extracted core (above). The model takes each element of each half as independent and applies a square-law rule to the transconductances (M1 at the shared gate voltage, M2 and M3 at a current set elsewhere). It reads about twice the imbalance of the samples, and the cause was not traced.
 

@@ -83,7 +83,7 @@ The drawn core is 699.2 x 656.4 µm and holds 117,353 µm² of MIM, from `make l
 
 `caudal_notch/model.py` implements the equations of "A Selective Feedback LNA Using Notch Filter in 0.18 µm CMOS" (Section II): the tank impedance with its stop and pass frequencies (equations 1 to 3), the input impedance (equation 4), the voltage gain (equation 5) and the noise figure (equation 10, and equation 11 with the factor Rf that its M1 term lacks as printed restored). Equations 1 to 3 map onto the tank as built with L = L1 + L2 and k = L2/(L1 + L2), and a second form adds C_b and the switch. It also gives IIP3 from M1's transconductance nonlinearity inside the input network, and the 3 sigma gain and phase imbalance from the kit's mismatch coefficients (read from the kit's own files) and the drawn device sizes. `caudal_notch/half_circuit.py` solves the differential half circuit by nodal analysis from small-signal elements: M1 to M3, the tank with S closed, the spirals with the pi model and fitted laws of `cells/spiral_fit.spice`, R_D, Rf with C_fb, the DC blocks, the trap and the 50 ohm ports.
 
-The model bench (`caudal_notch/model_bench.py`) measures those elements on the extracted core at each corner, from the admittances between the core's own nets at the operating point, and compares the half circuit's S21 with an S-parameter run of the whole circuit. In the run above the model is within 0.311 dB of the transistors over both bands at every corner (locked limit 1 dB). Its built tank stops at 1.208 to 1.315 GHz, against the transistors' S21 minimum of 1.188 to 1.302 GHz. Where the model and the transistors part is recorded in `doc/runs.rst`: the model's IIP3 of 6.5 dBm covers M1 alone, while a two-tone transient of the transistors at typical reads -7.9 dBm; its NF from equation 10 omits M2 and the RF model's gate and substrate noise; and its 3 sigma imbalance (0.21 dB, 0.98 degrees at typical) is about three times that of the 50 mismatch samples.
+The model bench (`caudal_notch/model_bench.py`) measures those elements on the extracted core at each corner, from the admittances between the core's own nets at the operating point, and compares the half circuit's S21 with an S-parameter run of the whole circuit. In the run above the model is within 0.311 dB of the transistors over both bands at every corner (locked limit 1 dB). Its built tank stops at 1.208 to 1.315 GHz, against the transistors' S21 minimum of 1.188 to 1.302 GHz. Where the model and the transistors part is recorded in `doc/runs.rst`: the model's IIP3 of 5.18 dBm at typical covers M1 alone, while a two-tone transient of the whole circuit at typical reads -10.7 dBm (`make two-tone`, at -20 dBm a tone, where the gain is already 2.7 dB below its small-signal value); its NF from equation 10 omits M2 and the RF model's gate and substrate noise; and its 3 sigma imbalance (0.21 dB, 0.98 degrees at typical) is about three times that of the 50 mismatch samples.
 
 With the paper's own design values (Section II.1.c) equation 10 gives 2.85 and 3.49 dB at 0.9 and 2 GHz and the restored equation 11 gives 2.63 and 3.28 dB, not the 2.23 and 2.3 dB that the paper prints; `tests/test_model.py` keeps that comparison as an expected failure, a listed miss that does not fail CI.
 
@@ -142,14 +142,14 @@ CORNER=slow at -20 and 85 C and CORNER=fast at -20 C are the sign-off corners sl
 | enable | transient from the operating point with en high and the tones on from the start, en dropped at 50 ns and raised at 125 ns | rejection_on_db, rejection_off_db, rejection_again_db, settle_fall_ns, settle_rise_ns |
 | op | operating point from a 1 µs power-up transient; margins from one-finger copies of M1 to M4 at the core's voltages | headroom_mv, margin_m1_mv to margin_m4_mv, margin_bias_mv, id_m1_ma, id_m3_ma, idd_ma, power_mw, startup_ns |
 | loop | iref stepped by 10 % at 1 µs | overshoot_pct, settle_ns |
-| switch | ac with the tank and trap inductors opened, a test current across S and across S3 | ron_s_ohm, ron_s3_ohm |
+| switch | ac on a copy of the top cell whose tank and trap coils are opened (`make switch-top`), a test current across S and across S3 | ron_s_ohm, ron_s3_ohm |
 | noise_parts | one noise point at 2 GHz with every source kept (outside CI) | share of each device group in the output noise |
 | model | a command: the operating point and S-parameters of the whole circuit, the core's admittances between its own nets, a DC sweep of M1's gate, then the model | s21_error_db, f_stop_built_ghz, f_stop_ghz, f_pass1_ghz, f_pass2_ghz, nf_low_db, nf_high_db, iip3_dbm, gain_imbalance_db, phase_imbalance_deg, and the closed forms beside the nodal solve |
 | two_tone | tones at 1.99 and 2.01 GHz from 0.8 µs at `pin_dbm` each (outside CI) | gain_db, im3_low_dbc, im3_high_dbc, iip3_dbm |
 
 The sparams deck has two parameters besides notch that only the stability and notch-off rows set, and the board and the spirals have three more that rows set on any bench. indq scales the spirals' losses: 0 is the fitted model, 1 halves every loss of every spiral and 2 keeps three quarters of it, because less loss damps less and K must hold with either. The supply bond wires, lumped models with Q = 8 at 0.9 and 2.0 GHz, take their own low-loss forms with it (Q of 8 or more from 2.5 to 10 GHz with 1, 7.2 or more from 0.1 to 0.9 GHz with 2). Their gain and notch figures are not those of the design. biased=1 holds both outputs at vdd/2 through the ports, as a mixer input would, for the row notch_off_biased. rsheet_scale scales every spiral's DC resistance (and its rising metal loss by the square root) over the EM stack-up's TopMetal2 of 11 mohm per square, so 0.682 and 1.318 are the metal's 7.5 and 14.5 mohm per square. bond=1 turns the input pair's ground bond from a wire (3 nH, 0.15 ohm) into the specification's lumped package ground with Q = 8 at 1.34 GHz and no DC resistance, and bondl scales its inductance. The bench targets run with indq=0, biased=0, rsheet_scale=1, bond=0 and bondl=1.
 
-Every bench feeds vdd and vss through 1 nH bond wires and returns cs to board ground through its own 3 nH bond, with its sources and loads on board ground, and takes the reference current from a board source that needs 0.9 V of supply (`benches/board.spice`). The measurement code is `caudal_notch/measure.py`.
+Every bench feeds vdd and vss through 1 nH bond wires, each with 0.4875 ohm in series, and returns cs to board ground through its own 3 nH bond, with its sources and loads on board ground, and takes the reference current from a board source that needs 0.9 V of supply (`benches/board.spice`). The measurement code is `caudal_notch/measure.py`.
 
 ## Ports
 

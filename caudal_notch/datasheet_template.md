@@ -22,7 +22,9 @@ $ports_table
 
 $conditions_table
 
-There is no trim, so every figure is untrimmed. Rows hold with the notch enabled unless they say otherwise. The testbenches feed vdd and vss through 1 nH bond wires and take the reference current from a board source. The corners are:
+M1's gate bias is made against vss while its sources return to board ground through cs, so a DC offset between vss and cs moves M1's current and the gain. The figures hold with the vss bond at the resistance above.
+
+There is no trim, so every figure is untrimmed. Rows hold with the notch enabled unless they say otherwise. The testbenches feed vdd and vss through 1 nH bond wires, each with 0.4875 ohm in series, and take the reference current from a board source. The corners are:
 
 $corners_table
 
@@ -94,7 +96,7 @@ $model_table
 
 Equation 4 holds neither Rf nor the follower, so it gives the input of M1 alone with Lg and Ls, which resonate with M1's gate capacitance well above the low band. At 0.9 GHz that input is mostly capacitive and nearly reflects, while in the nodal solve, as in the transistors, the feedback through Rf sets the match.
 
-The model's IIP3 is that of M1's transconductance alone, inside the input network. A two-tone transient of the whole circuit at typical, run outside CI and recorded in doc/runs.rst, reads a lower intercept for the transistors, as every stage adds to it; both figures are given there.
+The model's IIP3 is that of M1's transconductance alone, inside the input network. A two-tone transient of the whole circuit at typical reads -10.7 dBm, far below the model's figure, as every stage adds to it. That run, `make two-tone` with tones at 1.99 and 2.01 GHz at -20 dBm each, is made outside CI and recorded in doc/runs.rst; at that power the gain is already 2.7 dB below its small-signal value.
 
 $model_plots
 
