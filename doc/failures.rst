@@ -1,7 +1,7 @@
 Design failures
 ========
 
-Each entry is a failure met while the design was built, with its cause and the fix. Its Revision line gives the short revision of the design that showed the failure where the history holds that design, and otherwise the commit the entry came with. Its Run line gives the bench that showed the failure, as far as the history records it. Figures in an entry are of that revision unless they name a later run. A figure of the present design names its run, which is mostly the sign-off run of 1fca0bc or a0a7375. The README's results come from the sign-off run of ``.ci/run`` on 2fb3c31.
+Each entry is a failure met while the design was built, with its cause and the fix. Its Revision line gives the short revision of the design that showed the failure where the history holds that design, and otherwise the commit the entry came with. Its Run line gives the bench that showed the failure, as far as the history records it. Figures in an entry are of that revision unless they name a later run. A figure of the present design names its run, which is mostly the sign-off run of 1fca0bc or a0a7375. The README's results come from the sign-off run of ``.ci/run`` on ec5ec1b.
 
 Notch too high and high band cut by its skirt
 ---------------------------------------------

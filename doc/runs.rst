@@ -639,7 +639,7 @@ The six targets were run again in their order on a fresh clone of revision 044fd
      - 0.68 GB
      - 5.09 GB
 
-``make sparams`` printed S21 of 10.20 and 10.23 dB at slow_hot with the notch on, ``make noise`` NF of 2.55 and 3.32 dB at fast_cold, ``make mc`` a mean gain imbalance of 0.0018 dB with 3 sigma of 0.076 dB over 200 samples, and ``make model`` a model error of 0.288 dB at typical. The sign-off run that ``make datasheet`` made ended SIGNOFF PASS, and its figures equal those of a run of the same circuit from the working tree. It fed the README's results and ``doc/datasheet.md`` until the sign-off run of ``.ci/run`` on 2fb3c31, after the output DC blocks were enlarged. The mismatch samples now take 2 min 9 s against 8 min 23 s below, and the cause was not traced.
+``make sparams`` printed S21 of 10.20 and 10.23 dB at slow_hot with the notch on, ``make noise`` NF of 2.55 and 3.32 dB at fast_cold, ``make mc`` a mean gain imbalance of 0.0018 dB with 3 sigma of 0.076 dB over 200 samples, and ``make model`` a model error of 0.288 dB at typical. The sign-off run that ``make datasheet`` made ended SIGNOFF PASS, and its figures equal those of a run of the same circuit from the working tree. It fed the README's results and ``doc/datasheet.md`` until the output DC blocks were enlarged. They now come from the sign-off run of ``.ci/run`` on ec5ec1b. The mismatch samples now take 2 min 9 s against 8 min 23 s below, and the cause was not traced.
 
 The trial before it ran on revision 8af6225:
 

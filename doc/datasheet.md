@@ -55,8 +55,12 @@ The n side mirrors the p side.
 | en low / high | 0 |  | vdd | V |
 | ground bond of cs, inductance | 2.55 | 3 | 3.45 | nH |
 | ground bond of cs, resistance |  | 0.15 |  | ohm |
+| supply bonds of vdd and vss, each, inductance |  | 1 |  | nH |
+| supply bonds of vdd and vss, each, resistance in series |  | 0.4875 |  | ohm |
 
-There is no trim, so every figure is untrimmed. Rows hold with the notch enabled unless they say otherwise. The testbenches feed vdd and vss through 1 nH bond wires and take the reference current from a board source. The corners are:
+M1's gate bias is made against vss while its sources return to board ground through cs, so a DC offset between vss and cs moves M1's current and the gain. The figures hold with the vss bond at the resistance above.
+
+There is no trim, so every figure is untrimmed. Rows hold with the notch enabled unless they say otherwise. The testbenches feed vdd and vss through 1 nH bond wires, each with 0.4875 ohm in series, and take the reference current from a board source. The corners are:
 
 | Corner | MOS | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -73,10 +77,10 @@ Every figure in this datasheet comes from one sign-off run:
 |---|---|
 | configuration | `signoff/caudal_notch.toml`, run caudal_notch |
 | signoff version | 1.6c |
-| revision | 2fb3c31 |
+| revision | ec5ec1b |
 | verdict | SIGNOFF PASS |
 
-The results come from `signoff run signoff/caudal_notch.toml` (signoff 1.6c) at revision 2fb3c31, which ended SIGNOFF PASS. Extracted means lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads. signoff labels these rows "schematic" in its values file because lna_bias is not drawn. Model means the Python model of the design. Each corner column holds the worst value at that corner, over the notch states and inductor loss models that the row names, and the least margin names the corner and the bench settings of that value. A margin is positive when the limit is met. The imbalance rows are judged over mismatch samples with signoff's statistic 3sigma: the mean less 3 sigma and the mean plus 3 sigma must each lie within the limit, and the end nearer a limit is the row's figure. Their corner column gives the mean ± 3 sigma, and their margin is that of the end nearer a limit. The limits in the first two tables are the specification's, and the last table holds rows of the project's own.
+The results come from `signoff run signoff/caudal_notch.toml` (signoff 1.6c) at revision ec5ec1b, which ended SIGNOFF PASS. Extracted means lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads. signoff labels these rows "schematic" in its values file because lna_bias is not drawn. Model means the Python model of the design. Each corner column holds the worst value at that corner, over the notch states and inductor loss models that the row names, and the least margin names the corner and the bench settings of that value. A margin is positive when the limit is met. The imbalance rows are judged over mismatch samples with signoff's statistic 3sigma: the mean less 3 sigma and the mean plus 3 sigma must each lie within the limit, and the end nearer a limit is the row's figure. Their corner column gives the mean ± 3 sigma, and their margin is that of the end nearer a limit. The limits in the first two tables are the specification's, and the last table holds rows of the project's own.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | Least margin | Simulated |
 |---|---|---|---|---|---|---|---|
@@ -138,8 +142,8 @@ The project holds the circuit to these rows of its own as well.
 | time for the M1 current to settle within 5% of a 10% step of iref | at most 500 ns | 225.6 | 261.3 | 261.3 | 192.8 | 238.7 ns at slow_cold | extracted |
 | time from the start of the supply ramp until the M1 current stays within 2% of its final value | at most 500 ns | 343 | 458.8 | 430.4 | 236.2 | 41.24 ns at slow_cold | extracted |
 | stop frequency of the built tank in the model, from the measured C1, C_b, Ron and capacitance at a, within 10% of 1.25 GHz | 1.125 to 1.375 GHz | 1.258 | 1.209 | 1.208 | 1.315 | 0.06045 GHz at fast_cold | model |
-| resistance of the path through S and both C_b between b_p and b_n, notch enabled | at most 4 ohm | 2.145 | 2.11 | 2.155 | 2.301 | 1.699 ohm at fast_cold | extracted |
-| on resistance of the trap switch S3 from the admittance across the p trap, notch disabled | at most 4 ohm | 0.2459 | 0.2533 | 0.26 | 0.2364 | 3.74 ohm at slow_hot | extracted |
+| resistance of the path through S and both C_b between b_p and b_n, notch enabled | at most 4 ohm | 1.037 | 1.229 | 1.45 | 0.8464 | 2.55 ohm at slow_hot | extracted |
+| on resistance of the trap switch S3 from the admittance across the p trap, notch disabled | at most 4 ohm | 1.261 | 1.486 | 1.748 | 1.047 | 2.252 ohm at slow_hot | extracted |
 
 The notch-off rows with the outputs open and held at vdd/2 read the same at every corner, because each output is DC-blocked on chip on both sides of the trap, so a mixer's bias reaches neither S3 nor the core.
 
@@ -149,15 +153,15 @@ The S-parameters are differential, from four single-ended 50 ohm ports converted
 
 ![Differential S21, notch on and off](datasheet_s21.png)
 
-Figure 1. Differential S21 from 0.5 to 3 GHz at every corner. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Figure 1. Differential S21 from 0.5 to 3 GHz at every corner. Run caudal_notch at revision ec5ec1b, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 ![Differential S11 and S22](datasheet_s11_s22.png)
 
-Figure 2. Differential S11 and S22 at every corner. The S22 limit is a stretch row. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Figure 2. Differential S11 and S22 at every corner. The S22 limit is a stretch row. Run caudal_notch at revision ec5ec1b, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 ![Noise figure](datasheet_nf.png)
 
-Figure 3. Noise figure over both bands, notch on, from `.noise` with a noiseless 100 ohm differential source and noiseless loads, referred to 290 K. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Figure 3. Noise figure over both bands, notch on, from `.noise` with a noiseless 100 ohm differential source and noiseless loads, referred to 290 K. Run caudal_notch at revision ec5ec1b, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 ## Touchstone files
 
@@ -172,7 +176,7 @@ Figure 3. Noise figure over both bands, notch on, from `.noise` with a noiseless
 
 ## Notch on and off
 
-Notch depth is the least S21 over both bands less S21 at 1.25 GHz. With `en` low the notch is off, S is open and S3 shorts the output trap. The S21 minimum between 1.0 and 1.5 GHz is placed by a parabola through the least sweep point and its neighbours. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Notch depth is the least S21 over both bands less S21 at 1.25 GHz. With `en` low the notch is off, S is open and S3 shorts the output trap. The S21 minimum between 1.0 and 1.5 GHz is placed by a parabola through the least sweep point and its neighbours. Run caudal_notch at revision ec5ec1b, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 | Corner | Notch | S21, 824 to 960 MHz | S21, 1.57 to 2.5 GHz | S21 at 1.25 GHz | Notch depth | Least S21 in 1.0 to 1.5 GHz at |
 |---|---|---|---|---|---|---|
@@ -189,7 +193,7 @@ The transient rows in the results (enable) switch `en` while the tones run at 0.
 
 ## Mismatch
 
-Gain and phase imbalance between the outputs are taken at 2 GHz from an AC run of the whole circuit, one fixed-seed mismatch sample a run, at typical. The sample standard deviation is used. The row's figure is the end of mean ± 3 sigma nearer a limit, as signoff's statistic 3sigma takes it, and is the value that the results table judges. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
+Gain and phase imbalance between the outputs are taken at 2 GHz from an AC run of the whole circuit, one fixed-seed mismatch sample a run, at typical. The sample standard deviation is used. The row's figure is the end of mean ± 3 sigma nearer a limit, as signoff's statistic 3sigma takes it, and is the value that the results table judges. Run caudal_notch at revision ec5ec1b, signoff 1.6c, SIGNOFF PASS. Extracted: lna_core from its Magic extraction (capacitance only) and lna_bias from its schematic with estimated wire loads.
 
 | Figure | Samples | Mean | Sigma | 3 sigma | Mean - 3 sigma to mean + 3 sigma | Row's figure | Limit | Least margin |
 |---|---|---|---|---|---|---|---|---|
@@ -228,11 +232,11 @@ The model implements the equations of the published paper (Section II) with elem
 
 Equation 4 holds neither Rf nor the follower, so it gives the input of M1 alone with Lg and Ls, which resonate with M1's gate capacitance well above the low band. At 0.9 GHz that input is mostly capacitive and nearly reflects, while in the nodal solve, as in the transistors, the feedback through Rf sets the match.
 
-The model's IIP3 is that of M1's transconductance alone, inside the input network. A two-tone transient of the whole circuit at typical, run outside CI and recorded in doc/runs.rst, reads a lower intercept for the transistors, as every stage adds to it; both figures are given there.
+The model's IIP3 is that of M1's transconductance alone, inside the input network. A two-tone transient of the whole circuit at typical reads -10.7 dBm, far below the model's figure, as every stage adds to it. That run, `make two-tone` with tones at 1.99 and 2.01 GHz at -20 dBm each, is made outside CI and recorded in doc/runs.rst; at that power the gain is already 2.7 dB below its small-signal value.
 
 ![Model against extracted S21, typical](datasheet_model_typical.png)
 
-Model against the extracted transistors at typical. Run caudal_notch at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS. Model and extracted.
+Model against the extracted transistors at typical. Run caudal_notch at revision ec5ec1b, signoff 1.6c, SIGNOFF PASS. Model and extracted.
 
 ## Spirals
 
@@ -261,18 +265,18 @@ The drawn core, lna_core, runs from the input DC blocks through the output buffe
 
 | Figure | Value |
 |---|---|
-| sign-off run | `signoff/lna_core.toml`, run lna_core at revision 2fb3c31, signoff 1.6c, SIGNOFF PASS |
+| sign-off run | `signoff/lna_core.toml`, run lna_core at revision ec5ec1b, signoff 1.6c, SIGNOFF PASS |
 | core size | 699.2 x 656.4 µm |
 | core area | 458,955 µm² |
 | MIM area | 117,353 µm², 67 % of the 174,800 µm² that rule MIM.gR recommends for a whole chip |
 | DRC, kit's KLayout deck | no violation |
 | LVS | 91 devices and 29 ports match |
 
-From `signoff run signoff/lna_core.toml` (signoff 1.6c) at revision 2fb3c31, which ended SIGNOFF PASS on the same GDS as the results above, and the layout step's log. Rule MIM.gR is not run by the kit's deck. Notes of the DRC run: density rules run only on cells with density = true; antenna rules are not run.
+From `signoff run signoff/lna_core.toml` (signoff 1.6c) at revision ec5ec1b, which ended SIGNOFF PASS on the same GDS as the results above, and the layout step's log. Rule MIM.gR is not run by the kit's deck. Notes of the DRC run: density rules run only on cells with density = true; antenna rules are not run.
 
 ![lna_core layout](lna_core_layout.png)
 
-Figure 4. lna_core as drawn, made by `make picture` from the built GDS. The table above is from run lna_core at revision 2fb3c31.
+Figure 4. lna_core as drawn, made by `make picture` from the built GDS. The table above is from run lna_core at revision ec5ec1b.
 
 ## Changes from the published design
 
