@@ -1,5 +1,5 @@
 * written by python3 -m caudal_notch.decks switch-top from cells/caudal_notch.spice: the top cell with
-* the coils of the tank and the trap opened, each left as a 1 Mohm dc return
+* the coils of the tank and the trap opened, each left as a 1meg dc return
 .include ../cells/lna_core.spice
 .include ../cells/lna_bias.spice
 .include ../cells/inductor.spice

@@ -26,7 +26,7 @@ def param_assignments(deck):
 def switch_top(top_text, cells_folder="../cells"):
     """The top cell with each tank and trap coil replaced by a DC return, for the switch bench."""
     lines = [f"* written by python3 -m caudal_notch.decks switch-top from {TOP}: the top cell with",
-             "* the coils of the tank and the trap opened, each left as a 1 Mohm dc return"]
+             f"* the coils of the tank and the trap opened, each left as a {OPENED_RESISTANCE} dc return"]
     opened = []
     for line in top_text.splitlines():
         words = line.split()

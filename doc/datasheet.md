@@ -60,7 +60,7 @@ The n side mirrors the p side.
 
 M1's gate bias is made against vss while its sources return to board ground through cs, so a DC offset between vss and cs moves M1's current and the gain. The figures hold with the vss bond at the resistance above.
 
-There is no trim, so every figure is untrimmed. Rows hold with the notch enabled unless they say otherwise. The testbenches feed vdd and vss through 1 nH bond wires, each with 0.4875 ohm in series, and take the reference current from a board source. The corners are:
+There is no trim, so every figure is untrimmed. Rows hold with the notch enabled unless they say otherwise. The testbenches feed vdd and vss through the supply bonds above and take the reference current from a board source. The corners are:
 
 | Corner | MOS | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
